@@ -1,0 +1,33 @@
+"""Figures of the leakage bench: 2LO power into the RF generator, and the ripple along its path."""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from meas import rawfile, tones  # noqa: E402
+
+START, STOP = 20e-9, 120e-9
+LO2 = 5.2e9
+SOURCE_OHMS = 50.0
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    plot = rawfile.read_one(folder / "leakage.raw", "tran")
+    time = plot["time"]
+
+    # the generator is off, so its 50 Ohm sees exactly the pin voltage
+    across_source = plot["v(rf)"] - plot["v(xrf.emf)"]
+    leak = tones.phasor(time, across_source, LO2, START, STOP)
+    print(f"p2lo_dbm = {tones.dbm(leak, SOURCE_OHMS):.3f}")
+
+    for label, node in (("tail_p", "xdut.xcore.tail_p"), ("tail_n", "xdut.xcore.tail_n"),
+                        ("rf_in", "xdut.xcore.xmm.x"), ("rf", "rf")):
+        amplitude = abs(tones.phasor(time, plot[f"v({node})"], LO2, START, STOP))
+        print(f"# 5.2 GHz at {label} ({node}): {1e3 * amplitude:.4f} mV peak")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,64 @@
+"""Figures of the mixer bench: conversion gain, Vce extremes, LO drive and supply power."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from meas import rawfile, tones, vce  # noqa: E402
+
+START, STOP = 20e-9, 120e-9
+RF, LO, IF = 5.22e9, 2.6e9, 20e6
+SOURCE_OHMS, LOAD_OHMS = 50.0, 2000.0
+
+
+def conversion_gain_db(plot):
+    """Transducer gain: IF power in the load over the power available from the RF generator."""
+    time = plot["time"]
+    if_amplitude = abs(tones.phasor(time, plot["v(if_p)"] - plot["v(if_n)"], IF, START, STOP))
+    emf_amplitude = abs(tones.phasor(time, plot["v(xrf.emf)"], RF, START, STOP))
+    if emf_amplitude == 0:
+        raise ValueError("the RF generator is off")
+    power_ratio = (if_amplitude ** 2 / (2 * LOAD_OHMS)) / (emf_amplitude ** 2 / (8 * SOURCE_OHMS))
+    return 10 * math.log10(power_ratio), if_amplitude
+
+
+def lo_amplitudes_mv(plot):
+    time = plot["time"]
+    result = {}
+    for quad, (plus, minus) in {"i": ("xdut.lo_i_p", "xdut.lo_i_n"), "q": ("xdut.lo_q_p", "xdut.lo_q_n")}.items():
+        difference = plot[f"v({plus})"] - plot[f"v({minus})"]
+        result[quad] = 1e3 * abs(tones.phasor(time, difference, LO, START, STOP))
+    return result
+
+
+def supply_power_mw(plot, vdd):
+    # the vdd source's branch current is negative while it delivers power
+    return -1e3 * vdd * tones.mean(plot["time"], plot["i(vdd)"], START, STOP)
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    plot = rawfile.read_one(folder / "mixer.raw", "tran")
+
+    gain, if_amplitude = conversion_gain_db(plot)
+    print(f"cg_db = {gain:.4f}")
+    print(f"if_amplitude_mv = {1e3 * if_amplitude:.4f}")
+
+    lo = lo_amplitudes_mv(plot)
+    print(f"lo_min_mv = {min(lo.values()):.3f}")
+    print(f"# LO peak at the bottom quad (I) {lo['i']:.2f} mV, top quad (Q) {lo['q']:.2f} mV")
+
+    print(f"power_mw = {supply_power_mw(plot, vdd):.4f}")
+
+    instances = vce.devices(folder / "run.sp", Path.cwd())
+    print(f"# {len(instances)} npn13G2 devices in the Vce figures")
+    for line in vce.report(vce.extremes(plot, instances, START, STOP)):
+        print(line)
+
+
+if __name__ == "__main__":
+    main()

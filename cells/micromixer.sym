@@ -1,0 +1,30 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -100 -20 100 -20 {}
+L 4 100 -20 100 80 {}
+L 4 100 80 -100 80 {}
+L 4 -100 80 -100 -20 {}
+L 4 -120 10 -100 10 {}
+B 5 -122.5 7.5 -117.5 12.5 {name=rf_in dir=inout}
+T {rf_in} -95 4 0 0 0.2 0.2 {}
+L 4 100 10 120 10 {}
+B 5 117.5 7.5 122.5 12.5 {name=out_p dir=inout}
+T {out_p} 95 4 0 1 0.2 0.2 {}
+L 4 100 30 120 30 {}
+B 5 117.5 27.5 122.5 32.5 {name=out_n dir=inout}
+T {out_n} 95 24 0 1 0.2 0.2 {}
+L 4 -60 80 -60 100 {}
+B 5 -62.5 97.5 -57.5 102.5 {name=vb_cb dir=inout}
+T {vb_cb} -64 64 0 0 0.2 0.2 {}
+L 4 -20 80 -20 100 {}
+B 5 -22.5 97.5 -17.5 102.5 {name=vss dir=inout}
+T {vss} -24 64 0 0 0.2 0.2 {}
+T {@symname} -40 30.0 0 0 0.3 0.3 {}
+T {@name} 105 -35 0 0 0.2 0.2 {}
