@@ -5,7 +5,7 @@ Impari noise bench: DSB noise figure at 5.22 GHz to 20 MHz, an estimate from .no
 *   RF stage. .noise at 5.22 GHz at the core output with the LO frozen fully switched (45 degrees,
 *   both quads at A/sqrt(2)). The micromixer's noise current and the signal current share one path
 *   into the switches, so F_rf is (source + micromixer + shunt inductor loss) / source there.
-*   IF side. .noise at 20 MHz at if_p - if_n with the LO frozen at 16 phases of one LO period.
+*   IF side. .noise at 20 MHz at if_p - if_n with the LO frozen at 32 phases of one LO period.
 *   For white sources the time-averaged output noise of a switched circuit is the mean of its
 *   frozen-phase densities, so every device but the source and the RF stage is averaged.
 *   Gain. G_v = |V_if(20 MHz)| / |V_emf(5.22 GHz)| from a transient with both tones on, which also
@@ -47,8 +47,10 @@ set appendwrite
 save v(if_p) v(if_n) v(xrf.emf) v(xdut.lo_i_p) v(xdut.lo_i_n) v(xdut.lo_q_p) v(xdut.lo_q_n)
 tran 2p 120n 0 2p
 write noise_tran.raw
-meas tran lo_i_pp pp v(xdut.lo_i_p,xdut.lo_i_n) from=20n to=120n
-meas tran lo_q_pp pp v(xdut.lo_q_p,xdut.lo_q_n) from=20n to=120n
+let lo_i = v(xdut.lo_i_p) - v(xdut.lo_i_n)
+let lo_q = v(xdut.lo_q_p) - v(xdut.lo_q_n)
+meas tran lo_i_pp pp lo_i from=20n to=120n
+meas tran lo_q_pp pp lo_q from=20n to=120n
 set lo_i_pp = "$&lo_i_pp"
 set lo_q_pp = "$&lo_q_pp"
 save all
@@ -74,9 +76,10 @@ alter ii_qn dc = -cur_q
 noise v(xdut.core_p,xdut.core_n) v.xrf.vemf lin 1 5.22e9 5.22e9 1
 write noise_rf.raw
 
-* IF side, LO frozen at 16 phases of one period
-foreach phase 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let theta = 2 * pi * $phase / 16
+* IF side, LO frozen at 32 phases of one period
+set phase = 0
+repeat 32
+  let theta = 2 * pi * $phase / 32
   let cur_i = $lo_i_pp / 2 * cos(theta) / (2 * $r_i)
   let cur_q = $lo_q_pp / 2 * sin(theta) / (2 * $r_q)
   alter ii_ip dc = cur_i
@@ -87,6 +90,8 @@ foreach phase 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   write noise_phase.raw v(xdut.lo_i_p) v(xdut.lo_i_n) v(xdut.lo_q_p) v(xdut.lo_q_n)
   noise v(if_p,if_n) v.xrf.vemf lin 1 20e6 20e6 1
   write noise_if.raw
+  let next = $phase + 1
+  set phase = "$&next"
 end
 
 echo "note: noise is an estimate from .noise with the LO frozen, ngspice has no periodic noise analysis"

@@ -81,7 +81,11 @@ def _read_plot(blob, position, path):
             count = _count(header, "no. variables", path)
             for _ in range(count):
                 line, position = _header_line(blob, position, path)
-                fields = line.split()
+                # ngspice separates the fields with tabs, and noise vector names can hold spaces
+                if "\t" in line:
+                    fields = [field.strip() for field in line.strip().split("\t")]
+                else:
+                    fields = line.split()
                 if len(fields) < 3:
                     raise RawError(f"{path}: garbled variable line {line!r}")
                 names.append(fields[1].lower())

@@ -1,0 +1,76 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was entered, by reviewers who had only the specification and the plan and worked concrete cases through it by hand. A second reading of the plan later added one more case. Every case below changed the design or its benches. The last column names the run that shows the fix, and says plainly where that run does not exist yet.
+
+Figures are from the schematic (xschem leaf cells with estimated wire loads) unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - 1
+     - 2LO leakage. Both bottom-quad tails carry about 41 mV of rectified LO at 5.2 GHz in common mode, and Q2's base is the RF input node, so its base-collector capacitance carried the ripple straight to the pin.
+     - serious
+     - Q2 got a common-base cascode Q12 (four units, base on vb_cb), so both micromixer outputs are common-base. The vb_cb MIM sits in the micromixer cell beside Q11 and Q12.
+     - Leakage bench at typical: -72.3 dBm with the cascode and -61.0 dBm with Q12 removed in a scratch copy of the netlist (no mismatch); 0.076 mV against 0.278 mV of 5.2 GHz at the RF input node, 41 mV at both tails. The row runs 16 mismatch samples, worst -72.0 dBm.
+   * - 2
+     - Vce over 1.5 V on npn13G2 whose collectors face vdd-referenced nodes (the sink feeding the PMOS mirror diode, the vcm_ref sink, the CMFB tail, the level-shift sinks).
+     - serious
+     - Series rppd drops above every such collector: 10 kOhm on the PMOS-diode sink, 12.5 kOhm on the vcm_ref sink, 21 kOhm on each level-shift sink. The CMFB tail sits under 0.39 V of pair emitter resistance plus 0.26 V of its own degeneration, 0.65 V of drop in all, rather than the planned 0.55 V of tail degeneration alone, because vb_n is too low for that.
+     - Mixer bench at 3.45 V at all three corners, Vce over every npn13G2 of impari found from the netlist, extreme device printed.
+   * - 3
+     - Vce floor at fast_hot for the bottom quad, Q11 and Q12, with tap drops 9% low at bcs and the tails riding up with the LO.
+     - serious
+     - dVb 0.52 V, dVa raised to 0.46 V (the plan's 0.42 V left Q11 and Q12 at 0.348 V in a core run at fast_hot), LO held near 225 mV at the bases.
+     - Mixer bench at fast_hot with the per-group Vce table in its log.
+   * - 4
+     - Dummy npn13G2 units in the layout extract as devices that sit outside the Vce window or fail LVS.
+     - serious
+     - No dummies in the core. Open until the core is drawn.
+     - Not run yet. LVS of the core and the mixer bench on the extracted core will cover it.
+   * - 5
+     - model_agreement cannot fail if the model's gain is fitted to the mixer's conversion gain.
+     - serious
+     - g_c composed from block runs, never from the mixer's gain. Open until the model exists.
+     - Not run yet. A planted fault that normalises the switching function twice must fail model_agreement.
+   * - 6
+     - Model parameters at slow_cold and fast_hot had no source run, and a stale cache could leak between benches.
+     - moderate
+     - The model command will run its own decks at its own corner and seed and write only in its run folder. Open until the model exists.
+     - Not run yet.
+   * - 7
+     - A single injection at the high-impedance PMOS gate line reads the CMFB loop gain about 10 dB and tens of degrees wrong.
+     - moderate
+     - Tian's method: a 0 V probe source in the gate line and a 0 A shunt source from the bench, two .ac runs, no change to the loop or its DC point.
+     - cmfb bench at every corner. The phase-margin script is tested on a two-pole gm-C loop with a known 60 degree margin, which it reads as 60.00 degrees, and on a single-injection reading that comes out wrong.
+   * - 8
+     - A replica holding one RE drop would run the micromixer 24% low.
+     - moderate
+     - The vb_cb replica stacks two unit diodes and two unit RE, as Q11 over Q1, at 125 uA.
+     - Operating point of core and bias at typical: 122 uA in each Q11, Q1 and Q2 unit (0.49 mA per side).
+   * - 9
+     - A CI run holds 41 to 48 whole-mixer transients, not 30.
+     - moderate
+     - Budget rewritten. The measured CPU time of one mixer transient is in the README.
+     - README, CPU time of the mixer bench at typical.
+   * - 10
+     - The IF pair had only 0.52 V of Vce at fast_hot, and IIP3 fits could read a clipped or unsettled run.
+     - moderate
+     - A level shift (5.1 kOhm rppd and a 50 uA sink) sits before the IF bases, for 0.83 to 1.12 V of pair Vce. The fit settings belong to the model, which is open.
+     - Mixer bench Vce table. The two-tone runs at -45, -40 and -35 dBm come with the model.
+   * - 11
+     - The polyphase filter's input is not 100 Ohm, so the planned 100 Ohm sections overdrive the quads.
+     - moderate
+     - 75 Ohm sections, 224 to 228 mV at the quad bases at every corner.
+     - lo_min_mv of the mixer bench at every corner.
+   * - 12
+     - The CMFB loop was checked with a purely differential load. A next stage with 2 pF from each pin to vss lowers the output common-mode pole and could cost tens of degrees of margin.
+     - moderate
+     - The cmfb bench runs both loads, 2 kOhm and 1 pF across the pins and the same plus 2 pF from each pin to vss, and reports the lower margin.
+     - cmfb bench at every corner: 75.9 degrees with the common-mode load against 84.1 degrees without it, at typical.
