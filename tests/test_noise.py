@@ -13,8 +13,8 @@ SOURCE_27C = 4 * 1.380649e-23 * 300.15 * 50
 
 # known answers from ngspice: 50 Ohm source into a 50 Ohm stage, noiseless or not
 
-def test_noiseless_stage_is_0_db():
-    powers = noise.group(noise.read_noise_plots(CASES / "quiet.raw")[0])
+def test_noiseless_stage_is_0_db(noise_raw):
+    powers = noise.group(noise.read_noise_plots(noise_raw / "quiet.raw")[0])
     assert list(powers) == ["rsource"]
 
     # ngspice leaves a noisy=0 device out of the plot
@@ -23,24 +23,24 @@ def test_noiseless_stage_is_0_db():
     assert noise.to_db(noise.dsb_noise_factor(1.0, 0.0, 3.0, 27)) == pytest.approx(0.0, abs=1e-12)
 
 
-def test_stage_not_found_fails():
-    powers = noise.group(noise.read_noise_plots(CASES / "quiet.raw")[0])
+def test_stage_not_found_fails(noise_raw):
+    powers = noise.group(noise.read_noise_plots(noise_raw / "quiet.raw")[0])
     with pytest.raises(noise.NoiseError):
         noise.rf_noise_factor(powers, "rsource", ["rstage"])
     with pytest.raises(noise.NoiseError):
         noise.rf_noise_factor(powers, "rgenerator", ["rsource"])
 
 
-def test_matched_resistor_stage_is_3_db():
-    powers = noise.group(noise.read_noise_plots(CASES / "divider.raw")[0])
+def test_matched_resistor_stage_is_3_db(noise_raw):
+    powers = noise.group(noise.read_noise_plots(noise_raw / "divider.raw")[0])
     factor = noise.rf_noise_factor(powers, "rsource", ["rstage"])
     assert factor == pytest.approx(2.0, rel=1e-9)
     assert noise.to_db(factor) == pytest.approx(3.0103, abs=1e-4)
 
 
-def test_source_noise_is_4ktr_at_27c():
+def test_source_noise_is_4ktr_at_27c(noise_raw):
     # the divider halves the source's noise voltage at the output
-    powers = noise.group(noise.read_noise_plots(CASES / "divider.raw")[0])
+    powers = noise.group(noise.read_noise_plots(noise_raw / "divider.raw")[0])
     assert powers["rsource"] == pytest.approx(SOURCE_27C / 4, rel=1e-4)
     assert noise.source_density(27) == pytest.approx(SOURCE_27C, rel=1e-12)
 
@@ -64,7 +64,7 @@ def test_gain_is_a_voltage_ratio():
 # kit device names, parts dropped, device and its substrate resistor grouped
 
 def test_device_totals_and_grouping():
-    phases = noise.read_noise_plots(CASES / "two_phases.raw")
+    phases = noise.read_noise_plots(CASES / "two_phases.txt")
     assert len(phases) == 2
     assert set(phases[0]) == {"xdut.xload.xrl.nr1", "xdut.xqi.xqa1.qnpn13g2", "xdut.xqi.xqa1.rsub"}
     assert phases[0]["xdut.xqi.xqa1.qnpn13g2"] == pytest.approx(5e-9)
@@ -74,13 +74,13 @@ def test_device_totals_and_grouping():
 
 
 def test_names_with_spaces_read_whole():
-    plot = rawfile.read_one(CASES / "two_phases.raw")
+    plot = rawfile.read_one(CASES / "two_phases.txt")
     assert "onoise_n.xdut.xload.xrl.nr1_body thermal noise" in plot.names
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_phase_average_either_order(order):
-    phases = [noise.group(densities) for densities in noise.read_noise_plots(CASES / "two_phases.raw")]
+    phases = [noise.group(densities) for densities in noise.read_noise_plots(CASES / "two_phases.txt")]
     average = noise.phase_average(phases[::order])
     assert average["xdut.xqi.xqa1"] == pytest.approx((25e-18 + 0.09e-18 + 0.09e-18) / 2)
     assert average["xdut.xload.xrl"] == pytest.approx(1e-18)
@@ -104,7 +104,7 @@ def test_phases_with_other_devices_fail():
 
 # bad inputs
 
-@pytest.mark.parametrize("name", ["missing.raw", "empty.raw", "garbled.raw"])
+@pytest.mark.parametrize("name", ["missing.txt", "empty.txt", "garbled.txt"])
 def test_bad_file_fails(name):
     with pytest.raises((noise.NoiseError, rawfile.RawError)):
         noise.read_noise_plots(CASES / name)
@@ -112,12 +112,12 @@ def test_bad_file_fails(name):
 
 def test_lost_device_fails():
     with pytest.raises(noise.NoiseError):
-        noise.read_noise_plots(CASES / "lost_device.raw")
+        noise.read_noise_plots(CASES / "lost_device.txt")
 
 
-def test_no_noise_plot_fails():
+def test_no_noise_plot_fails(tiny_raw):
     with pytest.raises(noise.NoiseError):
-        noise.read_noise_plots(Path(__file__).parent / "cases" / "raw" / "tran_ascii.ngspice")
+        noise.read_noise_plots(tiny_raw / "tran_ascii.ngspice")
 
 
 @pytest.mark.parametrize("arguments", [(0.9, 0.0, 1.0, 27), (1.0, -1e-18, 1.0, 27),

@@ -13,3 +13,15 @@ A beta helper on the bias mirror would have put the reference transistor's Vce a
 ## Q11 and Q12 close to the Vce floor at fast_hot
 
 With the planned dVa of 0.42 V, Q11 and Q12 bottomed at 0.348 V at fast_hot (core with the real bias and LO path, 3.45 V, bcs passives). The tap drop is iref times rppd, so it is 9% low at bcs and the quad's larger Vbe at 250 uA eats the rest. RA was raised from 3.36 to 3.68 kOhm for a dVa of 0.46 V.
+
+## CMFB loop gain read from half the loop
+
+The first ifamp had its Miller capacitors on the error amplifier's side of the loop-gain probe. The path from the error amplifier through those capacitors to the outputs and back through the sense resistors then closed without crossing the break, so Tian's method saw only part of the feedback and read a 658 MHz crossover. The capacitors now hang on the PMOS gate side of the probe, and the crossover reads 35 MHz at typical.
+
+## IF tail current 18% low
+
+The IF tail units over 600 Ohm, scaled from the 100 uA reference over 3 kOhm, ran at 0.41 mA rather than 0.5 mA, because a unit's Vbe at 0.5 mA is about 40 mV above the reference's at 100 uA and that comes off the degeneration drop. The tail resistors are 470 Ohm, and the 0.3 mA CMFB tail uses 850 Ohm.
+
+## PMOS loads too narrow for the error amplifier's headroom
+
+A 100/0.6 um sg13_hv_pmos needed 1.25 V of Vsg at 1 mA, which would have left the CMFB error pair with 0.4 V of Vce. The loads were widened to 300/0.6 um, for about 0.95 V of Vsg.
