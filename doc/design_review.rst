@@ -23,12 +23,12 @@ Figures are from the schematic (xschem leaf cells with estimated wire loads) unl
      - Vce over 1.5 V on npn13G2 whose collectors face vdd-referenced nodes (the sink feeding the PMOS mirror diode, the vcm_ref sink, the CMFB tail, the level-shift sinks).
      - serious
      - Series rppd drops above every such collector: 10 kOhm on the PMOS-diode sink, 12.5 kOhm on the vcm_ref sink, 21 kOhm on each level-shift sink. The CMFB tail sits under 0.39 V of pair emitter resistance plus 0.26 V of its own degeneration, 0.65 V of drop in all, rather than the planned 0.55 V of tail degeneration alone, because vb_n is too low for that.
-     - Mixer bench at 3.45 V at all three corners, Vce over every npn13G2 of impari found from the netlist, extreme device printed.
+     - Mixer bench at 3.45 V at all three corners, Vce over all 42 npn13G2 of impari found from the netlist, extreme device printed: 1.196 V at typical and 1.389 V at fast_hot (both the CMFB tail xdut.xif.xqat), 1.100 V at slow_cold (the IF pair unit xdut.xif.xq1_n).
    * - 3
      - Vce floor at fast_hot for the bottom quad, Q11 and Q12, with tap drops 9% low at bcs and the tails riding up with the LO.
      - serious
      - dVb 0.52 V, dVa raised to 0.46 V (the plan's 0.42 V left Q11 and Q12 at 0.348 V in a core run at fast_hot), LO held near 225 mV at the bases.
-     - Mixer bench at fast_hot with the per-group Vce table in its log.
+     - Mixer bench at fast_hot with the per-group Vce table in its log. Lowest per group: bottom quad 0.370 V, Q11 and Q12 0.375 V, CMFB error pair 0.615 V, everything else above 0.72 V.
    * - 4
      - Dummy npn13G2 units in the layout extract as devices that sit outside the Vce window or fail LVS.
      - serious
@@ -73,4 +73,4 @@ Figures are from the schematic (xschem leaf cells with estimated wire loads) unl
      - The CMFB loop was checked with a purely differential load. A next stage with 2 pF from each pin to vss lowers the output common-mode pole and could cost tens of degrees of margin.
      - moderate
      - The cmfb bench runs both loads, 2 kOhm and 1 pF across the pins and the same plus 2 pF from each pin to vss, and reports the lower margin.
-     - cmfb bench at every corner: 75.9 degrees with the common-mode load against 84.1 degrees without it, at typical.
+     - cmfb bench at every corner, and the project's own row cmfb_margin_cm_load: 75.9 degrees with the common-mode load against 84.1 degrees without it, at typical. The cmfb_step bench steps vcm_ref by 10 mV under both loads, with 0.01 and 0.03% overshoot at typical.

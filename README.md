@@ -33,7 +33,7 @@ All figures below come from one run of `signoff run signoff/impari.toml` on 2026
 | Model against transistor gain (dB) | at most 1 | not built | | | model |
 | IIP2 on the model (dBm) | at least 20 (stretch) | not built | | | model |
 
-After a run, build/signoff/impari/spec/values.csv holds every corner and sample.
+The CMFB margin is the lower of two IF loads, 2 kOhm and 1 pF across the pins alone and with 2 pF more from each pin to vss, and the project keeps the second as a row of its own (cmfb_margin_cm_load). After a run, build/signoff/impari/spec/values.csv holds every corner and sample.
 
 Every row of the specification that is not met yet, and every part not built yet, is in signoff/pending, which CI prints. Today that is the Verilog-A model (iip3, model_agreement, iip2), the core layout and its extracted re-runs, the datasheet, the planted faults and the corner crossings.
 
@@ -70,7 +70,8 @@ Every bench feeds the RF from a 50 Ohm generator with the off-chip shunt inducto
 | leakage | transient, RF tone off | p2lo_dbm, and the 5.2 GHz amplitude at both tails and the RF input node in the log |
 | supply | .ac, ripple on vdd, LO held | psrr_1mhz_db, psrr_20mhz_db |
 | match | .ac, 5.0 to 5.4 GHz in 10 MHz steps, LO held | s11_max_db |
-| cmfb | .ac loop gain by Tian's method at the PMOS gate line, both IF loads | phase_margin_deg |
+| cmfb | .ac loop gain by Tian's method at the PMOS gate line, both IF loads | phase_margin_deg (the lower), phase_margin_cmload_deg |
+| cmfb_step | transient, 10 mV step on vcm_ref, both IF loads | step and overshoot of the output common mode, a cross-check with no row |
 | noise | .noise with the LO frozen, plus one transient for the gain | nf_dsb_db |
 
 The LO is held in one switching state by turning its generator off and injecting 50 uA into each base line through its 3 kOhm bias resistor, which puts 300 mV across each quad. Conversion gain is the transducer gain, the IF power in the 2 kOhm load over the power available from the RF generator, which in voltages is 20 log(V_if / V_emf) - 10 dB. The Vce figures cover every npn13G2 of impari, found by flattening the run's own netlist, and the log names the extreme device and gives the range of every device group.
