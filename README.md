@@ -85,3 +85,7 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 ## Design notes
 
 The micromixer sets its input resistance with 56 Ohm of rppd degeneration on each half (four unit transistors of 223 Ohm each), and its bias comes from a replica stack in the bias cell, so its current does not depend on the supply. Both micromixer outputs are common-base (Q11 and the cascode Q12 over the mirror Q2), which keeps the rectified LO on the quad tails away from the RF input node. The tap resistors above the replica set the quads' headroom (dVa 0.46 V, dVb 0.52 V), and every npn13G2 whose collector faces a vdd-referenced node has a series rppd drop. The design review of the plan and what covers each of its cases is in doc/design_review.rst, and the failures met while designing are in doc/failures.md.
+
+## Known limits
+
+Every figure is from the schematic. The core has not been drawn, so the rows that the specification holds on the extracted core (conversion gain, 2LO leakage, S11) still have to be met again after extraction. The bias block takes its current from the bench and has no start-up state of its own. The noise figure counts the fundamental sidebands of the 2LO switching only. The kit's VBIC model prints one "temperature limiting function received NaN" warning while ngspice finds the operating point of the whole mixer, and the run goes on; its cause has not been traced.
