@@ -62,7 +62,7 @@ Figures are from the schematic (xschem leaf cells with estimated wire loads) unl
    * - 10
      - The IF pair had only 0.52 V of Vce at fast_hot, and IIP3 fits could read a clipped or unsettled run.
      - moderate
-     - A level shift (5.1 kOhm rppd and a 50 uA sink) sits before the IF bases, for 0.83 to 1.12 V of pair Vce. The fit settings belong to the model, which is open.
+     - A level shift (5.1 kOhm rppd and a 50 uA sink) sits before the IF bases, for 0.83 to 1.12 V of pair Vce. The IF tail spreads 0.71 V over the corners (0.60 to 1.31 V), which cannot fit the planned 0.7 to 1.35 V window, so it is centred between the hard limits instead. The fit settings belong to the model, which is open.
      - Mixer bench Vce table. The two-tone runs at -45, -40 and -35 dBm come with the model.
    * - 11
      - The polyphase filter's input is not 100 Ohm, so the planned 100 Ohm sections overdrive the quads.

@@ -71,7 +71,7 @@ Every bench feeds the RF from a 50 Ohm generator with the off-chip shunt inducto
 | supply | .ac, ripple on vdd, LO held | psrr_1mhz_db, psrr_20mhz_db |
 | match | .ac, 5.0 to 5.4 GHz in 10 MHz steps, LO held | s11_max_db |
 | cmfb | .ac loop gain by Tian's method at the PMOS gate line, both IF loads | phase_margin_deg (the lower), phase_margin_cmload_deg |
-| cmfb_step | transient, 10 mV step on vcm_ref, both IF loads | step and overshoot of the output common mode, a cross-check with no row |
+| cmfb_step | transient, 10 mV step on vcm_ref, both IF loads | step and overshoot of the output common mode, a cross-check with no row, so a whole run skips it (run it with `signoff sim signoff/impari.toml cmfb_step --corner typical`; 0.01% and 0.03% overshoot at typical) |
 | noise | .noise with the LO frozen, plus one transient for the gain | nf_dsb_db |
 
 The LO is held in one switching state by turning its generator off and injecting 50 uA into each base line through its 3 kOhm bias resistor, which puts 300 mV across each quad. Conversion gain is the transducer gain, the IF power in the 2 kOhm load over the power available from the RF generator, which in voltages is 20 log(V_if / V_emf) - 10 dB. The Vce figures cover every npn13G2 of impari, found by flattening the run's own netlist, and the log names the extreme device and gives the range of every device group.
