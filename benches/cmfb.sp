@@ -12,11 +12,7 @@ xlo lo_p lo_n lo_drive on=0
 
 xdut rf lo_p lo_n out_p out_n iref vdd 0 impari
 
-* LO held in one switching state, as in the supply bench
-iip 0 xdut.lo_i_p dc 50u
-iin xdut.lo_i_n 0 dc 50u
-iqp 0 xdut.lo_q_p dc 50u
-iqn xdut.lo_q_n 0 dc 50u
+.include benches/lo_hold.spice
 
 * receiver input, plus a common-mode load that is switched in for the second case
 rload out_p out_n 2k

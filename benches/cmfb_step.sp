@@ -12,10 +12,7 @@ xlo lo_p lo_n lo_drive on=0
 
 xdut rf lo_p lo_n out_p out_n iref vdd 0 impari
 
-iip 0 xdut.lo_i_p dc 50u
-iin xdut.lo_i_n 0 dc 50u
-iqp 0 xdut.lo_q_p dc 50u
-iqn xdut.lo_q_n 0 dc 50u
+.include benches/lo_hold.spice
 
 * 1.2 uA into vcm_ref at 20 ns, a step of about 10 mV across its 8.5 kOhm, which the output common mode follows
 istep 0 xdut.vcm_ref dc 0 pulse(0 1.2u 20n 1n 1n 1 2)

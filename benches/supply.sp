@@ -12,11 +12,7 @@ xlo lo_p lo_n lo_drive on=0
 
 xdut rf lo_p lo_n if_p if_n iref vdd 0 impari
 
-* LO held: 50 uA into each base line over its 3 kOhm bias resistor, 0.3 V across each quad
-iip 0 xdut.lo_i_p dc 50u
-iin xdut.lo_i_n 0 dc 50u
-iqp 0 xdut.lo_q_p dc 50u
-iqn xdut.lo_q_n 0 dc 50u
+.include benches/lo_hold.spice
 
 rload if_p if_n 2k
 cload if_p if_n 1p

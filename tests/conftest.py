@@ -11,19 +11,25 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 CASES = Path(__file__).parent / "cases"
 
 
-def run_deck(folder, deck, outputs):
+def run_deck(folder, deck, outputs, timeout=120):
     """Run 'ngspice -b' on a copy of deck in folder and check that it wrote outputs."""
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH; it makes the raw files these tests read")
     shutil.copy(deck, folder)
     (folder / ".spiceinit").write_text("set num_threads=1\n")
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=120)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=timeout)
     log = result.stdout + result.stderr
     assert result.returncode == 0, log
     assert not re.search(r"^\s*error", log, re.I | re.M), log
     for name in outputs:
         assert (folder / name).is_file(), f"ngspice wrote no {name}\n{log}"
     return folder
+
+
+@pytest.fixture(scope="session")
+def ngspice_run():
+    """run_deck, for test modules that make raw files of their own."""
+    return run_deck
 
 
 @pytest.fixture(scope="session")

@@ -29,15 +29,9 @@ def expected_loop_gain(freq, c2_scale=1.0):
 
 
 @pytest.fixture(scope="module")
-def runs(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("loopgain")
-    shutil.copy(DECK, folder)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    result = subprocess.run(["ngspice", "-b", DECK.name], cwd=folder, capture_output=True, text=True, timeout=300)
-    assert result.returncode == 0, result.stdout + result.stderr
-    for name in ("pm60_vinj", "pm60_iinj", "slow_vinj", "slow_iinj"):
-        assert (folder / f"{name}.raw").is_file(), f"ngspice wrote no {name}.raw"
-    return folder
+def runs(tmp_path_factory, ngspice_run):
+    names = [f"{name}.raw" for name in ("pm60_vinj", "pm60_iinj", "slow_vinj", "slow_iinj")]
+    return ngspice_run(tmp_path_factory.mktemp("loopgain"), DECK, names, timeout=300)
 
 
 def _loop(runs, case="pm60"):
