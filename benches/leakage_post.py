@@ -24,7 +24,7 @@ def main():
     print(f"p2lo_dbm = {tones.dbm(leak, SOURCE_OHMS):.3f}")
 
     for label, node in (("tail_p", "xdut.xcore.tail_p"), ("tail_n", "xdut.xcore.tail_n"),
-                        ("rf_in", "xdut.xcore.xmm.x"), ("rf", "rf")):
+                        ("rf_in", "xdut.xcore.xmm_x"), ("rf", "rf")):
         amplitude = abs(tones.phasor(time, plot[f"v({node})"], LO2, START, STOP))
         print(f"# 5.2 GHz at {label} ({node}): {1e3 * amplitude:.4f} mV peak")
 

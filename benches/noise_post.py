@@ -7,7 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from meas import noise, rawfile, tones  # noqa: E402
+from meas import netlist, noise, rawfile, tones  # noqa: E402
 
 RF_FREQUENCY = 5.22e9
 IF_FREQUENCY = 20e6
@@ -16,11 +16,25 @@ SOURCE = "xrf.rsource"
 RS = 50.0
 
 # The shunt inductor's loss sits at the pin with the source, so it counts with the RF stage.
-RF_STAGE = ["xdut.xcore.xmm", "xrf.rshunt"]
+PIN_LOSS = "xrf.rshunt"
 DUT = "xdut"
+
+# The extracted core is flat, so the micromixer's devices are found by its inner nets
+# (xmm_x, xmm_c2, xmm_e1_1 and so on); on the schematic they sit under xmm itself.
+MICROMIXER = ("xdut.xcore.xmm.", "xdut.xcore.xmm_")
+NOISY_CELLS = ("npn13G2", "rppd")
 
 # frozen phases must reproduce the transient's LO within this fraction
 LO_TOLERANCE = 0.05
+
+
+def rf_stage(deck, root=None):
+    """Instance paths of the RF stage: every noisy micromixer device, and the pin inductor's loss."""
+    stage = [instance.path for cell in NOISY_CELLS for instance in netlist.flatten(deck, cell, root)
+             if instance.path.startswith(MICROMIXER) or any(node.startswith(MICROMIXER) for node in instance.nodes)]
+    if not stage:
+        raise noise.NoiseError(f"{deck}: no micromixer device under {' or '.join(MICROMIXER)}")
+    return stage + [PIN_LOSS]
 
 
 def lo_amplitudes(tran):
@@ -60,11 +74,12 @@ def main():
     gain_v = abs(v_if) / abs(v_emf)
 
     # RF stage at 5.22 GHz
+    stage = rf_stage(folder / "run.sp", Path.cwd())
     rf_plots = noise.read_noise_plots(folder / "noise_rf.raw")
     if len(rf_plots) != 1:
         raise noise.NoiseError(f"noise_rf.raw holds {len(rf_plots)} noise plots, not 1")
     rf_powers = noise.group(rf_plots[0])
-    f_rf = noise.rf_noise_factor(rf_powers, SOURCE, RF_STAGE)
+    f_rf = noise.rf_noise_factor(rf_powers, SOURCE, stage)
 
     # The simulated source must be the 50 Ohm at the bench temperature, or the sum below is off.
     source_at_emf = rf_powers[SOURCE] / _emf_gain_squared(folder / "noise_rf.raw")
@@ -78,7 +93,7 @@ def main():
     check_phases(folder / "noise_phase.raw", amplitude_i, amplitude_q, len(phases))
     average = noise.phase_average(phases)
     if_side = {name: power for name, power in average.items()
-               if name.startswith(DUT + ".") and not noise.select({name: power}, RF_STAGE)[1]}
+               if name.startswith(DUT + ".") and not noise.select({name: power}, stage)[1]}
     if not if_side:
         raise noise.NoiseError("no IF side devices in noise_if.raw")
     n_if = sum(if_side.values())
@@ -94,7 +109,7 @@ def main():
     print(f"lo_frozen_mv = {1e3 * min(amplitude_i, amplitude_q):.1f}")
     print(f"breakdown at {RF_FREQUENCY / 1e9:.2f} GHz, share of RF stage output noise:")
     rf_group = {name: power for name, power in rf_powers.items()
-                if name == SOURCE or noise.select({name: power}, RF_STAGE)[1]}
+                if name == SOURCE or noise.select({name: power}, stage)[1]}
     rf_total = sum(rf_group.values())
     rf_blocks = {}
     for name, power in rf_group.items():
@@ -127,6 +142,6 @@ def _emf_gain_squared(path):
 if __name__ == "__main__":
     try:
         main()
-    except (noise.NoiseError, rawfile.RawError, tones.ToneError, KeyError, ValueError) as error:
+    except (noise.NoiseError, netlist.NetlistError, rawfile.RawError, tones.ToneError, KeyError, ValueError) as error:
         print(f"noise_post: {error}", file=sys.stderr)
         sys.exit(1)

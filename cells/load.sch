@@ -15,13 +15,6 @@ C {sg13g2_pr/cap_cmim.sym} 520 0 0 0 {name=CF model=cap_cmim spiceprefix=X m=1 w
 C {lab_pin.sym} 520 -30 0 1 {name=l5 lab=in_p}
 C {lab_pin.sym} 520 30 0 1 {name=l6 lab=in_n}
 T {0.5 pF across, IF pole near 120 MHz} 460 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 780 0 0 0 {name=CW1 model=cparasitic spiceprefix=X C=15e-15}
-C {lab_pin.sym} 780 -30 0 1 {name=l7 lab=in_p}
-C {lab_pin.sym} 780 30 0 1 {name=l8 lab=vss}
-T {output wires} 720 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1040 0 0 0 {name=CW2 model=cparasitic spiceprefix=X C=15e-15}
-C {lab_pin.sym} 1040 -30 0 1 {name=l9 lab=in_n}
-C {lab_pin.sym} 1040 30 0 1 {name=l10 lab=vss}
 C {iopin.sym} -300 540 0 1 {name=p1 lab=in_p}
 C {iopin.sym} -300 570 0 1 {name=p2 lab=in_n}
 C {iopin.sym} -300 600 0 1 {name=p3 lab=vdd}

@@ -4,10 +4,13 @@ K {}
 V {}
 S {}
 E {}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CBLK model=cap_cmim spiceprefix=X m=1 w=36.5e-6 l=36.5e-6}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CBLK_1 model=cap_cmim spiceprefix=X m=1 w=25.8e-6 l=25.8e-6}
 C {lab_pin.sym} 0 -30 0 1 {name=l1 lab=rf_in}
 C {lab_pin.sym} 0 30 0 1 {name=l2 lab=x}
-T {DC block, 2 pF, 15 Ohm at 5.2 GHz, absorbed by the pin inductor} -60 50 0 0 0.2 0.2 {}
+T {DC block, 2 pF as two plates, 15 Ohm at 5.2 GHz, absorbed by the pin inductor} -60 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1560 720 0 0 {name=CBLK_2 model=cap_cmim spiceprefix=X m=1 w=25.8e-6 l=25.8e-6}
+C {lab_pin.sym} 1560 690 0 1 {name=l93 lab=rf_in}
+C {lab_pin.sym} 1560 750 0 1 {name=l94 lab=x}
 C {sg13g2_pr/npn13G2.sym} 260 0 0 0 {name=Q11_1 model=npn13G2 spiceprefix=X Nx=1 }
 C {lab_pin.sym} 280 -30 0 1 {name=l3 lab=out_p}
 C {lab_pin.sym} 240 0 0 0 {name=l4 lab=vb_cb}
@@ -129,24 +132,13 @@ C {lab_pin.sym} 1060 690 0 1 {name=l87 lab=out_n}
 C {lab_pin.sym} 1020 720 0 0 {name=l88 lab=vb_cb}
 C {lab_pin.sym} 1060 750 0 1 {name=l89 lab=c2}
 C {lab_pin.sym} 1060 720 0 1 {name=l90 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1300 720 0 0 {name=CCB model=cap_cmim spiceprefix=X m=1 w=36.5e-6 l=36.5e-6}
+C {sg13g2_pr/cap_cmim.sym} 1300 720 0 0 {name=CCB_1 model=cap_cmim spiceprefix=X m=1 w=25.8e-6 l=25.8e-6}
 C {lab_pin.sym} 1300 690 0 1 {name=l91 lab=vb_cb}
 C {lab_pin.sym} 1300 750 0 1 {name=l92 lab=vss}
-T {RF ground for Q11 and Q12 bases, 2 pF} 1240 770 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1560 720 0 0 {name=CW1 model=cparasitic spiceprefix=X C=20e-15}
-C {lab_pin.sym} 1560 690 0 1 {name=l93 lab=rf_in}
-C {lab_pin.sym} 1560 750 0 1 {name=l94 lab=vss}
-T {pin wire} 1500 770 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1820 720 0 0 {name=CW2 model=cparasitic spiceprefix=X C=10e-15}
-C {lab_pin.sym} 1820 690 0 1 {name=l95 lab=x}
+T {RF ground for Q11 and Q12 bases, 2 pF as two plates} 1240 770 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1820 720 0 0 {name=CCB_2 model=cap_cmim spiceprefix=X m=1 w=25.8e-6 l=25.8e-6}
+C {lab_pin.sym} 1820 690 0 1 {name=l95 lab=vb_cb}
 C {lab_pin.sym} 1820 750 0 1 {name=l96 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 960 0 0 {name=CW3 model=cparasitic spiceprefix=X C=15e-15}
-C {lab_pin.sym} 0 930 0 1 {name=l97 lab=out_p}
-C {lab_pin.sym} 0 990 0 1 {name=l98 lab=vss}
-T {tail wires to the quads} -60 1010 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 260 960 0 0 {name=CW4 model=cparasitic spiceprefix=X C=15e-15}
-C {lab_pin.sym} 260 930 0 1 {name=l99 lab=out_n}
-C {lab_pin.sym} 260 990 0 1 {name=l100 lab=vss}
 C {iopin.sym} -300 1260 0 1 {name=p1 lab=rf_in}
 C {iopin.sym} -300 1290 0 1 {name=p2 lab=out_p}
 C {iopin.sym} -300 1320 0 1 {name=p3 lab=out_n}

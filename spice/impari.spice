@@ -1,7 +1,5 @@
 * Impari: sub-harmonic downconversion mixer, 5.2 GHz RF to IF with a 2.6 GHz LO
 
-.include spice/core.spice
-
 .subckt impari rf lo_p lo_n if_p if_n iref vdd vss
 
 xbias iref vb_cb vb_i vb_q vb_n vcm_ref vdd vss bias

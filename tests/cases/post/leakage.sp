@@ -10,17 +10,14 @@ vrf a b dc 0 sin(0 {rf_amp} 5.22e9)
 vleak pin a dc 0 sin(0 {leak_amp} 5.2e9 0 0 45)
 .ends
 
-.subckt mm in
-rin in x 1k
-rx x 0 1k
-.ends
-
+* flat, as the extracted core is
 .subckt core rf
 rtp rf tail_p 1k
 rtpg tail_p 0 1k
 rtn rf tail_n 2k
 rtng tail_n 0 1k
-xmm rf mm
+rin rf xmm_x 1k
+rx xmm_x 0 1k
 .ends
 
 .subckt dut rf
@@ -30,7 +27,7 @@ xcore rf core
 xrf rf gen
 xdut rf dut
 
-.save v(rf) v(xrf.emf) v(xdut.xcore.xmm.x) v(xdut.xcore.tail_p) v(xdut.xcore.tail_n)
+.save v(rf) v(xrf.emf) v(xdut.xcore.xmm_x) v(xdut.xcore.tail_p) v(xdut.xcore.tail_n)
 
 .control
 tran 2p 120n 0 2p

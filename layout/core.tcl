@@ -1,0 +1,459 @@
+# Impari core layout: micromixer, quad I, quad Q and load (run by make layout)
+#
+# Every device terminal is lifted to a short Metal3 stub, nets run as Metal4 trunks
+# along each row band and as Metal5 risers beside the array, so no wire crosses
+# another on its own layer. Units right of the core's axis have mirrored wiring.
+
+set out [lindex $argv end]
+
+# kit cells
+gds readonly true
+gds read $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
+load core -quiet
+units microns
+
+# unit npn13G2 cell of the kit, measured from its emitter centre
+set unit_left  -3.35
+set unit_right  3.35
+set unit_bottom -3.33
+set unit_top    3.78
+set collector_y 1.13
+set base_y     -1.14
+set bar_half    0.9
+
+# grid
+set gap_x 1.3
+set gap_y 2.0
+set pitch_x [expr {$unit_right - $unit_left + $gap_x}]
+set pitch_y [expr {$unit_top - $unit_bottom + $gap_y}]
+set lift_x  [expr {$pitch_x / 2 - 1.8}]
+set pad     0.5
+set trunk_w 0.5
+set track   1.0
+set riser_w 1.0
+set riser_pitch 2.0
+set columns 8
+set axis [expr {($columns - 1) * $pitch_x / 2}]
+
+# rppd units
+set re_w 2.0
+set re_l 1.45
+set rl_l 9.75
+set head 0.19
+
+# cap_cmim units; 2 pF comes as two parallel 25.8 um plates (the generator stops at 30 um)
+set cblk_side 25.8
+set cf_side 18.3
+set plate_margin 0.6
+
+proc column_x {col} { return [expr {$col * $::pitch_x}] }
+proc mirrored {x} { return [expr {$x > $::axis}] }
+
+proc rect {layer x0 y0 x1 y1} {
+    box [format %.3fum $x0] [format %.3fum $y0] [format %.3fum $x1] [format %.3fum $y1]
+    paint $layer
+}
+
+proc square {layer x y size} {
+    set h [expr {$size / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# via stack between two metals, with a landing pad on every level
+set metals {metal1 metal2 metal3 metal4 metal5}
+proc stack {x y from to} {
+    for {set level $from} {$level <= $to} {incr level} {
+        square [lindex $::metals [expr {$level - 1}]] $x $y $::pad
+    }
+    for {set level $from} {$level < $to} {incr level} {
+        square via$level $x $y 0.26
+    }
+}
+
+# Metal3 stub from a lifted pin to a trunk, with the via onto the trunk
+proc stub {x y0 y1} {
+    set h [expr {$::pad / 2}]
+    rect metal3 [expr {$x - $h}] [expr {min($y0, $y1)}] [expr {$x + $h}] [expr {max($y0, $y1)}]
+    stack $x $y1 3 4
+}
+
+# ------------------------------------------------------------------
+# nets: Metal4 trunks in row bands, Metal5 risers beside the array
+# ------------------------------------------------------------------
+
+array set trunk_y {}
+array set trunk_span {}
+array set riser_x {}
+array set riser_span {}
+
+proc trunk {band net y} { set ::trunk_y($band,$net) $y }
+
+proc reach {key x} {
+    if {[info exists ::trunk_span($key)]} {
+        lassign $::trunk_span($key) x0 x1
+        set ::trunk_span($key) [list [expr {min($x0, $x)}] [expr {max($x1, $x)}]]
+    } else {
+        set ::trunk_span($key) [list $x $x]
+    }
+}
+
+# pin at (x, y) joins the net's trunk in the band
+proc join_trunk {band net x y} {
+    set ty $::trunk_y($band,$net)
+    stub $x $y $ty
+    reach $band,$net $x
+}
+
+# the net's riser meets its trunk in the band
+proc riser_tap {band net} {
+    set x $::riser_x($net)
+    set y $::trunk_y($band,$net)
+    reach $band,$net $x
+    square via4 $x $y 0.26
+    riser_reach $net $y
+}
+
+proc riser_reach {net y} {
+    if {[info exists ::riser_span($net)]} {
+        lassign $::riser_span($net) y0 y1
+        set ::riser_span($net) [list [expr {min($y0, $y)}] [expr {max($y1, $y)}]]
+    } else {
+        set ::riser_span($net) [list $y $y]
+    }
+}
+
+proc draw_trunks {} {
+    set h [expr {$::trunk_w / 2}]
+    foreach key [array names ::trunk_span] {
+        lassign $::trunk_span($key) x0 x1
+        set y $::trunk_y($key)
+        rect metal4 [expr {$x0 - $::pad / 2}] [expr {$y - $h}] [expr {$x1 + $::pad / 2}] [expr {$y + $h}]
+    }
+}
+
+proc draw_risers {} {
+    set h [expr {$::riser_w / 2}]
+    foreach net [array names ::riser_span] {
+        lassign $::riser_span($net) y0 y1
+        set x $::riser_x($net)
+        rect metal5 [expr {$x - $h}] [expr {$y0 - $h}] [expr {$x + $h}] [expr {$y1 + $h}]
+    }
+}
+
+# ------------------------------------------------------------------
+# devices
+# ------------------------------------------------------------------
+
+# one npn13G2 unit with its emitter centre at (x, y); its pins are lifted to Metal3
+# and returned as a dict: base and collector sit on opposite sides, mirrored right of the axis
+proc unit {name x y} {
+    box 0 0 0 0
+    getcell npn13G2 child 0 0 parent [format %.3fum $x] [format %.3fum $y]
+    identify $name
+
+    set side [expr {[mirrored $x] ? -1 : 1}]
+    set base_x [expr {$x - $side * $::lift_x}]
+    set collector_x [expr {$x + $side * $::lift_x}]
+    set bar_w 0.24
+    foreach {pin_x pin_y} [list $base_x [expr {$y + $::base_y}] $collector_x [expr {$y + $::collector_y}]] {
+        set inner [expr {$x + ($pin_x > $x ? 1 : -1) * $::bar_half}]
+        rect metal1 [expr {min($inner, $pin_x)}] [expr {$pin_y - $bar_w / 2}] \
+                    [expr {max($inner, $pin_x)}] [expr {$pin_y + $bar_w / 2}]
+        stack $pin_x $pin_y 1 3
+    }
+    stack $x $y 2 3
+    return [dict create b [list $base_x [expr {$y + $::base_y}]] \
+                        c [list $collector_x [expr {$y + $::collector_y}]] \
+                        e [list $x $y]]
+}
+
+# one rppd, centred on x with its bottom head at y; returns its two heads, lifted to Metal3
+proc resistor {name x y length} {
+    box [format %.3fum [expr {$x - $::re_w / 2}]] [format %.3fum $y] \
+        [format %.3fum [expr {$x - $::re_w / 2}]] [format %.3fum $y]
+    magic::gencell sg13g2::rppd $name w $::re_w l $length bar 0 guard 0
+    set top [expr {$y + $length + 0.86 - $::head}]
+    set bottom [expr {$y + $::head}]
+    stack $x $bottom 2 3
+    stack $x $top 2 3
+    return [dict create bottom [list $x $bottom] top [list $x $top]]
+}
+
+# one cap_cmim with its lower left plate corner at (x, y); returns its box
+proc mim {name x y side} {
+    box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
+    magic::gencell sg13g2::cap_cmim $name w $side l $side
+    set full [expr {$side + 2 * $::plate_margin}]
+    return [list $x $y [expr {$x + $full}] [expr {$y + $full}]]
+}
+
+# substrate tie row: p+ taps under Metal1 from x0 to x1
+proc ties {x0 x1 y} {
+    box [format %.3fum $x0] [format %.3fum [expr {$y - 0.15}]] \
+        [format %.3fum $x1] [format %.3fum [expr {$y + 0.15}]]
+    sg13g2::subconn_draw
+}
+
+proc label_port {name layer x y} {
+    box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
+    label $name c $layer
+}
+
+# ------------------------------------------------------------------
+# floorplan
+# ------------------------------------------------------------------
+
+# Letters of the micromixer rows: device, collector, base, emitter. "re" is the
+# unit's own degeneration resistor in the band below. Devices and inner nets take
+# the flattened names of the schematic (xmm/XQ1_1 is xmm_XQ1_1).
+set mixer_units {
+    A {Q1  x      x     re}
+    B {Q2  c2     x     re}
+    C {Q11 tail_p vb_cb re}
+    D {Q12 tail_n vb_cb c2}
+}
+set inner_labels {}
+set mixer_bottom ABBAABBA
+set mixer_top    CDDCCDDC
+
+# Quads, by collector: P and N are the quad's out_p and out_n. Row a rides on
+# tail_p and row b on tail_n, the left column takes lo_p and the right lo_n.
+set quad_i {PN NP}
+set quad_q {PN NP}
+set quad_col 3
+
+# risers, by slot outward from the array edge
+set left_risers  {x tail_p mid_p out_p lo_i_p lo_q_p}
+set right_risers {c2 tail_n mid_n out_n lo_i_n lo_q_n vb_cb}
+set array_left  [expr {[column_x 0] - $pitch_x / 2}]
+set array_right [expr {[column_x [expr {$columns - 1}]] + $pitch_x / 2}]
+set slot 0
+foreach net $left_risers {
+    incr slot
+    set riser_x($net) [expr {$array_left - $riser_pitch * $slot}]
+}
+set slot 0
+foreach net $right_risers {
+    incr slot
+    set riser_x($net) [expr {$array_right + $riser_pitch * $slot}]
+}
+set ladder_left  $array_left
+set ladder_right $array_right
+
+# Each band starts with a row of substrate ties; trunks are listed bottom up
+set band_y 0.0
+set tie_rows {}
+proc band {height} {
+    set base $::band_y
+    lappend ::tie_rows [expr {$base + $::gap_y / 2}]
+    set ::band_y [expr {$base + $height}]
+    return $base
+}
+proc band_trunks {band y0 nets} {
+    set k 0
+    foreach net $nets {
+        trunk $band $net [expr {$y0 + $k * $::track}]
+        incr k
+    }
+}
+
+# npn band: the unit row with its trunks over the units' upper half
+proc npn_band {name nets} {
+    set base [band $::pitch_y]
+    set y [expr {$base + $::gap_y - $::unit_bottom}]
+    band_trunks $name [expr {$y + 2.3}] $nets
+    return $y
+}
+
+# micromixer resistors: RE1 and RE2 under Q1 and Q2, emitter resistors to the tie row
+set base [band 5.0]
+set re_y [expr {$base + $gap_y}]
+array set counts {}
+set col 0
+foreach letter [split $mixer_bottom ""] {
+    lassign [dict get $mixer_units $letter] device
+    set n [incr counts($device)]
+    set x [column_x $col]
+    set index [string range $device 1 end]_$n
+    set heads [resistor xmm_XRE$index $x $re_y $re_l]
+    set emitter_head($col) [dict get $heads top]
+    lappend inner_labels xmm_e$index {*}[dict get $heads top]
+    rect metal1 [expr {$x - $re_w / 2 + 0.02}] [lindex $tie_rows end] \
+                [expr {$x + $re_w / 2 - 0.02}] [expr {$re_y + 0.335}]
+    incr col
+}
+
+# Q1 and Q2
+set y [npn_band M0 {x c2}]
+set col 0
+foreach letter [split $mixer_bottom ""] {
+    lassign [dict get $mixer_units $letter] device collector base
+    set n [incr counts($device,q)]
+    set pins [unit xmm_X${device}_$n [column_x $col] $y]
+    lassign [dict get $pins e] ex ey
+    stub $ex $ey [lindex $emitter_head($col) 1]
+    join_trunk M0 $collector {*}[dict get $pins c]
+    join_trunk M0 $base {*}[dict get $pins b]
+    incr col
+}
+riser_tap M0 x
+riser_tap M0 c2
+
+# RE11 under Q11, from its emitter down to x
+set base [band 5.5]
+trunk R1 x [expr {$base + $gap_y}]
+set re_y [expr {$base + $gap_y + 0.5}]
+set col 0
+foreach letter [split $mixer_top ""] {
+    lassign [dict get $mixer_units $letter] device collector base emitter
+    if {$emitter eq "re"} {
+        set n [incr counts($device)]
+        set heads [resistor xmm_XRE11_$n [column_x $col] $re_y $re_l]
+        set emitter_head($col) [dict get $heads top]
+        lappend inner_labels xmm_e11_$n {*}[dict get $heads top]
+        join_trunk R1 x {*}[dict get $heads bottom]
+    }
+    incr col
+}
+riser_tap R1 x
+
+# Q11 and Q12
+set y [npn_band M1 {c2 vb_cb tail_n tail_p}]
+set col 0
+foreach letter [split $mixer_top ""] {
+    lassign [dict get $mixer_units $letter] device collector base emitter
+    set n [incr counts($device,q)]
+    set pins [unit xmm_X${device}_$n [column_x $col] $y]
+    if {$emitter eq "re"} {
+        lassign [dict get $pins e] ex ey
+        stub $ex $ey [lindex $emitter_head($col) 1]
+    } else {
+        join_trunk M1 $emitter {*}[dict get $pins e]
+    }
+    join_trunk M1 $collector {*}[dict get $pins c]
+    join_trunk M1 $base {*}[dict get $pins b]
+    incr col
+}
+foreach net {c2 vb_cb tail_n tail_p} { riser_tap M1 $net }
+
+# one quad: two rows of two units, collectors from the pattern strings
+proc quad {name pattern tail_p tail_n lo_p lo_n out_p out_n} {
+    set rows [list [list a $tail_p] [list b $tail_n]]
+    foreach row $rows letters $pattern {
+        lassign $row suffix tail
+        set band $name$suffix
+        set y [npn_band $band [list $tail $lo_p $lo_n $out_p $out_n]]
+        set col $::quad_col
+        foreach letter [split $letters ""] base [list $lo_p $lo_n] {
+            set collector [dict get [dict create P $out_p N $out_n] $letter]
+            set device x[string tolower $name]_XQ[string toupper $suffix][expr {$col - $::quad_col + 1}]
+            set pins [unit $device [column_x $col] $y]
+            join_trunk $band $tail {*}[dict get $pins e]
+            join_trunk $band $base {*}[dict get $pins b]
+            join_trunk $band $collector {*}[dict get $pins c]
+            incr col
+        }
+        foreach net [list $tail $lo_p $lo_n $out_p $out_n] { riser_tap $band $net }
+    }
+}
+
+quad QI $quad_i tail_p tail_n lo_i_p lo_i_n mid_p mid_n
+quad QQ $quad_q mid_p mid_n lo_q_p lo_q_n out_p out_n
+
+# load resistors under the vdd trunk
+set base [band 18.0]
+band_trunks L [expr {$base + $gap_y}] {out_p out_n}
+set rl_y [expr {$base + $gap_y + 2 * $track + 0.5}]
+trunk L vdd [expr {$rl_y + $rl_l + 0.86 + 1.0}]
+foreach net {out_p out_n} col [list $quad_col [expr {$quad_col + 1}]] {
+    set heads [resistor xload_XRL_[string index $net end] [column_x $col] $rl_y $rl_l]
+    join_trunk L $net {*}[dict get $heads bottom]
+    join_trunk L vdd {*}[dict get $heads top]
+    riser_tap L $net
+}
+reach L,vdd [expr {$axis - $pitch_x}]
+reach L,vdd [expr {$axis + $pitch_x}]
+
+# IF filter cap, centred on the axis: top plate out_p, bottom plate out_n
+set full_cf [expr {$cf_side + 2 * $plate_margin}]
+set base [band [expr {$full_cf + 3.0}]]
+set plate [mim xload_XCF [expr {$axis - $full_cf / 2}] [expr {$base + $gap_y}] $cf_side]
+lassign $plate px0 py0 px1 py1
+set tap_y [expr {($py0 + $py1) / 2}]
+rect metal5 $px1 [expr {$tap_y - $riser_w / 2}] $riser_x(out_n) [expr {$tap_y + $riser_w / 2}]
+riser_reach out_n $tap_y
+riser_reach out_p $tap_y
+
+# TopMetal1 strap from a MIM top plate to a riser, through TopVia1
+set tm1_w 2.0
+proc top_strap {x0 x1 y} {
+    set h [expr {$::tm1_w / 2}]
+    rect metal6 [expr {min($x0, $x1) - $h}] [expr {$y - $h}] [expr {max($x0, $x1) + $h}] [expr {$y + $h}]
+    square via5 $x1 $y 0.62
+}
+top_strap $axis $riser_x(out_p) $tap_y
+
+# side caps: DC block on the left (rf_in over x), vb_cb decoupling on the right (vb_cb over vss)
+set full_side [expr {$cblk_side + 2 * $plate_margin}]
+set cap_gap 1.0
+set cap_y $gap_y
+proc cap_pair {prefix x} {
+    set first  [mim ${prefix}_1 $x $::cap_y $::cblk_side]
+    set second [mim ${prefix}_2 $x [expr {$::cap_y + $::full_side + $::cap_gap}] $::cblk_side]
+    lassign $first x0 y0 x1 y1
+    rect metal5 $x0 $y1 $x1 [expr {$y1 + $::cap_gap}]
+    set centre_x [expr {($x0 + $x1) / 2}]
+    set h [expr {$::tm1_w / 2}]
+    rect metal6 [expr {$centre_x - $h}] [expr {($y0 + $y1) / 2}] \
+                [expr {$centre_x + $h}] [expr {[lindex $second 1] + $::full_side / 2}]
+    return $first
+}
+
+set lo_slots [expr {[llength $left_risers] + 1}]
+set cblk [cap_pair xmm_XCBLK [expr {$riser_x([lindex $left_risers end]) - $riser_pitch - $full_side}]]
+lassign $cblk bx0 by0 bx1 by1
+set x_y $trunk_y(M0,x)
+rect metal5 $bx1 [expr {$x_y - $riser_w / 2}] $riser_x(x) [expr {$x_y + $riser_w / 2}]
+
+set ccb [cap_pair xmm_XCCB [expr {$riser_x([lindex $right_risers end]) + $riser_pitch}]]
+lassign $ccb cx0 cy0 cx1 cy1
+set cb_y [expr {($cy0 + $cy1) / 2}]
+top_strap [expr {($cx0 + $cx1) / 2}] $riser_x(vb_cb) $cb_y
+riser_reach vb_cb $cb_y
+
+# substrate: tie rows across every band, joined by a ladder at both array edges,
+# and the bottom row runs under both cap pairs to take the decoupling plate to vss
+set bottom_tie [lindex $tie_rows 0]
+set top_tie [lindex $tie_rows end]
+foreach y $tie_rows { ties $ladder_left $ladder_right $y }
+ties [expr {$bx0 + 0.5}] [expr {$ladder_left - 0.5}] $bottom_tie
+ties [expr {$ladder_right + 0.5}] [expr {$cx1 - 0.5}] $bottom_tie
+foreach x [list $ladder_left $ladder_right] {
+    box [format %.3fum [expr {$x - 0.15}]] [format %.3fum $bottom_tie] \
+        [format %.3fum [expr {$x + 0.15}]] [format %.3fum $top_tie]
+    sg13g2::subconn_draw
+}
+set vss_x [expr {$cx0 + 1.0}]
+rect metal5 [expr {$vss_x - $pad / 2}] [expr {$bottom_tie - $pad / 2}] [expr {$vss_x + $pad / 2}] $cy0
+stack $vss_x $bottom_tie 1 5
+
+draw_trunks
+draw_risers
+
+# ports
+label_port rf_in metal6 [expr {($bx0 + $bx1) / 2}] [expr {($by0 + $by1) / 2}]
+foreach net {lo_i_p lo_i_n lo_q_p lo_q_n vb_cb out_p out_n} {
+    lassign $riser_span($net) y0 y1
+    label_port $net metal5 $riser_x($net) [expr {($y0 + $y1) / 2}]
+}
+label_port vdd metal4 $axis $trunk_y(L,vdd)
+label_port vss metal1 [expr {($ladder_left + $ladder_right) / 2}] $bottom_tie
+port makeall
+
+# inner nets, named but no ports
+foreach {net x y} $inner_labels { label_port $net metal3 $x $y }
+
+select top cell
+puts "core size [box values]"
+gds write $out
+quit -noprompt

@@ -1,0 +1,14 @@
+# Renders a GDS to a PNG with the kit's layer colours.
+# Run as: klayout -b -r layout/picture.py -rd src=IN.gds -rd dst=OUT.png -rd lyp=LAYERS.lyp
+import pya
+
+view = pya.LayoutView()
+view.load_layout(src, True)
+view.load_layer_props(lyp)
+view.max_hier()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "true")
+view.zoom_fit()
+view.save_image(dst, 1400, 1000)
+print(f"picture: {dst}")
