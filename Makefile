@@ -8,7 +8,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout probes run test pytest signoff clean
+.PHONY: all netlists layout picture probes run test pytest signoff clean
 
 all: netlists layout probes
 
@@ -35,6 +35,12 @@ build/layout/core.gds: layout/core.tcl layout/extblock.py
 	  || { tail -20 build/layout/core.log; exit 1; }
 	grep -q "^core size" build/layout/core.log || { tail -20 build/layout/core.log; exit 1; }
 	klayout -b -r layout/extblock.py -rd src=build/layout/core_magic.gds -rd dst=$@
+
+# picture of the drawn core for the README; run by hand after a layout change, not by make all
+picture: doc/core_layout.png
+
+doc/core_layout.png: build/layout/core.gds layout/picture.py
+	klayout -b -r layout/picture.py -rd src=$< -rd dst=$@ -rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
 
 # the extracted core that every bench of signoff/impari.toml simulates
 build/extracted/core.spice: build/layout/core.gds build/xschem/core.spice

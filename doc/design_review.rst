@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any circuit was entered, by reviewers who had only the specification and the plan and worked concrete cases through it by hand. A second reading of the plan later added one more case. Every case below changed the design or its benches. The last column names the run that shows the fix, and says plainly where that run does not exist yet.
 
-Figures are from the schematic (xschem leaf cells with estimated wire loads) unless the row says otherwise.
+Figures are from the schematic (xschem leaf cells with estimated wire loads) unless the row says otherwise. Where a row names the extracted core, the core comes from its layout and the blocks around it stay schematic.
 
 .. list-table::
    :header-rows: 1
@@ -17,8 +17,8 @@ Figures are from the schematic (xschem leaf cells with estimated wire loads) unl
    * - 1
      - 2LO leakage. Both bottom-quad tails carry about 41 mV of rectified LO at 5.2 GHz in common mode, and Q2's base is the RF input node, so its base-collector capacitance carried the ripple straight to the pin.
      - serious
-     - Q2 got a common-base cascode Q12 (four units, base on vb_cb), so both micromixer outputs are common-base. The vb_cb MIM sits in the micromixer cell beside Q11 and Q12.
-     - Leakage bench at typical: -72.3 dBm with the cascode and -61.0 dBm with Q12 removed in a scratch copy of the netlist (no mismatch); 0.076 mV against 0.278 mV of 5.2 GHz at the RF input node, 41 mV at both tails. The row runs 16 mismatch samples, worst -72.0 dBm.
+     - Q2 got a common-base cascode Q12 (four units, base on vb_cb), so both micromixer outputs are common-base. The vb_cb MIM sits in the micromixer cell, and in the layout beside the Q11 and Q12 band.
+     - Leakage bench at typical: -72.3 dBm with the cascode and -61.0 dBm with Q12 removed in a scratch copy of the netlist (no mismatch); 0.076 mV against 0.278 mV of 5.2 GHz at the RF input node, 41 mV at both tails. The row runs 16 mismatch samples, worst -72.0 dBm on the schematic and -69.0 dBm with the extracted core.
    * - 2
      - Vce over 1.5 V on npn13G2 whose collectors face vdd-referenced nodes (the sink feeding the PMOS mirror diode, the vcm_ref sink, the CMFB tail, the level-shift sinks).
      - serious
@@ -32,8 +32,8 @@ Figures are from the schematic (xschem leaf cells with estimated wire loads) unl
    * - 4
      - Dummy npn13G2 units in the layout extract as devices that sit outside the Vce window or fail LVS.
      - serious
-     - No dummies in the core. Open until the core is drawn.
-     - Not run yet. LVS of the core and the mixer bench on the extracted core will cover it.
+     - No dummies in the core. Symmetry comes from the common-centroid rows and the wiring mirrored about the core's axis.
+     - LVS of the core matches all 24 npn13G2 of the layout to the schematic. The mixer bench on the extracted core has 42 npn13G2 in its Vce figures, the 24 of the core among them, at every corner.
    * - 5
      - model_agreement cannot fail if the model's gain is fitted to the mixer's conversion gain.
      - serious

@@ -1,8 +1,4 @@
-# Impari core layout: micromixer, quad I, quad Q and load (run by make layout)
-#
-# Every device terminal is lifted to a short Metal3 stub, nets run as Metal4 trunks
-# along each row band and as Metal5 risers beside the array, so no wire crosses
-# another on its own layer. Units right of the core's axis have mirrored wiring.
+# Impari core layout: micromixer, quad I, quad Q and load
 
 set out [lindex $argv end]
 
@@ -20,6 +16,7 @@ set unit_top    3.78
 set collector_y 1.13
 set base_y     -1.14
 set bar_half    0.9
+set bar_w       0.24
 
 # grid
 set gap_x 1.3
@@ -28,18 +25,24 @@ set pitch_x [expr {$unit_right - $unit_left + $gap_x}]
 set pitch_y [expr {$unit_top - $unit_bottom + $gap_y}]
 set lift_x  [expr {$pitch_x / 2 - 1.8}]
 set pad     0.5
+set cut     0.26
+set top_cut 0.62
 set trunk_w 0.5
+set trunk_start 2.3
 set track   1.0
 set riser_w 1.0
 set riser_pitch 2.0
+set tie_h   0.3
 set columns 8
 set axis [expr {($columns - 1) * $pitch_x / 2}]
 
-# rppd units
+# rppd units; the generator adds a 0.43 um contact head at each end
 set re_w 2.0
 set re_l 1.45
 set rl_l 9.75
+set heads_l 0.86
 set head 0.19
+set resistor_clear 0.7
 
 # cap_cmim units; 2 pF comes as two parallel 25.8 um plates (the generator stops at 30 um)
 set cblk_side 25.8
@@ -66,7 +69,7 @@ proc stack {x y from to} {
         square [lindex $::metals [expr {$level - 1}]] $x $y $::pad
     }
     for {set level $from} {$level < $to} {incr level} {
-        square via$level $x $y 0.26
+        square via$level $x $y $::cut
     }
 }
 
@@ -78,8 +81,12 @@ proc stub {x y0 y1} {
 }
 
 # ------------------------------------------------------------------
-# nets: Metal4 trunks in row bands, Metal5 risers beside the array
+# nets
 # ------------------------------------------------------------------
+
+# Every terminal is lifted to a short Metal3 stub, each net runs as a Metal4 trunk
+# along its band, and nets that span bands climb Metal5 risers beside the array,
+# so no wire crosses another on its own layer.
 
 array set trunk_y {}
 array set trunk_span {}
@@ -109,7 +116,7 @@ proc riser_tap {band net} {
     set x $::riser_x($net)
     set y $::trunk_y($band,$net)
     reach $band,$net $x
-    square via4 $x $y 0.26
+    square via4 $x $y $::cut
     riser_reach $net $y
 }
 
@@ -154,7 +161,7 @@ proc unit {name x y} {
     set side [expr {[mirrored $x] ? -1 : 1}]
     set base_x [expr {$x - $side * $::lift_x}]
     set collector_x [expr {$x + $side * $::lift_x}]
-    set bar_w 0.24
+    set bar_w $::bar_w
     foreach {pin_x pin_y} [list $base_x [expr {$y + $::base_y}] $collector_x [expr {$y + $::collector_y}]] {
         set inner [expr {$x + ($pin_x > $x ? 1 : -1) * $::bar_half}]
         rect metal1 [expr {min($inner, $pin_x)}] [expr {$pin_y - $bar_w / 2}] \
@@ -172,7 +179,7 @@ proc resistor {name x y length} {
     box [format %.3fum [expr {$x - $::re_w / 2}]] [format %.3fum $y] \
         [format %.3fum [expr {$x - $::re_w / 2}]] [format %.3fum $y]
     magic::gencell sg13g2::rppd $name w $::re_w l $length bar 0 guard 0
-    set top [expr {$y + $length + 0.86 - $::head}]
+    set top [expr {$y + $length + $::heads_l - $::head}]
     set bottom [expr {$y + $::head}]
     stack $x $bottom 2 3
     stack $x $top 2 3
@@ -189,8 +196,8 @@ proc mim {name x y side} {
 
 # substrate tie row: p+ taps under Metal1 from x0 to x1
 proc ties {x0 x1 y} {
-    box [format %.3fum $x0] [format %.3fum [expr {$y - 0.15}]] \
-        [format %.3fum $x1] [format %.3fum [expr {$y + 0.15}]]
+    box [format %.3fum $x0] [format %.3fum [expr {$y - $::tie_h / 2}]] \
+        [format %.3fum $x1] [format %.3fum [expr {$y + $::tie_h / 2}]]
     sg13g2::subconn_draw
 }
 
@@ -261,12 +268,12 @@ proc band_trunks {band y0 nets} {
 proc npn_band {name nets} {
     set base [band $::pitch_y]
     set y [expr {$base + $::gap_y - $::unit_bottom}]
-    band_trunks $name [expr {$y + 2.3}] $nets
+    band_trunks $name [expr {$y + $::trunk_start}] $nets
     return $y
 }
 
 # micromixer resistors: RE1 and RE2 under Q1 and Q2, emitter resistors to the tie row
-set base [band 5.0]
+set base [band [expr {$gap_y + $re_l + $heads_l + $resistor_clear}]]
 set re_y [expr {$base + $gap_y}]
 array set counts {}
 set col 0
@@ -279,7 +286,7 @@ foreach letter [split $mixer_bottom ""] {
     set emitter_head($col) [dict get $heads top]
     lappend inner_labels xmm_e$index {*}[dict get $heads top]
     rect metal1 [expr {$x - $re_w / 2 + 0.02}] [lindex $tie_rows end] \
-                [expr {$x + $re_w / 2 - 0.02}] [expr {$re_y + 0.335}]
+                [expr {$x + $re_w / 2 - 0.02}] [expr {$re_y + $head}]
     incr col
 }
 
@@ -300,9 +307,9 @@ riser_tap M0 x
 riser_tap M0 c2
 
 # RE11 under Q11, from its emitter down to x
-set base [band 5.5]
+set base [band [expr {$gap_y + $track / 2 + $re_l + $heads_l + $resistor_clear}]]
 trunk R1 x [expr {$base + $gap_y}]
-set re_y [expr {$base + $gap_y + 0.5}]
+set re_y [expr {$base + $gap_y + $track / 2}]
 set col 0
 foreach letter [split $mixer_top ""] {
     lassign [dict get $mixer_units $letter] device collector base emitter
@@ -361,10 +368,11 @@ quad QI $quad_i tail_p tail_n lo_i_p lo_i_n mid_p mid_n
 quad QQ $quad_q mid_p mid_n lo_q_p lo_q_n out_p out_n
 
 # load resistors under the vdd trunk
-set base [band 18.0]
+set rl_y_offset [expr {$gap_y + 2.5 * $track}]
+set base [band [expr {$rl_y_offset + $rl_l + $heads_l + $track + $gap_y}]]
 band_trunks L [expr {$base + $gap_y}] {out_p out_n}
-set rl_y [expr {$base + $gap_y + 2 * $track + 0.5}]
-trunk L vdd [expr {$rl_y + $rl_l + 0.86 + 1.0}]
+set rl_y [expr {$base + $rl_y_offset}]
+trunk L vdd [expr {$rl_y + $rl_l + $heads_l + $track}]
 foreach net {out_p out_n} col [list $quad_col [expr {$quad_col + 1}]] {
     set heads [resistor xload_XRL_[string index $net end] [column_x $col] $rl_y $rl_l]
     join_trunk L $net {*}[dict get $heads bottom]
@@ -376,7 +384,7 @@ reach L,vdd [expr {$axis + $pitch_x}]
 
 # IF filter cap, centred on the axis: top plate out_p, bottom plate out_n
 set full_cf [expr {$cf_side + 2 * $plate_margin}]
-set base [band [expr {$full_cf + 3.0}]]
+set base [band [expr {$full_cf + $gap_y + $track}]]
 set plate [mim xload_XCF [expr {$axis - $full_cf / 2}] [expr {$base + $gap_y}] $cf_side]
 lassign $plate px0 py0 px1 py1
 set tap_y [expr {($py0 + $py1) / 2}]
@@ -389,7 +397,7 @@ set tm1_w 2.0
 proc top_strap {x0 x1 y} {
     set h [expr {$::tm1_w / 2}]
     rect metal6 [expr {min($x0, $x1) - $h}] [expr {$y - $h}] [expr {max($x0, $x1) + $h}] [expr {$y + $h}]
-    square via5 $x1 $y 0.62
+    square via5 $x1 $y $::top_cut
 }
 top_strap $axis $riser_x(out_p) $tap_y
 
@@ -409,7 +417,6 @@ proc cap_pair {prefix x} {
     return $first
 }
 
-set lo_slots [expr {[llength $left_risers] + 1}]
 set cblk [cap_pair xmm_XCBLK [expr {$riser_x([lindex $left_risers end]) - $riser_pitch - $full_side}]]
 lassign $cblk bx0 by0 bx1 by1
 set x_y $trunk_y(M0,x)
@@ -426,14 +433,14 @@ riser_reach vb_cb $cb_y
 set bottom_tie [lindex $tie_rows 0]
 set top_tie [lindex $tie_rows end]
 foreach y $tie_rows { ties $ladder_left $ladder_right $y }
-ties [expr {$bx0 + 0.5}] [expr {$ladder_left - 0.5}] $bottom_tie
-ties [expr {$ladder_right + 0.5}] [expr {$cx1 - 0.5}] $bottom_tie
+ties [expr {$bx0 + $pad}] [expr {$ladder_left - $pad}] $bottom_tie
+ties [expr {$ladder_right + $pad}] [expr {$cx1 - $pad}] $bottom_tie
 foreach x [list $ladder_left $ladder_right] {
-    box [format %.3fum [expr {$x - 0.15}]] [format %.3fum $bottom_tie] \
-        [format %.3fum [expr {$x + 0.15}]] [format %.3fum $top_tie]
+    box [format %.3fum [expr {$x - $tie_h / 2}]] [format %.3fum $bottom_tie] \
+        [format %.3fum [expr {$x + $tie_h / 2}]] [format %.3fum $top_tie]
     sg13g2::subconn_draw
 }
-set vss_x [expr {$cx0 + 1.0}]
+set vss_x [expr {$cx0 + $track}]
 rect metal5 [expr {$vss_x - $pad / 2}] [expr {$bottom_tie - $pad / 2}] [expr {$vss_x + $pad / 2}] $cy0
 stack $vss_x $bottom_tie 1 5
 

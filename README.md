@@ -14,39 +14,42 @@ Impari is a 5.2 GHz sub-harmonic downconversion mixer for the direct-conversion 
 
 ## Results
 
-All figures below come from one run of `signoff run signoff/impari.toml` on 2026-12-23, on the schematic: the leaf cells as xschem netlists with estimated wire loads, the core not yet drawn. Supply rejection and 2LO leakage are the worst of the fixed-seed mismatch samples (12 per corner and 16 at typical). The vce_max row is run at 3.45 V at every corner.
+All figures below come from one run of `signoff run signoff/impari.toml` and one of `signoff run signoff/impari_core.toml` on 2026-12-23. The core (micromixer, both quads and the load) is simulated as extracted from its layout, capacitance only, and the blocks around it (polyphase, ifamp, bias) as xschem netlists with estimated wire loads. signoff prints these rows as "met on the schematic" because those three blocks have no layout, which the specification does not ask for. Supply rejection and 2LO leakage are the worst of the fixed-seed mismatch samples (12 per corner and 16 at typical). The vce_max row is run at 3.45 V at every corner.
 
 | Figure | Limit | typical | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| Conversion gain (dB) | at least 8 | 11.22 | 11.93 | 10.61 | schematic |
-| 2LO leakage at the RF port, RF off (dBm) | at most -55 | -71.98 | | | schematic, 16 samples |
-| Supply rejection at 1 MHz (dB) | at least 34 | 62.98 | 48.96 | 50.50 | schematic, 12 samples |
-| Supply rejection at 20 MHz (dB) | at least 34 | 55.83 | 54.84 | 54.94 | schematic, 12 samples |
-| S11, worst from 5.0 to 5.4 GHz (dB) | at most -10 | -17.53 | -19.44 | -16.36 | schematic |
-| Highest Vce of any npn13G2 at 3.45 V (V) | at most 1.5 | 1.196 | 1.100 | 1.389 | schematic |
-| Lowest Vce of any npn13G2 (V) | at least 0.3 | 0.402 | 0.436 | 0.370 | schematic |
-| LO at the quad bases, smaller of the two (mV peak) | at least 120 | 225.4 | 224.2 | 227.4 | schematic |
-| CMFB phase margin, lower of the two loads (deg) | at least 55 | 75.9 | 79.1 | 71.9 | schematic |
-| Supply power at 3.3 V (mW) | at most 30 | 12.29 | | | schematic |
-| DSB noise figure, an estimate from .noise (dB) | at most 20 (stretch) | 12.91 | 12.89 | 13.04 | schematic |
+| Conversion gain (dB) | at least 8 | 11.10 | 11.84 | 10.47 | extracted core |
+| 2LO leakage at the RF port, RF off (dBm) | at most -55 | -69.02 | | | extracted core, 16 samples |
+| Supply rejection at 1 MHz (dB) | at least 34 | 59.64 | 48.14 | 50.89 | extracted core, 12 samples |
+| Supply rejection at 20 MHz (dB) | at least 34 | 58.98 | 56.92 | 59.88 | extracted core, 12 samples |
+| S11, worst from 5.0 to 5.4 GHz (dB) | at most -10 | -16.71 | -18.50 | -15.54 | extracted core |
+| Highest Vce of any npn13G2 at 3.45 V (V) | at most 1.5 | 1.195 | 1.113 | 1.387 | extracted core |
+| Lowest Vce of any npn13G2 (V) | at least 0.3 | 0.403 | 0.433 | 0.371 | extracted core |
+| LO at the quad bases, smaller of the two (mV peak) | at least 120 | 223.2 | 221.9 | 225.1 | extracted core |
+| CMFB phase margin, lower of the two loads (deg) | at least 55 | 75.9 | 79.1 | 71.9 | extracted core |
+| Supply power at 3.3 V (mW) | at most 30 | 12.29 | | | extracted core |
+| DSB noise figure, an estimate from .noise (dB) | at most 20 (stretch) | 13.03 | 12.99 | 13.19 | extracted core |
+| Core area (um2) | reported only | 15,398 | | | layout |
 | IIP3 on the model (dBm) | at least -12 | not built | | | model |
 | Model against transistor gain (dB) | at most 1 | not built | | | model |
 | IIP2 on the model (dBm) | at least 20 (stretch) | not built | | | model |
 
-The CMFB margin is the lower of two IF loads, 2 kOhm and 1 pF across the pins alone and with 2 pF more from each pin to vss, and the project keeps the second as a row of its own (cmfb_margin_cm_load). After a run, build/signoff/impari/spec/values.csv holds every corner and sample.
+The CMFB margin is the lower of two IF loads, 2 kOhm and 1 pF across the pins alone and with 2 pF more from each pin to vss, and the project keeps the second as a row of its own (cmfb_margin_cm_load). After a run, build/signoff/impari/spec/values.csv holds every corner and sample. The core configuration passes DRC with no marker, LVS with a unique match and S11 at all three corners (the same figures as the S11 row above), and its planted layout fault is caught by LVS.
 
-Every row of the specification that is not met yet, and every part not built yet, is in signoff/pending, which CI prints. Today that is the Verilog-A model (iip3, model_agreement, iip2), the core layout and its extracted re-runs, the datasheet, the planted faults and the corner crossings.
+Against the schematic with estimated wire loads, the extracted core costs 0.1 to 0.15 dB of conversion gain, 0.8 to 0.9 dB of S11 margin and 3.0 dB of 2LO leakage margin (-71.98 dBm on the schematic). Supply rejection moved by a few dB either way (at 1 MHz 48.14 dB worst at slow_cold against 48.96 dB on the schematic, at 20 MHz 2 to 5 dB better). The worst sample of a supply row also moved between extractions: an earlier layout of the same circuit, whose band heights differed by up to 0.11 um, read 44.67 dB at 1 MHz and slow_cold, and the cause of that spread has not been traced.
+
+Every row of the specification that is not met yet, and every part not built yet, is in signoff/pending, which CI prints. Today that is the Verilog-A model (iip3, model_agreement, iip2), the datasheet, the planted faults that wait for the model or are not planted yet, and the corner crossings.
 
 ## Getting started
 
-The project needs the IHP SG13G2 kit under $PDK_ROOT, ngspice 45, xschem, and the signoff command, which judges every figure against the locked specification. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has everything that failed on the pending list.
+The project needs the IHP SG13G2 kit under $PDK_ROOT, ngspice 45, xschem, Magic, KLayout, and the signoff command, which judges every figure against the locked specification. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has everything that failed on the pending list.
 
 ```
 python3 -m pip install scipy matplotlib pytest
 make test
 ```
 
-`make all` netlists the leaf cells into build/xschem and writes the Vce probe list. `make run` simulates the whole mixer at the typical corner and prints its figures. `make test` runs the Python tests and `signoff run` on each configuration in signoff/. CI (`.ci/run`) does the same from a clean tree.
+`make all` netlists the leaf cells into build/xschem, draws the core into build/layout/core.gds, extracts it with `signoff extract` into build/extracted/core.spice, and writes the Vce probe list from that netlist. `make run` simulates the whole mixer at the typical corner and prints its figures. `make test` runs the Python tests and `signoff run` on each configuration in signoff/. CI (`.ci/run`) does the same from a clean tree.
 
 ## Layout of the tree
 
@@ -54,11 +57,46 @@ make test
 |---|---|
 | cells | leaf cells as xschem schematics and symbols: micromixer, quad, load, polyphase, ifamp, bias |
 | spice | core (micromixer, both quads and the load) and impari (the whole mixer), hand-written SPICE |
+| layout | the core's Magic script, the GDS touch-up for rppd, and the picture script |
 | benches | ngspice testbenches, their post scripts, and the bench's RF and LO sources |
 | meas | measurement code: raw-file reader, tone extraction, netlist flattening, Vce extremes, loop gain, noise |
-| signoff | the configuration, the locked limits and the pending list |
-| tests | pytest tests of the measurement code, with their inputs in tests/cases |
-| doc | design review table and design failures |
+| signoff | the two configurations (impari of kind models, impari_core of kind analog), the locked limits and the pending list |
+| tests | pytest tests of the measurement code, with their inputs in tests/cases, and the planted faults in tests/faults |
+| doc | design review table, design failures and the layout picture |
+
+## Core layout
+
+![Core layout](doc/core_layout.png)
+
+The core is drawn by layout/core.tcl in Magic from the kit's one-unit npn13G2 cell (read from sg13g2_pr.gds as read-only) and Magic's rppd and cap_cmim generators. `make layout` runs it into build/layout/core.gds, and layout/extblock.py then copies the rppd bodies to the EXTBlock layer, which Magic does not write and the kit's LVS needs. The core is 148 by 104 um (15,398 um2). `make picture` redraws the picture above from the GDS with layout/picture.py.
+
+The units sit on a grid derived from the kit cell (6.7 by 7.11 um) with 1.3 um between columns and 2.0 um between bands, which gives an 8.0 by 9.11 um pitch. The bands follow the stack from vss at the bottom to vdd at the top.
+
+| Band | Contents | Pattern per row |
+|---|---|---|
+| R0 | emitter resistors of Q1 and Q2, each under its unit | |
+| M0 | Q1 (A) and Q2 (B) | ABBAABBA |
+| R1 | emitter resistors of Q11, each under its unit | |
+| M1 | Q11 (C) and Q12 (D) | CDDCCDDC |
+| QI | bottom quad, rows a and b | PN, NP |
+| QQ | top quad, rows a and b | PN, NP |
+| L | load resistors under the vdd trunk | |
+| CF | IF filter capacitor, on the core's axis | |
+
+In a quad the letters give each unit's collector, out_p (P) or out_n (N) of that quad. Row a runs on tail_p and row b on tail_n, the left column takes lo_p and the right one lo_n. Each switching pair therefore has its two units side by side in one row, so a gradient across the array shifts both pairs' switching instants the same way, and the collector cross lies on the diagonals. The planted layout fault types the second row of quad Q as PN, and LVS refuses it.
+
+Every device terminal is lifted to a short vertical Metal3 stub. Each net runs as a Metal4 trunk along its band, and nets that span bands climb Metal5 risers beside the array, the p nets on the left and the n nets on the right, mirrored about the core's axis. Units right of the axis have their base and collector stubs mirrored as well, so no wire crosses another on its own layer. The 2 pF DC block on the left (rf_in on TopMetal1) and the 2 pF vb_cb decoupling beside the Q11 and Q12 band on the right are each two 25.8 um plates, because Magic's generator stops at 30 um, and the schematic carries the same two plates. Every band starts with a row of p+ substrate ties under Metal1, joined at both array edges, and that Metal1 is vss. No dummy devices are drawn.
+
+signoff/impari_core.toml holds the drawn core to the kit's DRC deck and to LVS, extracts it (capacitance only) and runs the S11 row on it. In signoff/impari.toml the same extraction replaces the micromixer, quad and load schematics in every bench. The extracted wiring adds the capacitance below to the main nets (the sum of the wire capacitors on each net in build/extracted/core.spice), against the schematic's estimates where it had one.
+
+| Net | Extracted (fF) | Schematic estimate (fF) |
+|---|---|---|
+| rf_in | 10.7 | 20 |
+| x (RF input node behind the DC block) | 43.8 | 10 |
+| tail_p, tail_n | 17.1, 20.5 | 15, 15 |
+| mid_p, mid_n | 14.5, 14.6 | none |
+| out_p, out_n | 18.2, 20.0 | 15, 15 |
+| lo_i_p, lo_i_n, lo_q_p, lo_q_n | 9.9, 8.3, 10.4, 8.6 | none |
 
 ## Testbenches
 
@@ -76,7 +114,7 @@ Every bench feeds the RF from a 50 Ohm generator with the off-chip shunt inducto
 
 The LO is held in one switching state by turning its generator off and injecting 50 uA into each base line through its 3 kOhm bias resistor, which puts 300 mV across each quad. Conversion gain is the transducer gain, the IF power in the 2 kOhm load over the power available from the RF generator, which in voltages is 20 log(V_if / V_emf) - 10 dB. The Vce figures cover every npn13G2 of impari, found by flattening the run's own netlist, and the log names the extreme device and gives the range of every device group.
 
-The mixer transient at typical takes 66 s of CPU time on one thread (ngspice 45, 60,000 steps), and a whole `signoff run` took 6.5 minutes on 8 cores.
+With the extracted core, `signoff sim signoff/impari.toml mixer --corner typical` ran its two transients (3.3 V and 3.45 V, 60,000 steps each, one thread each, side by side) in 50 s of wall time and 96 s of user time together, extraction included. The whole `signoff run signoff/impari.toml` of the results above took about 4.6 minutes on 8 cores (270 s in its spec check), and `signoff run signoff/impari_core.toml` 10 s.
 
 ### Noise estimate
 
@@ -88,4 +126,4 @@ The micromixer sets its input resistance with 56 Ohm of rppd degeneration on eac
 
 ## Known limits
 
-Every figure is from the schematic. The core has not been drawn, so the rows that the specification holds on the extracted core (conversion gain, 2LO leakage, S11) still have to be met again after extraction. The bias block takes its current from the bench and has no start-up state of its own. The noise figure counts the fundamental sidebands of the 2LO switching only. The kit's VBIC model prints one "temperature limiting function received NaN" warning while ngspice finds the operating point of the whole mixer, and the run goes on; its cause has not been traced.
+The core's extraction is capacitance only, so its wires carry no resistance, and the blocks around it are schematics with estimated wire loads. In the extracted netlist the four parallel Q12 units and every resistor and capacitor have Magic's own names (X20 and so on), because the match cannot tell them apart; the Vce tables list them so. The bias block takes its current from the bench and has no start-up state of its own. The noise figure counts the fundamental sidebands of the 2LO switching only. The kit's VBIC model prints one "temperature limiting function received NaN" warning while ngspice finds the operating point of the whole mixer, and the run goes on; its cause has not been traced.

@@ -25,3 +25,15 @@ The IF tail units over 600 Ohm, scaled from the 100 uA reference over 3 kOhm, ra
 ## PMOS loads too narrow for the error amplifier's headroom
 
 A 100/0.6 um sg13_hv_pmos needed 1.25 V of Vsg at 1 mA, which would have left the CMFB error pair with 0.4 V of Vce. The loads were widened to 300/0.6 um, for about 0.95 V of Vsg.
+
+## Substrate ladder too close to the edge units
+
+The first core layout put the vertical tie columns half a micron inside the array edge, which left their p+ 0.20 um from the p+ ring of the kit's npn13G2 cell in columns 0 and 7. The kit's DRC deck flagged ten Act.b markers (0.21 um Activ space). The tie columns now sit exactly on the array edge, 0.63 um from the rings, and the tie rows between bands were clean from the start.
+
+## S11 row refused in the core configuration
+
+With polyphase, ifamp and bias listed as cells of signoff/impari_core.toml (with no layout), signoff would not judge the s11 row there and reported that those blocks had no layout yet. The core configuration now lists the core alone and brings the undrawn blocks into its runs as their xschem netlists through its spice includes, as the models configuration simulates them.
+
+## Micromixer devices lost their names in extraction
+
+The first extraction named the quad units after the schematic but gave the micromixer units and their emitter nets Magic's own names (X19, emitter_____), because its units are interchangeable and the match cannot tell them apart. The noise bench, which picked the RF stage by the xmm path, would have counted the whole micromixer as IF noise. The layout script now gives every unit the flattened schematic name (xmm_XQ11_1) and labels each emitter net (xmm_e11_1). The four parallel Q12 units still extract as X20 to X23, so the noise bench finds the micromixer's devices by their micromixer nets rather than by name.
