@@ -95,14 +95,19 @@ array set riser_span {}
 
 proc trunk {band net y} { set ::trunk_y($band,$net) $y }
 
-proc reach {key x} {
-    if {[info exists ::trunk_span($key)]} {
-        lassign $::trunk_span($key) x0 x1
-        set ::trunk_span($key) [list [expr {min($x0, $x)}] [expr {max($x1, $x)}]]
+# grow the span that spans(key) covers to take in value
+proc widen {spans key value} {
+    upvar #0 $spans span
+    if {[info exists span($key)]} {
+        lassign $span($key) low high
+        set span($key) [list [expr {min($low, $value)}] [expr {max($high, $value)}]]
     } else {
-        set ::trunk_span($key) [list $x $x]
+        set span($key) [list $value $value]
     }
 }
+
+proc reach {key x} { widen trunk_span $key $x }
+proc riser_reach {net y} { widen riser_span $net $y }
 
 # pin at (x, y) joins the net's trunk in the band
 proc join_trunk {band net x y} {
@@ -118,15 +123,6 @@ proc riser_tap {band net} {
     reach $band,$net $x
     square via4 $x $y $::cut
     riser_reach $net $y
-}
-
-proc riser_reach {net y} {
-    if {[info exists ::riser_span($net)]} {
-        lassign $::riser_span($net) y0 y1
-        set ::riser_span($net) [list [expr {min($y0, $y)}] [expr {max($y1, $y)}]]
-    } else {
-        set ::riser_span($net) [list $y $y]
-    }
 }
 
 proc draw_trunks {} {
