@@ -36,7 +36,7 @@ All figures below come from one run of `signoff run signoff/impari.toml` and one
 
 The CMFB margin is the lower of two IF loads, 2 kOhm and 1 pF across the pins alone and with 2 pF more from each pin to vss, and the project keeps the second as a row of its own (cmfb_margin_cm_load). After a run, build/signoff/impari/spec/values.csv holds every corner and sample. The core configuration passes DRC with no marker, LVS with a unique match and S11 at all three corners (the same figures as the S11 row above), and its planted layout fault is caught by LVS.
 
-Against the schematic with estimated wire loads, the extracted core costs 0.1 to 0.15 dB of conversion gain, 0.8 to 0.9 dB of S11 margin and 3.0 dB of 2LO leakage margin (-71.98 dBm on the schematic). Supply rejection moved by a few dB either way (at 1 MHz 48.14 dB worst at slow_cold against 48.96 dB on the schematic, at 20 MHz 2 to 5 dB better). The worst sample of a supply row also moved between extractions: an earlier layout of the same circuit, whose band heights differed by up to 0.11 um, read 44.67 dB at 1 MHz and slow_cold, and the cause of that spread has not been traced.
+Against the schematic with estimated wire loads (the last whole run before the core was drawn), the extracted core costs 0.1 to 0.15 dB of conversion gain, 0.8 to 0.9 dB of S11 margin and 3.0 dB of 2LO leakage margin (-71.98 dBm on the schematic). Supply rejection moved by a few dB either way (at 1 MHz 48.14 dB worst at slow_cold against 48.96 dB on the schematic, at 20 MHz 2 to 5 dB better). The worst sample of a supply row also moved between extractions: an earlier layout of the same circuit, whose band heights differed by up to 0.11 um, read 44.67 dB at 1 MHz and slow_cold, and the cause of that spread has not been traced.
 
 Every row of the specification that is not met yet, and every part not built yet, is in signoff/pending, which CI prints. Today that is the Verilog-A model (iip3, model_agreement, iip2), the datasheet, the planted faults that wait for the model or are not planted yet, and the corner crossings.
 
