@@ -30,7 +30,8 @@ LO_TOLERANCE = 0.05
 
 def rf_stage(deck, root=None):
     """Instance paths of the RF stage: every noisy micromixer device, and the pin inductor's loss."""
-    stage = [instance.path for cell in NOISY_CELLS for instance in netlist.flatten(deck, cell, root)
+    parsed = netlist.read_deck(deck, root)
+    stage = [instance.path for cell in NOISY_CELLS for instance in netlist.flatten(parsed, cell)
              if instance.path.startswith(MICROMIXER) or any(node.startswith(MICROMIXER) for node in instance.nodes)]
     if not stage:
         raise noise.NoiseError(f"{deck}: no micromixer device under {' or '.join(MICROMIXER)}")

@@ -57,6 +57,11 @@ proc rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 
+# box at one point, where a generator or a label is placed
+proc point {x y} {
+    box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
+}
+
 proc square {layer x y size} {
     set h [expr {$size / 2.0}]
     rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
@@ -157,11 +162,10 @@ proc unit {name x y} {
     set side [expr {[mirrored $x] ? -1 : 1}]
     set base_x [expr {$x - $side * $::lift_x}]
     set collector_x [expr {$x + $side * $::lift_x}]
-    set bar_w $::bar_w
     foreach {pin_x pin_y} [list $base_x [expr {$y + $::base_y}] $collector_x [expr {$y + $::collector_y}]] {
         set inner [expr {$x + ($pin_x > $x ? 1 : -1) * $::bar_half}]
-        rect metal1 [expr {min($inner, $pin_x)}] [expr {$pin_y - $bar_w / 2}] \
-                    [expr {max($inner, $pin_x)}] [expr {$pin_y + $bar_w / 2}]
+        rect metal1 [expr {min($inner, $pin_x)}] [expr {$pin_y - $::bar_w / 2}] \
+                    [expr {max($inner, $pin_x)}] [expr {$pin_y + $::bar_w / 2}]
         stack $pin_x $pin_y 1 3
     }
     stack $x $y 2 3
@@ -172,8 +176,7 @@ proc unit {name x y} {
 
 # one rppd, centred on x with its bottom head at y; returns its two heads, lifted to Metal3
 proc resistor {name x y length} {
-    box [format %.3fum [expr {$x - $::re_w / 2}]] [format %.3fum $y] \
-        [format %.3fum [expr {$x - $::re_w / 2}]] [format %.3fum $y]
+    point [expr {$x - $::re_w / 2}] $y
     magic::gencell sg13g2::rppd $name w $::re_w l $length bar 0 guard 0
     set top [expr {$y + $length + $::heads_l - $::head}]
     set bottom [expr {$y + $::head}]
@@ -184,21 +187,25 @@ proc resistor {name x y length} {
 
 # one cap_cmim with its lower left plate corner at (x, y); returns its box
 proc mim {name x y side} {
-    box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
+    point $x $y
     magic::gencell sg13g2::cap_cmim $name w $side l $side
     set full [expr {$side + 2 * $::plate_margin}]
     return [list $x $y [expr {$x + $full}] [expr {$y + $full}]]
 }
 
-# substrate tie row: p+ taps under Metal1 from x0 to x1
-proc ties {x0 x1 y} {
-    box [format %.3fum $x0] [format %.3fum [expr {$y - $::tie_h / 2}]] \
-        [format %.3fum $x1] [format %.3fum [expr {$y + $::tie_h / 2}]]
+# substrate ties: p+ taps under Metal1 over a box
+proc tie_box {x0 y0 x1 y1} {
+    box [format %.3fum $x0] [format %.3fum $y0] [format %.3fum $x1] [format %.3fum $y1]
     sg13g2::subconn_draw
 }
 
+# tie row from x0 to x1
+proc ties {x0 x1 y} {
+    tie_box $x0 [expr {$y - $::tie_h / 2}] $x1 [expr {$y + $::tie_h / 2}]
+}
+
 proc label_port {name layer x y} {
-    box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
+    point $x $y
     label $name c $layer
 }
 
@@ -230,18 +237,15 @@ set left_risers  {x tail_p mid_p out_p lo_i_p lo_q_p}
 set right_risers {c2 tail_n mid_n out_n lo_i_n lo_q_n vb_cb}
 set array_left  [expr {[column_x 0] - $pitch_x / 2}]
 set array_right [expr {[column_x [expr {$columns - 1}]] + $pitch_x / 2}]
-set slot 0
-foreach net $left_risers {
-    incr slot
-    set riser_x($net) [expr {$array_left - $riser_pitch * $slot}]
+proc riser_slots {nets edge step} {
+    set slot 0
+    foreach net $nets {
+        incr slot
+        set ::riser_x($net) [expr {$edge + $step * $slot}]
+    }
 }
-set slot 0
-foreach net $right_risers {
-    incr slot
-    set riser_x($net) [expr {$array_right + $riser_pitch * $slot}]
-}
-set ladder_left  $array_left
-set ladder_right $array_right
+riser_slots $left_risers $array_left -$riser_pitch
+riser_slots $right_risers $array_right $riser_pitch
 
 # Each band starts with a row of substrate ties; trunks are listed bottom up
 set band_y 0.0
@@ -428,13 +432,11 @@ riser_reach vb_cb $cb_y
 # and the bottom row runs under both cap pairs to take the decoupling plate to vss
 set bottom_tie [lindex $tie_rows 0]
 set top_tie [lindex $tie_rows end]
-foreach y $tie_rows { ties $ladder_left $ladder_right $y }
-ties [expr {$bx0 + $pad}] [expr {$ladder_left - $pad}] $bottom_tie
-ties [expr {$ladder_right + $pad}] [expr {$cx1 - $pad}] $bottom_tie
-foreach x [list $ladder_left $ladder_right] {
-    box [format %.3fum [expr {$x - $tie_h / 2}]] [format %.3fum $bottom_tie] \
-        [format %.3fum [expr {$x + $tie_h / 2}]] [format %.3fum $top_tie]
-    sg13g2::subconn_draw
+foreach y $tie_rows { ties $array_left $array_right $y }
+ties [expr {$bx0 + $pad}] [expr {$array_left - $pad}] $bottom_tie
+ties [expr {$array_right + $pad}] [expr {$cx1 - $pad}] $bottom_tie
+foreach x [list $array_left $array_right] {
+    tie_box [expr {$x - $tie_h / 2}] $bottom_tie [expr {$x + $tie_h / 2}] $top_tie
 }
 set vss_x [expr {$cx0 + $track}]
 rect metal5 [expr {$vss_x - $pad / 2}] [expr {$bottom_tie - $pad / 2}] [expr {$vss_x + $pad / 2}] $cy0
@@ -450,7 +452,7 @@ foreach net {lo_i_p lo_i_n lo_q_p lo_q_n vb_cb out_p out_n} {
     label_port $net metal5 $riser_x($net) [expr {($y0 + $y1) / 2}]
 }
 label_port vdd metal4 $axis $trunk_y(L,vdd)
-label_port vss metal1 [expr {($ladder_left + $ladder_right) / 2}] $bottom_tie
+label_port vss metal1 [expr {($array_left + $array_right) / 2}] $bottom_tie
 port makeall
 
 # inner nets, named but no ports
