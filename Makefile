@@ -8,9 +8,9 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout picture probes run test pytest signoff clean
+.PHONY: all netlists layout model picture probes run test pytest signoff crossings clean
 
-all: netlists layout probes
+all: netlists layout model probes
 
 netlists: $(NETLISTS) build/xschem/core.spice
 
@@ -46,6 +46,13 @@ doc/core_layout.png: build/layout/core.gds layout/picture.py
 build/extracted/core.spice: build/layout/core.gds build/xschem/core.spice
 	signoff extract signoff/impari.toml core
 
+# Verilog-A mixer model, loaded by the model and iip2 benches
+model: build/model/impari.osdi
+
+build/model/impari.osdi: model/impari.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
 # save list of every npn13G2 terminal of impari, generated from the netlists, for the Vce figures
 probes: build/probes/impari_npn.save
 
@@ -69,6 +76,10 @@ pytest:
 
 signoff: all
 	@for config in $(SIGNOFF_CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+
+# corner crossings, by hand and never in CI (figures in doc/crossings.md)
+crossings: all
+	signoff run -j 4 crossings/impari_crossings.toml
 
 test: pytest signoff
 	@echo "== pending items"; cat signoff/pending

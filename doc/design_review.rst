@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was entered, by reviewers who had only the specification and the plan and worked concrete cases through it by hand. A second reading of the plan later added one more case. Every case below changed the design or its benches. The last column names the run that shows the fix, and says plainly where that run does not exist yet.
+The plan was reviewed before any circuit was entered, by reviewers who had only the specification and the plan and worked concrete cases through it by hand. A second reading of the plan later added one more case, and the review of the first landing added rows 13 to 15. Every case below changed the design or its benches. The last column names the run that shows the fix, and says plainly where that run does not exist yet.
 
 Figures are from the schematic (xschem leaf cells with estimated wire loads) unless the row says otherwise. Where a row names the extracted core, the core comes from its layout and the blocks around it stay schematic.
 
@@ -37,13 +37,13 @@ Figures are from the schematic (xschem leaf cells with estimated wire loads) unl
    * - 5
      - model_agreement cannot fail if the model's gain is fitted to the mixer's conversion gain.
      - serious
-     - g_c composed from block runs, never from the mixer's gain. Open until the model exists.
-     - Not run yet. A planted fault that normalises the switching function twice must fail model_agreement.
+     - g_c is the product of four block figures: the micromixer's gm into the quad tails (.ac at 5.22 GHz, LO held), the stacked quads' switching gain (transient with the real LO and an ideal 5.22 GHz tail current), the load and IF transimpedance (.ac at 20 MHz) and the factor that refers the loaded IF to the model's open-circuit source. The mixer's gain is only compared with.
+     - model bench at every corner, printing g_c and its factors: model against transistors 0.036, 0.036 and 0.033 dB at typical, slow_cold and fast_hot. The planted fault that divides the switching function by its fundamental twice fails model_agreement at every corner (2.05 to 2.12 dB).
    * - 6
      - Model parameters at slow_cold and fast_hot had no source run, and a stale cache could leak between benches.
      - moderate
-     - The model command will run its own decks at its own corner and seed and write only in its run folder. Open until the model exists.
-     - Not run yet.
+     - The model command writes its own decks, its simulator set-up and a probed copy of the core into its run folder, and runs them through the corner's header and netlist, so nothing is shared between benches or corners. It stops with an error on a failed run, a missing raw file or vector, or a frequency point that the run does not hold.
+     - The model bench at all three corners in every CI run from a clean tree, and its tests: a missing and a garbled raw file, an ngspice run that fails and a command without its environment must all fail, and known R-C ports and two-tone laws read back exactly.
    * - 7
      - A single injection at the high-impedance PMOS gate line reads the CMFB loop gain about 10 dB and tens of degrees wrong.
      - moderate
@@ -62,8 +62,8 @@ Figures are from the schematic (xschem leaf cells with estimated wire loads) unl
    * - 10
      - The IF pair had only 0.52 V of Vce at fast_hot, and IIP3 fits could read a clipped or unsettled run.
      - moderate
-     - A level shift (5.1 kOhm rppd and a 50 uA sink) sits before the IF bases, for 0.83 to 1.12 V of pair Vce. The IF tail spreads 0.71 V over the corners (0.60 to 1.31 V), which cannot fit the planned 0.7 to 1.35 V window, so it is centred between the hard limits instead. The fit settings belong to the model, which is open.
-     - Mixer bench Vce table. The two-tone runs at -45, -40 and -35 dBm come with the model.
+     - A level shift (5.1 kOhm rppd and a 50 uA sink) sits before the IF bases, for 0.83 to 1.12 V of pair Vce. The IF tail spreads 0.71 V over the corners (0.60 to 1.31 V), which cannot fit the planned 0.7 to 1.35 V window, so it is centred between the hard limits instead. a3 is fitted at -40 dBm per tone after 40 ns of settling.
+     - Mixer bench Vce table. Transistor two-tone runs on the extracted core at -45, -40 and -35 dBm per tone: IIP3 -3.30, -4.02 and -3.97 dBm at fast_hot and -3.97, -4.50 and -4.42 dBm at typical, so the three levels agree within 0.72 dB at fast_hot and 0.53 dB at typical (runs of 2026-12-23 outside CI, from the model bench's decks with the level changed).
    * - 11
      - The polyphase filter's input is not 100 Ohm, so the planned 100 Ohm sections overdrive the quads.
      - moderate
@@ -74,3 +74,18 @@ Figures are from the schematic (xschem leaf cells with estimated wire loads) unl
      - moderate
      - The cmfb bench runs both loads, 2 kOhm and 1 pF across the pins and the same plus 2 pF from each pin to vss, and reports the lower margin.
      - cmfb bench at every corner, and the project's own row cmfb_margin_cm_load: 75.9 degrees with the common-mode load against 84.1 degrees without it, at typical. The cmfb_step bench steps vcm_ref by 10 mV under both loads, with 0.01 and 0.03% overshoot at typical.
+   * - 13
+     - The CMFB planted fault with swapped error-amplifier inputs latches the loop, and the loop-gain script then stops with an error, which signoff counts as no catch.
+     - moderate
+     - The planted CMFB fault is the compensation typed at a tenth of its width (each Miller capacitor 0.07 pF), a slip that leaves the loop working and its margin measurable.
+     - Fault cmfb_compensation in signoff/impari.toml: cmfb_phase_margin reads 20.1 to 27.9 degrees at the three corners and fails with its figure printed.
+   * - 14
+     - The bias has no start-up circuit, and the CMFB loop could come up in a wrong state.
+     - moderate
+     - No change was needed. The powerup bench ramps vdd and iref from zero over 100 ns with the LO held, and the own row powerup_common_mode holds the IF common mode within 5 mV of vcm_ref 1 us later.
+     - powerup bench at every corner: 0.91, 0.94 and 0.64 mV at typical, slow_cold and fast_hot, the same as the operating point's 0.91 mV at typical.
+   * - 15
+     - The kit's VBIC model printed a "temperature limiting function received NaN" notice at every operating point of the mixer.
+     - minor
+     - Traced to the first Newton attempt, which pulls the thermal nodes of the Q11 units to 15 K, where the model's temperature derivative of the saturation currents is 0/0. Gmin stepping converges to the same point, so nothing was changed.
+     - Operating point at typical started from a .nodeset of the normal result: no notice, and every node within 14 nV of the normal run. The note is in doc/failures.md.

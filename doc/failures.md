@@ -37,3 +37,19 @@ With polyphase, ifamp and bias listed as cells of signoff/impari_core.toml (with
 ## Micromixer devices lost their names in extraction
 
 The first extraction named the quad units after the schematic but gave the micromixer units and their emitter nets Magic's own names (X19, emitter_____), because its units are interchangeable and the match cannot tell them apart. The noise bench, which picked the RF stage by the xmm path, would have counted the whole micromixer as IF noise. The layout script now gives every unit the flattened schematic name (xmm_XQ11_1) and labels each emitter net (xmm_e11_1). The four parallel Q12 units still extract as X20 to X23, so the noise bench finds the micromixer's devices by their micromixer nets rather than by name.
+
+## NaN notice from the HBT thermal limiter
+
+The kit's VBIC model printed "temperature limiting function received NaN" once at every operating point of the whole mixer. We traced it with a zero-current Verilog-A probe on the thermal node of the kit's five-terminal npn13G2. The first Newton attempt drives node voltages to kilovolts and pulls the thermal node of the four Q11 micromixer units down by about 100 K per iteration, until they reach 15 K at the 13th iteration. Below about 16.7 K the VBIC temperature scaling of the saturation currents underflows to zero and its temperature derivative becomes 0/0, so the next solve is NaN on every node and the limiter prints the notice. Gmin stepping then restarts and converges, and the result agrees with a run started from a .nodeset on every node (which prints no notice) to 14 nV, so the decks are left as they are. With self-heating off the first attempt still fails silently, and that path was not traced.
+
+## ac lin over two points gave one
+
+The model bench's first small-signal deck asked for `ac lin 2 5.2g 5.22g` and ngspice wrote a single point at 5.2 GHz. The bench looks every frequency up with a tolerance and stopped with "5.22e+09 Hz is not a point of the .ac run". The deck now asks for three points from 5.2 to 5.24 GHz.
+
+## IM3 lost in the IF common mode at the default reltol
+
+In the model's own tests, two 5 mV tones with a3 = -10 read the lower IM3 tone at 0.22 of its value at ngspice's default reltol of 1e-3. The IF rides on about 2.45 V of common mode, so Newton stops within a couple of millivolts, which is more than the IM3 tone. The model decks run at reltol 1e-6, which costs little on a model. The transistor two-tone run stays at the project's 1e-4, and its IIP3 at -40 dBm per tone moved by 0.4 dB at 1e-5.
+
+## Two-tone bins shared by IM2 and IM3
+
+Tones at 5.22 and 5.23 GHz put the IF at 20 and 30 MHz, so the lower IM3 (2 f1 - f2) and the second-order beat (f2 - f1) both land at 10 MHz. The transistor two-tone run moved to 5.23 and 5.24 GHz, with the IF at 30 and 40 MHz, IM3 at 20 and 50 MHz and IM2 at 10 MHz, each on a bin of its own within the 100 ns window.
