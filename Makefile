@@ -81,6 +81,13 @@ signoff: all
 crossings: all
 	signoff run -j 4 crossings/impari_crossings.toml
 
+# datasheet curves at the typical corner, by hand and never in CI; the plots go to doc/datasheet/
+.PHONY: datasheet
+datasheet: all
+	@for bench in lo_power rf_sweep s11 if_response linearity; do \
+	  signoff sim datasheet/impari_datasheet.toml $$bench || exit 1; done
+	$(PYTHON) datasheet/plot.py
+
 test: pytest signoff
 	@echo "== pending items"; cat signoff/pending
 

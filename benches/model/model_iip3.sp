@@ -16,7 +16,7 @@ nmix rf lo_p lo_n if_p if_n iref vdd 0 impari_fit
 rload if_p if_n 2k
 cload if_p if_n 1p
 
-.options reltol=1e-6
+.options reltol=1e-8
 .save v(if_p) v(if_n) v(xrf.emf)
 
 .control

@@ -48,7 +48,7 @@ The model bench's first small-signal deck asked for `ac lin 2 5.2g 5.22g` and ng
 
 ## IM3 lost in the IF common mode at the default reltol
 
-In the model's own tests, two 5 mV tones with a3 = -10 read the lower IM3 tone at 0.22 of its value at ngspice's default reltol of 1e-3. The IF rides on about 2.45 V of common mode, so Newton stops within a couple of millivolts, which is more than the IM3 tone. The model decks run at reltol 1e-6, which costs little on a model. The transistor two-tone run stays at the project's 1e-4, and its IIP3 at -40 dBm per tone moved by 0.4 dB at 1e-5.
+In the model's own tests, two 5 mV tones with a3 = -10 read the lower IM3 tone at 0.22 of its value at ngspice's default reltol of 1e-3. The IF rides on about 2.45 V of common mode, so Newton stops within a couple of millivolts, which is more than the IM3 tone. The model decks run at reltol 1e-8, which costs little on a model. At 1e-6 the model's IM3 still met a floor near -86 dBc, which moved its IIP3 at -35 dBm per tone by 0.2 dB and bent the IM3 line below -45 dBm. The transistor two-tone run stays at the project's 1e-4, and its IIP3 at -40 dBm per tone moved by 0.4 dB at 1e-5.
 
 ## Two-tone bins shared by IM2 and IM3
 
