@@ -52,6 +52,14 @@ def write_spiceinit(folder):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
+def prepare(folder, env):
+    """Simulator set-up and the probed core, which every deck that write_deck composes includes."""
+    write_spiceinit(folder)
+    probed, moved = modelfit.probe_core(Path(env["SIGNOFF_NETLIST"]).read_text())
+    (folder / "core_probe.spice").write_text(probed)
+    print("# probed core collectors: " + ", ".join(f"{net} {count}" for net, count in moved.items()))
+
+
 def write_deck(folder, name, env):
     """The template with the corner's header, the cells and the probed core included under its title."""
     title, _, body = (TEMPLATES / f"{name}.sp").read_text().partition("\n")
@@ -202,10 +210,7 @@ def main(argv=None):
     env = environment()
     folder = Path(env["SIGNOFF_DIR"])
     temperature, vdd = float(env["SIGNOFF_TEMP"]), float(env["SIGNOFF_VDD"])
-    write_spiceinit(folder)
-    probed, moved = modelfit.probe_core(Path(env["SIGNOFF_NETLIST"]).read_text())
-    (folder / "core_probe.spice").write_text(probed)
-    print("# probed core collectors: " + ", ".join(f"{net} {count}" for net, count in moved.items()))
+    prepare(folder, env)
 
     # transistor runs
     transistor_decks = ["blocks_ac", "switching", "two_tone"] + ([] if args.iip2 else ["mixer"])

@@ -291,12 +291,7 @@ def main(argv=None):
         return
     env = model.environment()
     folder = Path(env["SIGNOFF_DIR"])
-    model.write_spiceinit(folder)
-
-    # every deck that model.write_deck composes includes the probed core
-    probed, moved = modelfit.probe_core(Path(env["SIGNOFF_NETLIST"]).read_text())
-    (folder / "core_probe.spice").write_text(probed)
-    print("# probed core collectors: " + ", ".join(f"{net} {count}" for net, count in moved.items()))
+    model.prepare(folder, env)
     COMMANDS[args.sweep](folder, env)
 
 
