@@ -49,7 +49,9 @@ module impari_model(rf, lo_p, lo_n, if_p, if_n, iref, vdd, vss);
         // quadrature LO and switching
         v_lo = V(lo_p, lo_n);
         u_i = v_lo / a_lo;
-        u_q = ddt(v_lo) / (`M_TWO_PI * f_lo * a_lo);
+        // ddt of the normalised LO keeps the implicit node near 1. Of the raw LO
+        // (about 5e9 V/s) it stopped a run at reltol 1e-8 with too small a timestep.
+        u_q = ddt(v_lo / (`M_TWO_PI * f_lo * a_lo));
         s = tanh(k_sw * u_i * u_q);
 
         // RF nonlinearity and conversion

@@ -53,3 +53,7 @@ In the model's own tests, two 5 mV tones with a3 = -10 read the lower IM3 tone a
 ## Two-tone bins shared by IM2 and IM3
 
 Tones at 5.22 and 5.23 GHz put the IF at 20 and 30 MHz, so the lower IM3 (2 f1 - f2) and the second-order beat (f2 - f1) both land at 10 MHz. The transistor two-tone run moved to 5.23 and 5.24 GHz, with the IF at 30 and 40 MHz, IM3 at 20 and 50 MHz and IM2 at 10 MHz, each on a bin of its own within the 100 ns window.
+
+## Model transient stopped under the degeneration fault
+
+The first CI run on a clean tree missed the ifamp_degeneration fault, because the model's IIP3 run stopped at 50 fs with "Timestep too small" on the model's implicit node. The model took u_q as ddt(v_lo) / (2 pi f_lo a_lo), so that node carried the raw LO slope, about 5e9 V/s, at reltol 1e-8. It had run at every corner without the fault, so the failure hung on the fitted card. The model now takes the derivative of the normalised LO, which keeps the node near 1, and the faulty card runs and fails iip3 at typical and fast_hot.
