@@ -38,7 +38,7 @@ Figures are from the schematic (xschem leaf cells with estimated wire loads) unl
      - model_agreement cannot fail if the model's gain is fitted to the mixer's conversion gain.
      - serious
      - g_c is the product of four block figures: the micromixer's gm into the quad tails (.ac at 5.22 GHz, LO held), the stacked quads' switching gain (transient with the real LO and an ideal 5.22 GHz tail current), the load and IF transimpedance (.ac at 20 MHz) and the factor that refers the loaded IF to the model's open-circuit source. The mixer's gain is only compared with.
-     - model bench at every corner, printing g_c and its factors: model against transistors 0.036, 0.036 and 0.033 dB at typical, slow_cold and fast_hot. The planted fault that divides the switching function by its fundamental twice fails model_agreement at every corner (2.05 to 2.12 dB).
+     - model bench at every corner, printing g_c and its factors: model against transistors 0.034, 0.035 and 0.032 dB at typical, slow_cold and fast_hot (CI run of 2026-12-23). The planted fault that divides the switching function by its fundamental twice fails model_agreement at every corner (2.05 to 2.12 dB).
    * - 6
      - Model parameters at slow_cold and fast_hot had no source run, and a stale cache could leak between benches.
      - moderate

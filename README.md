@@ -14,7 +14,7 @@ Impari is a 5.2 GHz sub-harmonic downconversion mixer for the direct-conversion 
 
 ## Results
 
-All figures below come from one run of `signoff run signoff/impari.toml` and one of `signoff run signoff/impari_core.toml` on 2026-12-23. The datasheet, doc/datasheet.md, gives the same results for a user of the IP, with its main curves. The core (micromixer, both quads and the load) is simulated as extracted from its layout, capacitance only, and the blocks around it (polyphase, ifamp, bias) as xschem netlists with estimated wire loads. signoff prints these rows as "met on the schematic" because those three blocks have no layout, which the specification does not ask for. Supply rejection and 2LO leakage are the worst of the fixed-seed mismatch samples (12 per corner and 16 at typical). The vce_max row is run at 3.45 V at every corner.
+All figures below come from the CI run (`.ci/run`, which makes one `signoff run` of signoff/impari.toml and one of signoff/impari_core.toml) on a clean clone of this tree on 2026-12-23. The datasheet, doc/datasheet.md, gives the same results for a user of the IP, with its main curves. The core (micromixer, both quads and the load) is simulated as extracted from its layout, capacitance only, and the blocks around it (polyphase, ifamp, bias) as xschem netlists with estimated wire loads. signoff prints these rows as "met on the schematic" because those three blocks have no layout, which the specification does not ask for. Supply rejection and 2LO leakage are the worst of the fixed-seed mismatch samples (12 per corner and 16 at typical). The vce_max row is run at 3.45 V at every corner.
 
 | Figure | Limit | typical | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
@@ -31,11 +31,11 @@ All figures below come from one run of `signoff run signoff/impari.toml` and one
 | DSB noise figure, an estimate from .noise (dB) | at most 20 (stretch) | 13.03 | 12.99 | 13.19 | extracted core |
 | Core area (um2) | reported only | 15,398 | | | layout |
 | IF common mode after power-up, against vcm_ref (mV) | at most 5 (own row) | 0.91 | 0.94 | 0.64 | extracted core |
-| IIP3 on the model, two tones 1 MHz apart (dBm) | at least -12 | -3.93 | -4.30 | -3.37 | model fitted on the extracted core |
-| Model against transistor gain (dB) | at most 1 | 0.036 | 0.036 | 0.033 | model and extracted core |
-| IIP2 on the model (dBm) | at least 20 (stretch) | 25.56 | | | model, 8 samples |
+| IIP3 on the model, two tones 1 MHz apart (dBm) | at least -12 | -4.14 | -4.15 | -3.69 | model fitted on the extracted core |
+| Model against transistor gain (dB) | at most 1 | 0.034 | 0.035 | 0.032 | model and extracted core |
+| IIP2 on the model (dBm) | at least 20 (stretch) | 25.92 | | | model, 8 samples |
 
-The CMFB margin is the lower of two IF loads, 2 kOhm and 1 pF across the pins alone and with 2 pF more from each pin to vss, and the project keeps the second as a row of its own (cmfb_margin_cm_load). After a run, build/signoff/impari/spec/values.csv holds every corner and sample. The core configuration passes DRC with no marker, LVS with a unique match and S11 at all three corners (the same figures as the S11 row above), and its planted layout fault is caught by LVS. The three planted faults of the models configuration are caught too: the CMFB compensation at a tenth (cmfb_phase_margin 20.1 to 27.9 degrees), the IF amplifier's degeneration at a tenth (iip3 on the model -12.88 dBm at fast_hot and -12.40 dBm at typical, -11.82 dBm at slow_cold) and the model's switching function normalised twice (model_agreement 2.05 to 2.12 dB).
+The CMFB margin is the lower of two IF loads, 2 kOhm and 1 pF across the pins alone and with 2 pF more from each pin to vss, and the project keeps the second as a row of its own (cmfb_margin_cm_load). After a run, build/signoff/impari/spec/values.csv holds every corner and sample. The core configuration passes DRC with no marker, LVS with a unique match and S11 at all three corners (the same figures as the S11 row above), and its planted layout fault is caught by LVS. The three planted faults of the models configuration are caught too: the CMFB compensation at a tenth (cmfb_phase_margin 20.1 to 27.9 degrees), the IF amplifier's degeneration at a tenth (iip3 on the model -12.89 dBm at fast_hot and -12.41 dBm at typical, -11.82 dBm at slow_cold) and the model's switching function normalised twice (model_agreement 2.05 to 2.12 dB).
 
 Against the schematic with estimated wire loads (the last whole run before the core was drawn), the extracted core costs 0.1 to 0.15 dB of conversion gain, 0.8 to 0.9 dB of S11 margin and 3.0 dB of 2LO leakage margin (-71.98 dBm on the schematic). Supply rejection moved by a few dB either way (at 1 MHz 48.14 dB worst at slow_cold against 48.96 dB on the schematic, at 20 MHz 2 to 5 dB better). The worst sample of a supply row also moved between extractions: an earlier layout of the same circuit, whose band heights differed by up to 0.11 um, read 44.67 dB at 1 MHz and slow_cold, and the cause of that spread has not been traced.
 
@@ -65,7 +65,7 @@ g_c is the product of the micromixer gm, the switching gain, the transimpedance 
 | g_c (V/V, open circuit) | 111.2 | 116.4 | 106.0 |
 | a3 (1/V2) | -26.3 | -27.7 | -22.9 |
 | transistor IIP3 at -40 dBm per tone (dBm) | -4.51 | -4.61 | -4.02 |
-| model conversion gain against transistors (dB) | 11.061 / 11.097 | 11.801 / 11.837 | 10.432 / 10.465 |
+| model conversion gain against transistors (dB) | 11.063 / 11.097 | 11.802 / 11.837 | 10.433 / 10.465 |
 
 The switching gain measured with the real quads is 11% under the ideal tanh product of the same LO amplitude, which is about 1 dB of conversion gain. A model built on the ideal product alone would read about 1 dB high, so the bench measures the switching gain instead. The whole model bench takes about 75 s per corner on four threads.
 
@@ -148,7 +148,7 @@ Every bench feeds the RF from a 50 Ohm generator with the off-chip shunt inducto
 
 The LO is held in one switching state by turning its generator off and injecting 50 uA into each base line through its 3 kOhm bias resistor, which puts 300 mV across each quad. Conversion gain is the transducer gain, the IF power in the 2 kOhm load over the power available from the RF generator, which in voltages is 20 log(V_if / V_emf) - 10 dB. The Vce figures cover every npn13G2 of impari, found by flattening the run's own netlist, and the log names the extreme device and gives the range of every device group.
 
-With the extracted core, `signoff sim signoff/impari.toml mixer --corner typical` ran its two transients (3.3 V and 3.45 V, 60,000 steps each, one thread each, side by side) in 50 s of wall time and 96 s of user time together, extraction included. The whole `signoff run signoff/impari.toml` of the results above took about 4.6 minutes on 8 cores (270 s in its spec check), and `signoff run signoff/impari_core.toml` 10 s.
+With the extracted core, `signoff sim signoff/impari.toml mixer --corner typical` ran its two transients (3.3 V and 3.45 V, 60,000 steps each, one thread each, side by side) in 50 s of wall time and 96 s of user time together, extraction included. The whole CI run of the results above took 8.5 minutes of wall time on 8 cores (58 minutes of user time): 315 s in the spec check of signoff/impari.toml and 178 s in its three fault reruns, and 11 s for signoff/impari_core.toml.
 
 ### Noise estimate
 
