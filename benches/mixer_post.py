@@ -14,13 +14,15 @@ RF, LO, IF = 5.22e9, 2.6e9, 20e6
 SOURCE_OHMS, LOAD_OHMS = 50.0, 2000.0
 
 
-def conversion_gain_db(plot):
+def conversion_gain_db(plot, rf=RF, intermediate=IF):
     """Transducer gain: IF power in the load over the power available from the RF generator."""
     time = plot["time"]
-    if_amplitude = abs(tones.phasor(time, plot["v(if_p)"] - plot["v(if_n)"], IF, START, STOP))
-    emf_amplitude = abs(tones.phasor(time, plot["v(xrf.emf)"], RF, START, STOP))
+    if_amplitude = abs(tones.phasor(time, plot["v(if_p)"] - plot["v(if_n)"], intermediate, START, STOP))
+    emf_amplitude = abs(tones.phasor(time, plot["v(xrf.emf)"], rf, START, STOP))
     if emf_amplitude == 0:
         raise ValueError("the RF generator is off")
+    if if_amplitude == 0:
+        raise ValueError("no IF tone")
     power_ratio = (if_amplitude ** 2 / (2 * LOAD_OHMS)) / (emf_amplitude ** 2 / (8 * SOURCE_OHMS))
     return 10 * math.log10(power_ratio), if_amplitude
 

@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from meas import modelfit, rawfile, tones  # noqa: E402
+from meas import modelfit, rawfile, switching, tones  # noqa: E402
 from mixer_post import conversion_gain_db  # noqa: E402
 
 TEMPLATES = ROOT / "benches" / "model"
@@ -80,12 +80,17 @@ def simulate(folder, name):
     return name
 
 
+def run_decks(folder, names, workers=None):
+    """Decks already in folder, side by side, workers at a time (all at once by default)."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers or len(names)) as pool:
+        for future in [pool.submit(simulate, folder, name) for name in names]:
+            future.result()
+
+
 def run_all(folder, names, env):
     for name in names:
         write_deck(folder, name, env)
-    with concurrent.futures.ThreadPoolExecutor(max_workers=len(names)) as pool:
-        for future in [pool.submit(simulate, folder, name) for name in names]:
-            future.result()
+    run_decks(folder, names)
 
 
 def read(folder, raw, plotname):
@@ -136,18 +141,17 @@ def fit_blocks(folder, temperature):
     fit["r_lo"], fit["c_lo"] = modelfit.series_rc(at(read(folder, "blocks_lo.raw", "ac"), "lo_v", modelfit.LO),
                                                   modelfit.LO)
 
-    switching = read(folder, "switching.raw", "tran")
-    quad = phasor(switching, switching["i(vquad_p)"] - switching["i(vquad_n)"], modelfit.IF)
-    injected = phasor(switching, switching["i(@iinj_p[current])"] - switching["i(@iinj_n[current])"], modelfit.RF)
+    quads = read(folder, "switching.raw", "tran")
+    quad = phasor(quads, quads["i(vquad_p)"] - quads["i(vquad_n)"], modelfit.IF)
+    injected = phasor(quads, quads["i(@iinj_p[current])"] - quads["i(@iinj_n[current])"], modelfit.RF)
     fit["switching_gain"] = abs(quad) / abs(modelfit._nonzero("injected tail current", injected))
-    fit["a_lo"] = abs(phasor(switching, differential(switching, "lo_p", "lo_n"), modelfit.LO))
-    lo_i = abs(phasor(switching, differential(switching, "lo_i_p", "lo_i_n"), modelfit.LO))
-    lo_q = abs(phasor(switching, differential(switching, "lo_q_p", "lo_q_n"), modelfit.LO))
+    fit["a_lo"] = abs(phasor(quads, differential(quads, "lo_p", "lo_n"), modelfit.LO))
+    lo_i = abs(phasor(quads, differential(quads, "lo_i_p", "lo_i_n"), modelfit.LO))
+    lo_q = abs(phasor(quads, differential(quads, "lo_q_p", "lo_q_n"), modelfit.LO))
     fit["lo_i"], fit["lo_q"] = lo_i, lo_q
     fit["k_sw"], fit["s1"] = modelfit.switching_shape(lo_i, lo_q, temperature)
-    fit["ideal_switching_gain"] = 0.5 * modelfit.switching.quad_product_fundamental(
-        math.sqrt(fit["k_sw"]))
-    leak = phasor(switching, switching["v(rf)"], modelfit.RF_LEAK)
+    fit["ideal_switching_gain"] = 0.5 * switching.quad_product_fundamental(math.sqrt(fit["k_sw"]))
+    leak = phasor(quads, quads["v(rf)"], modelfit.RF_LEAK)
     fit["g_leak"] = modelfit.leakage_current(leak, input_admittance, source_impedance)
     fit["leak_dbm"] = tones.dbm(leak)
 
@@ -175,6 +179,28 @@ def fit_blocks(folder, temperature):
 
 def offset_from(loaded, r_out):
     return loaded * modelfit.open_circuit_factor(r_out, 0.0, R_CM)
+
+
+def fit_model(folder, temperature):
+    """The block fit with the offset and supply current of the transistor mixer run, and its model card."""
+    fit = fit_blocks(folder, temperature)
+    mixer = read(folder, "mixer.raw", "tran")
+    loaded = tones.mean(mixer["time"], differential(mixer, "if_p", "if_n"), START, STOP)
+    fit["v_off"] = offset_from(loaded, fit["r_out"])
+    write_card(folder, fit, -tones.mean(mixer["time"], mixer["i(vdd)"], START, STOP))
+    return fit, mixer
+
+
+def two_tone_point(plot, rf, fundamentals, products, start, stop):
+    """Available input per tone, output per tone and the larger IM3 (dBm into the load), and IIP3."""
+    output = differential(plot, "if_p", "if_n")
+    tone = [phasor(plot, output, frequency, start, stop) for frequency in fundamentals]
+    im3 = [phasor(plot, output, frequency, start, stop) for frequency in products]
+    level = tone_dbm(plot, rf, start, stop)
+    iip3 = modelfit.iip3_dbm(level, tone, im3)
+    output_dbm = tones.dbm(0.5 * sum(abs(value) for value in tone), modelfit.LOAD_OHMS)
+    im3_dbm = tones.dbm(max(abs(value) for value in im3), modelfit.LOAD_OHMS)
+    return level, output_dbm, im3_dbm, iip3
 
 
 def write_card(folder, fit, supply_current):
@@ -215,19 +241,14 @@ def main(argv=None):
     # transistor runs
     transistor_decks = ["blocks_ac", "switching", "two_tone"] + ([] if args.iip2 else ["mixer"])
     run_all(folder, transistor_decks, env)
-    fit = fit_blocks(folder, temperature)
-
     if args.iip2:
+        fit = fit_blocks(folder, temperature)
         fit["v_off"] = offset_from(fit["two_tone_offset"], fit["r_out"])
-        supply_current = 0.0
+        write_card(folder, fit, 0.0)
     else:
-        mixer = read(folder, "mixer.raw", "tran")
+        fit, mixer = fit_model(folder, temperature)
         transistor_cg, _ = conversion_gain_db(mixer)
-        loaded = tones.mean(mixer["time"], differential(mixer, "if_p", "if_n"), START, STOP)
-        fit["v_off"] = offset_from(loaded, fit["r_out"])
-        supply_current = -tones.mean(mixer["time"], mixer["i(vdd)"], START, STOP)
     print_fit(fit)
-    write_card(folder, fit, supply_current)
 
     # model runs
     model_decks = ["model_iip2"] if args.iip2 else ["model_mixer", "model_iip3"]
@@ -247,13 +268,9 @@ def main(argv=None):
     print(f"model_cg_db = {model_cg:.4f}")
     print(f"cg_error_db = {abs(model_cg - transistor_cg):.4f}")
 
-    plot = read(folder, "model_iip3.raw", "tran")
-    output = differential(plot, "if_p", "if_n")
-    window = dict(start=IIP3_START, stop=IIP3_STOP)
-    fundamentals = [phasor(plot, output, frequency, **window) for frequency in modelfit.IIP3_IF]
-    im3 = [phasor(plot, output, frequency, **window) for frequency in modelfit.IIP3_IM3]
-    level = tone_dbm(plot, modelfit.IIP3_RF[0], **window)
-    print(f"iip3_dbm = {modelfit.iip3_dbm(level, fundamentals, im3):.4f}")
+    _, _, _, iip3 = two_tone_point(read(folder, "model_iip3.raw", "tran"), modelfit.IIP3_RF[0], modelfit.IIP3_IF,
+                                   modelfit.IIP3_IM3, IIP3_START, IIP3_STOP)
+    print(f"iip3_dbm = {iip3:.4f}")
     print(f"vdd_v = {vdd:.4g}")
 
 

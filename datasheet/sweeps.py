@@ -1,7 +1,6 @@
 """Datasheet sweeps: each writes its curve as CSV in $SIGNOFF_DIR and prints its figures."""
 
 import argparse
-import concurrent.futures
 import csv
 import math
 import os
@@ -16,7 +15,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import model  # noqa: E402
 from meas import modelfit, rawfile, tones  # noqa: E402
-from mixer_post import LOAD_OHMS, SOURCE_OHMS, conversion_gain_db, lo_amplitudes_mv  # noqa: E402
+from mixer_post import conversion_gain_db, lo_amplitudes_mv  # noqa: E402
 
 WORKERS = 4
 IF = 20e6
@@ -61,13 +60,6 @@ def write_variant(folder, template, name, env, title, changes):
     return name
 
 
-def run(folder, names):
-    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = [pool.submit(model.simulate, folder, name) for name in names]
-    for future in futures:
-        future.result()
-
-
 def write_csv(path, header, rows):
     with open(path, "w", newline="") as stream:
         table = csv.writer(stream)
@@ -86,28 +78,6 @@ def report(folder, figures):
         table.writerows([name, f"{value:.6g}"] for name, value in figures)
     for name, value in figures:
         print(f"{name} = {value:.6g}")
-
-
-def transducer_gain_db(plot, rf, intermediate, start=model.START, stop=model.STOP):
-    """IF power in the 2k load over the power available from the RF generator, at any RF and IF."""
-    time = plot["time"]
-    if_amplitude = abs(tones.phasor(time, plot["v(if_p)"] - plot["v(if_n)"], intermediate, start, stop))
-    emf_amplitude = abs(tones.phasor(time, plot["v(xrf.emf)"], rf, start, stop))
-    if emf_amplitude == 0 or if_amplitude == 0:
-        raise SweepError("no RF or no IF tone")
-    return 10 * math.log10((if_amplitude ** 2 / (2 * LOAD_OHMS)) / (emf_amplitude ** 2 / (8 * SOURCE_OHMS)))
-
-
-def two_tone_point(plot, rf, fundamentals, products, start, stop):
-    """Available input per tone, output per tone and the larger IM3 (dBm into the load), and IIP3."""
-    output = model.differential(plot, "if_p", "if_n")
-    tone = [model.phasor(plot, output, frequency, start, stop) for frequency in fundamentals]
-    im3 = [model.phasor(plot, output, frequency, start, stop) for frequency in products]
-    level = model.tone_dbm(plot, rf, start, stop)
-    iip3 = modelfit.iip3_dbm(level, tone, im3)
-    output_dbm = tones.dbm(0.5 * sum(abs(value) for value in tone), LOAD_OHMS)
-    im3_dbm = tones.dbm(max(abs(value) for value in im3), LOAD_OHMS)
-    return level, output_dbm, im3_dbm, iip3
 
 
 def upper_corner(frequencies, response_db, reference, level=-3.0):
@@ -148,7 +118,7 @@ def lo_power(folder, env):
                                         ".save v(xdut.lo_i_p) v(xdut.lo_i_n) v(xdut.lo_q_p) v(xdut.lo_q_n)"),
                                        ("write mixer.raw", f"write {name}.raw"),
                                    ]))
-    run(folder, names)
+    model.run_decks(folder, names, WORKERS)
 
     rows, figures = [], []
     for level, name in zip(LO_LEVELS, names):
@@ -174,11 +144,11 @@ def rf_sweep(folder, env):
                                        ("lo_drive dbm=0", f"lo_drive dbm=0 freq={lo:.9g}"),
                                        ("write mixer.raw", f"write {name}.raw"),
                                    ]))
-    run(folder, names)
+    model.run_decks(folder, names, WORKERS)
 
     rows, figures = [], []
     for rf, name in zip(RF_FREQUENCIES, names):
-        gain = transducer_gain_db(model.read(folder, f"{name}.raw", "tran"), rf, IF)
+        gain, _ = conversion_gain_db(model.read(folder, f"{name}.raw", "tran"), rf, IF)
         rows.append((rf / 1e9, (rf - IF) / 2e9, gain))
         figures.append((f"cg_rf_{round(rf / 1e6)}_db", gain))
     write_csv(folder / "rf_sweep.csv", ["rf_ghz", "lo_ghz", "cg_db"], rows)
@@ -199,15 +169,10 @@ def linearity(folder, env):
                 ])
     for name in FIT_DECKS:
         model.write_deck(folder, name, env)
-    run(folder, FIT_DECKS + list(others.values()))
+    model.run_decks(folder, FIT_DECKS + list(others.values()), WORKERS)
 
     # fit and card, as the model bench makes them
-    fit = model.fit_blocks(folder, float(env["SIGNOFF_TEMP"]))
-    mixer = model.read(folder, "mixer.raw", "tran")
-    loaded = tones.mean(mixer["time"], model.differential(mixer, "if_p", "if_n"), model.START, model.STOP)
-    fit["v_off"] = model.offset_from(loaded, fit["r_out"])
-    supply_current = -tones.mean(mixer["time"], mixer["i(vdd)"], model.START, model.STOP)
-    model.write_card(folder, fit, supply_current)
+    model.fit_model(folder, float(env["SIGNOFF_TEMP"]))
 
     names = {}
     for level in MODEL_LEVELS:
@@ -217,20 +182,20 @@ def linearity(folder, env):
                 (f"rf_two_tone dbm={MODEL_IIP3_LEVEL}", f"rf_two_tone dbm={level}"),
                 ("write model_iip3.raw", f"write model_iip3_{tag(level)}.raw"),
             ])
-    run(folder, list(names.values()))
+    model.run_decks(folder, list(names.values()), WORKERS)
 
     window = dict(start=model.IIP3_START, stop=model.IIP3_STOP)
     model_rows = []
     for level, name in names.items():
         plot = model.read(folder, f"{name}.raw", "tran")
-        model_rows.append(two_tone_point(plot, modelfit.IIP3_RF[0], modelfit.IIP3_IF, modelfit.IIP3_IM3, **window))
+        model_rows.append(model.two_tone_point(plot, modelfit.IIP3_RF[0], modelfit.IIP3_IF, modelfit.IIP3_IM3, **window))
     write_csv(folder / "linearity_model.csv", ["pin_dbm", "output_dbm", "im3_dbm", "iip3_dbm"], model_rows)
 
     window = dict(start=model.TWO_TONE_START, stop=model.TWO_TONE_STOP)
     transistor_rows = []
     for level in TRANSISTOR_LEVELS:
         plot = model.read(folder, f"{others.get(level, 'two_tone')}.raw", "tran")
-        transistor_rows.append(two_tone_point(plot, modelfit.TWO_TONE_RF[0], modelfit.TWO_TONE_IF,
+        transistor_rows.append(model.two_tone_point(plot, modelfit.TWO_TONE_RF[0], modelfit.TWO_TONE_IF,
                                               modelfit.TWO_TONE_IM3, **window))
     write_csv(folder / "linearity_transistor.csv", ["pin_dbm", "output_dbm", "im3_dbm", "iip3_dbm"],
               transistor_rows)

@@ -1,6 +1,5 @@
 """Parameters of the Verilog-A mixer model from block runs, and the model's own figures."""
 
-import cmath
 import math
 import re
 
@@ -179,7 +178,8 @@ def conversion_gain(gm, switching_gain, transimpedance, open_factor):
 
 def available_dbm(emf_peak, source_ohms=50.0):
     """Power that a generator of this EMF peak delivers into a matched load."""
-    return 10.0 * math.log10(abs(_nonzero("generator EMF", emf_peak)) ** 2 / (8.0 * source_ohms) / 1e-3)
+    # half the EMF lies across a matched load
+    return tones.dbm(0.5 * _nonzero("generator EMF", emf_peak), source_ohms)
 
 
 def intercept_dbm(input_dbm, fundamental, product, order):
@@ -197,7 +197,3 @@ def iip3_dbm(input_dbm, fundamentals, im3):
 def iip2_dbm(input_dbm, fundamentals, im2):
     fund = 0.5 * sum(abs(value) for value in fundamentals)
     return intercept_dbm(input_dbm, fund, im2, 2)
-
-
-def polar(value):
-    return f"{abs(value):.6g} at {math.degrees(cmath.phase(value)):.2f} deg"

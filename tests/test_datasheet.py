@@ -9,7 +9,9 @@ from meas import tones
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "datasheet"))
+sys.path.insert(0, str(ROOT / "benches"))
 
+import model  # noqa: E402
 import sweeps  # noqa: E402
 from mixer_post import conversion_gain_db  # noqa: E402
 
@@ -46,21 +48,21 @@ def test_substitute_refuses_a_missing_or_repeated_line(old):
 def test_transducer_gain_of_a_known_tone_pair():
     plot = tran(120e-9, **{"v(if_p)": tone(0.025, 20e6), "v(if_n)": tone(-0.025, 20e6),
                            "v(xrf.emf)": tone(EMF, 5.3e9)})
-    gain = sweeps.transducer_gain_db(plot, 5.3e9, 20e6)
+    gain, _ = conversion_gain_db(plot, 5.3e9, 20e6)
     assert gain == pytest.approx(20 * math.log10(0.05 / EMF) - 10, abs=0.01)
 
 
 def test_transducer_gain_agrees_with_the_mixer_post_at_5p22_ghz():
     plot = tran(120e-9, **{"v(if_p)": tone(0.04, 20e6), "v(if_n)": tone(-0.04, 20e6),
                            "v(xrf.emf)": tone(EMF, 5.22e9)})
-    assert sweeps.transducer_gain_db(plot, 5.22e9, 20e6) == pytest.approx(conversion_gain_db(plot)[0], abs=1e-9)
+    assert conversion_gain_db(plot, 5.22e9, 20e6)[0] == pytest.approx(conversion_gain_db(plot)[0], abs=1e-9)
 
 
 def test_transducer_gain_refuses_a_tone_off_the_window():
     plot = tran(120e-9, **{"v(if_p)": tone(0.025, 20e6), "v(if_n)": tone(-0.025, 20e6),
                            "v(xrf.emf)": tone(EMF, 5.225e9)})
     with pytest.raises(tones.ToneError, match="not a whole number"):
-        sweeps.transducer_gain_db(plot, 5.225e9, 20e6)
+        conversion_gain_db(plot, 5.225e9, 20e6)
 
 
 # two-tone point
@@ -79,7 +81,7 @@ def two_tone_plot(output, low, high):
 
 def test_two_tone_point_takes_the_larger_im3():
     plot = two_tone_plot(0.02, 2e-5, 4e-5)
-    level, output_dbm, im3_dbm, iip3 = sweeps.two_tone_point(plot, 5.23e9, (30e6, 40e6), (20e6, 50e6),
+    level, output_dbm, im3_dbm, iip3 = model.two_tone_point(plot, 5.23e9, (30e6, 40e6), (20e6, 50e6),
                                                              40e-9, 140e-9)
     assert level == pytest.approx(-40.0, abs=0.01)
     assert output_dbm == pytest.approx(10 * math.log10(0.02 ** 2 / 4000 / 1e-3), abs=0.01)
@@ -91,7 +93,7 @@ def test_two_tone_point_takes_the_larger_im3():
 def test_two_tone_point_refuses_a_window_of_broken_cycles():
     plot = two_tone_plot(0.02, 2e-5, 4e-5)
     with pytest.raises(tones.ToneError, match="not a whole number"):
-        sweeps.two_tone_point(plot, 5.23e9, (30e6, 40e6), (20e6, 50e6), 40e-9, 135e-9)
+        model.two_tone_point(plot, 5.23e9, (30e6, 40e6), (20e6, 50e6), 40e-9, 135e-9)
 
 
 # IF corner
