@@ -57,3 +57,7 @@ Tones at 5.22 and 5.23 GHz put the IF at 20 and 30 MHz, so the lower IM3 (2 f1 -
 ## Model transient stopped under the degeneration fault
 
 The first CI run on a clean tree missed the ifamp_degeneration fault, because the model's IIP3 run stopped at 50 fs with "Timestep too small" on the model's implicit node. The model took u_q as ddt(v_lo) / (2 pi f_lo a_lo), so that node carried the raw LO slope, about 5e9 V/s, at reltol 1e-8. It had run at every corner without the fault, so the failure hung on the fitted card. The model now takes the derivative of the normalised LO, which keeps the node near 1, and the faulty card runs and fails iip3 at typical and fast_hot.
+
+## Probed core found nothing in the schematic core
+
+The model bench first found the micromixer and top-quad collectors only as npn13G2 lines of a flat core, which is what the extraction gives. A run with `--schematic` hands it the hierarchical core of spice/core.spice, and it stopped with "no npn13G2 collector found". The probe now renames the same nets on the micromixer and quad instances as well, and a test runs it on spice/core.spice. On the schematic the model bench gave 0.024 dB of model error at typical.
