@@ -4,13 +4,27 @@ CELLS := micromixer quad load polyphase ifamp bias
 CORE_PARTS := micromixer quad load
 OPEN_CELLS := polyphase ifamp bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-PYTHON ?= python3
+# Project Python: a virtual environment in the tree, first on PATH for make and for the
+# post scripts that signoff starts as python3, so a system Python under PEP 668 is never touched.
+VENV := .venv
+SYSTEM_PYTHON ?= python3
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+export MPLCONFIGDIR := $(abspath build/matplotlib)
+PYTHON := $(VENV)/bin/python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists layout model picture probes run test pytest signoff crossings clean
+.PHONY: all venv netlists layout model picture probes run test pytest signoff crossings clean
 
-all: netlists layout model probes
+all: venv netlists layout model probes
+
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	rm -rf $(VENV)
+	$(SYSTEM_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 netlists: $(NETLISTS) build/xschem/core.spice
 
@@ -56,7 +70,7 @@ build/model/impari.osdi: model/impari.va
 # save list of every npn13G2 terminal of impari, generated from the netlists, for the Vce figures
 probes: build/probes/impari_npn.save
 
-build/probes/impari_npn.save: $(NETLISTS) build/extracted/core.spice spice/impari.spice meas/netlist.py meas/vce.py
+build/probes/impari_npn.save: $(VENV)/installed $(NETLISTS) build/extracted/core.spice spice/impari.spice meas/netlist.py meas/vce.py
 	@mkdir -p build/probes
 	{ echo "* npn13G2 probe deck, written by make"; \
 	  echo ".include build/extracted/core.spice"; \
@@ -71,7 +85,7 @@ build/probes/impari_npn.save: $(NETLISTS) build/extracted/core.spice spice/impar
 run: all
 	signoff sim signoff/impari.toml mixer --corner typical
 
-pytest:
+pytest: venv
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
@@ -92,4 +106,4 @@ test: pytest signoff
 	@echo "== pending items"; cat signoff/pending
 
 clean:
-	rm -rf build
+	rm -rf build $(VENV)
