@@ -1,4 +1,4 @@
-"""Figures of the mixer bench: conversion gain, Vce extremes, LO drive and supply power."""
+"""Figures of the mixer bench: conversion gain, IF offset, Vce extremes, LO drive and supply power."""
 
 import math
 import os
@@ -27,6 +27,11 @@ def conversion_gain_db(plot, rf=RF, intermediate=IF):
     return 10 * math.log10(power_ratio), if_amplitude
 
 
+def if_offset_mv(plot):
+    """Mean differential IF voltage across the load with the LO running."""
+    return 1e3 * tones.mean(plot["time"], plot["v(if_p)"] - plot["v(if_n)"], START, STOP)
+
+
 def lo_amplitudes_mv(plot):
     time = plot["time"]
     result = {}
@@ -49,6 +54,10 @@ def main():
     gain, if_amplitude = conversion_gain_db(plot)
     print(f"cg_db = {gain:.4f}")
     print(f"if_amplitude_mv = {1e3 * if_amplitude:.4f}")
+
+    offset = if_offset_mv(plot)
+    print(f"if_offset_mv = {offset:.4f}")
+    print(f"if_offset_abs_mv = {abs(offset):.4f}")
 
     lo = lo_amplitudes_mv(plot)
     print(f"lo_min_mv = {min(lo.values()):.3f}")

@@ -9,13 +9,14 @@ DECK = Path(__file__).parent / "cases" / "post" / "mixer.sp"
 SCRIPT = "benches/mixer_post.py"
 VDD = 1.2
 EMF = 6.324555e-3  # -40 dBm available
-FIGURES = {"cg_db", "if_amplitude_mv", "lo_min_mv", "power_mw", "vce_max_v", "vce_min_v"}
+FIGURES = {"cg_db", "if_amplitude_mv", "if_offset_mv", "if_offset_abs_mv", "lo_min_mv", "power_mw", "vce_max_v",
+           "vce_min_v"}
 
 # Peak amplitudes (V): a negative IF amplitude swaps if_p and if_n
 CASES = {
-    "base": dict(if_amp=0.05, lo_i_amp=0.3, lo_q_amp=0.45),
-    "swapped": dict(if_amp=-0.05, lo_i_amp=0.45, lo_q_amp=0.25),
-    "double": dict(if_amp=0.1, lo_i_amp=0.3, lo_q_amp=0.45),
+    "base": dict(if_amp=0.05, if_dc=0.0024, lo_i_amp=0.3, lo_q_amp=0.45),
+    "swapped": dict(if_amp=-0.05, if_dc=-0.0061, lo_i_amp=0.45, lo_q_amp=0.25),
+    "double": dict(if_amp=0.1, if_dc=0.0, lo_i_amp=0.3, lo_q_amp=0.45),
 }
 
 
@@ -40,6 +41,8 @@ def test_figures(outputs, case):
     if_amp = abs(amplitudes["if_amp"])
     assert found["cg_db"] == pytest.approx(20 * math.log10(if_amp / EMF) - 10, abs=0.02)
     assert found["if_amplitude_mv"] == pytest.approx(1e3 * if_amp, rel=1e-3)
+    assert found["if_offset_mv"] == pytest.approx(1e3 * amplitudes["if_dc"], abs=2e-3)
+    assert found["if_offset_abs_mv"] == pytest.approx(1e3 * abs(amplitudes["if_dc"]), abs=2e-3)
     assert found["lo_min_mv"] == pytest.approx(1e3 * min(amplitudes["lo_i_amp"], amplitudes["lo_q_amp"]), rel=1e-3)
 
     # idd draws 3 mA on average

@@ -22,7 +22,7 @@ vi lo_i_p lo_i_n dc 0 sin(0 {lo_i_amp} 2.6e9)
 vqcm lo_q_n 0 dc 0.8 sin(0.8 0.1 2.6e9)
 vq lo_q_p lo_q_n dc 0 sin(0 {lo_q_amp} 2.6e9 0 0 90)
 vifcm if_n 0 dc 0.9 sin(0.9 0.05 20e6)
-vif if_p if_n dc 0 sin(0 {if_amp} 20e6 0 0 30)
+vif if_p if_n dc 0 sin({if_dc} {if_amp} 20e6 0 0 30)
 ve e 0 dc 0.3
 vce c e dc 0.65 sin(0.65 0.25 25e6)
 xq2 c 0 e 0 npn13G2
