@@ -98,7 +98,7 @@ crossings: all
 # datasheet curves at the typical corner, by hand and never in CI; the plots go to doc/datasheet/
 .PHONY: datasheet
 datasheet: all
-	@for bench in lo_power rf_sweep s11 if_response linearity; do \
+	@for bench in lo_power rf_sweep s11 if_response compression linearity; do \
 	  signoff sim datasheet/impari_datasheet.toml $$bench || exit 1; done
 	$(PYTHON) datasheet/plot.py
 

@@ -17,7 +17,7 @@ rload if_p if_n 2k
 cload if_p if_n 1p
 
 .options method=gear reltol=1e-4
-.save v(rf) v(xrf.emf) v(xdut.xcore.xmm_x) v(xdut.xcore.tail_p) v(xdut.xcore.tail_n)
+.save v(rf) v(xrf.emf) v(xdut.xcore.xmm_x) v(xdut.xcore.tail_p) v(xdut.xcore.tail_n) v(if_p) v(if_n)
 
 .control
 tran 2p 120n 0 2p

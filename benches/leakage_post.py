@@ -1,4 +1,4 @@
-"""Figures of the leakage bench: 2LO power into the RF generator, and the ripple along its path."""
+"""Figures of the leakage bench: LO and 2LO power into the RF generator and into the IF load, and the ripple along its path."""
 
 import os
 import sys
@@ -9,8 +9,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from meas import rawfile, tones  # noqa: E402
 
 START, STOP = 20e-9, 120e-9
-LO2 = 5.2e9
-SOURCE_OHMS = 50.0
+LO, LO2 = 2.6e9, 5.2e9
+SOURCE_OHMS, LOAD_OHMS = 50.0, 2000.0
 
 
 def main():
@@ -22,6 +22,12 @@ def main():
     across_source = plot["v(rf)"] - plot["v(xrf.emf)"]
     leak = tones.phasor(time, across_source, LO2, START, STOP)
     print(f"p2lo_dbm = {tones.dbm(leak, SOURCE_OHMS):.3f}")
+    print(f"plo_dbm = {tones.dbm(tones.phasor(time, across_source, LO, START, STOP), SOURCE_OHMS):.3f}")
+
+    # LO feedthrough to the IF pins, as power in the differential load
+    output = plot["v(if_p)"] - plot["v(if_n)"]
+    print(f"lo_if_dbm = {tones.dbm(tones.phasor(time, output, LO, START, STOP), LOAD_OHMS):.3f}")
+    print(f"lo2_if_dbm = {tones.dbm(tones.phasor(time, output, LO2, START, STOP), LOAD_OHMS):.3f}")
 
     for label, node in (("tail_p", "xdut.xcore.tail_p"), ("tail_n", "xdut.xcore.tail_n"),
                         ("rf_in", "xdut.xcore.xmm_x"), ("rf", "rf")):

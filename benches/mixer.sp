@@ -19,7 +19,7 @@ rload if_p if_n 2k
 cload if_p if_n 1p
 
 .options method=gear reltol=1e-4
-.save v(if_p) v(if_n) v(xrf.emf) i(vdd)
+.save v(if_p) v(if_n) v(xrf.emf) i(vdd) v(iref) v(xdut.vcm_ref)
 .save v(xdut.lo_i_p) v(xdut.lo_i_n) v(xdut.lo_q_p) v(xdut.lo_q_n)
 
 .control

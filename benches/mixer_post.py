@@ -41,9 +41,18 @@ def lo_amplitudes_mv(plot):
     return result
 
 
-def supply_power_mw(plot, vdd):
+def supply_current_ma(plot):
     # the vdd source's branch current is negative while it delivers power
-    return -1e3 * vdd * tones.mean(plot["time"], plot["i(vdd)"], START, STOP)
+    return -1e3 * tones.mean(plot["time"], plot["i(vdd)"], START, STOP)
+
+
+def pin_voltages(plot):
+    """Mean DC voltages at the iref pin, the IF common mode and the internal vcm_ref."""
+    time = plot["time"]
+    common = 0.5 * (plot["v(if_p)"] + plot["v(if_n)"])
+    return {"iref_v": tones.mean(time, plot["v(iref)"], START, STOP),
+            "if_cm_v": tones.mean(time, common, START, STOP),
+            "vcm_ref_v": tones.mean(time, plot["v(xdut.vcm_ref)"], START, STOP)}
 
 
 def main():
@@ -63,7 +72,11 @@ def main():
     print(f"lo_min_mv = {min(lo.values()):.3f}")
     print(f"# LO peak at the bottom quad (I) {lo['i']:.2f} mV, top quad (Q) {lo['q']:.2f} mV")
 
-    print(f"power_mw = {supply_power_mw(plot, vdd):.4f}")
+    current = supply_current_ma(plot)
+    print(f"supply_ma = {current:.4f}")
+    print(f"power_mw = {vdd * current:.4f}")
+    for name, value in pin_voltages(plot).items():
+        print(f"{name} = {value:.4f}")
 
     instances = vce.devices(folder / "run.sp", Path.cwd())
     print(f"# {len(instances)} npn13G2 devices in the Vce figures")

@@ -152,6 +152,22 @@ def if_response():
     save(figure, "if_response", run_label("if_response"))
 
 
+def compression():
+    data = table("compression", "compression.csv")
+    found = figures("compression")
+    p1db = found["p1db_in_dbm"]
+    figure, axes = new_figure()
+    axes.plot(data["pin_dbm"], data["cg_db"], "o-", color=GAIN)
+    axes.axhline(found["cg_small_signal_db"] - 1, color="0.6", linewidth=0.8, linestyle=":")
+    axes.plot([p1db], [found["cg_small_signal_db"] - 1], "o", color=MATCH)
+    axes.annotate(f"input P1dB {p1db:.1f} dBm", (p1db, found["cg_small_signal_db"] - 1), xytext=(-8, -14),
+                  textcoords="offset points", ha="right", fontsize=8)
+    axes.set_xlabel("Available RF power at 5.22 GHz (dBm)")
+    axes.set_ylabel("Conversion gain (dB)")
+    axes.set_title("Gain compression, one tone, transistors")
+    save(figure, "compression", run_label("compression"))
+
+
 def linearity():
     fitted = table("linearity", "linearity_model.csv")
     points = table("linearity", "linearity_transistor.csv")
@@ -183,7 +199,7 @@ def linearity():
 
 
 def main():
-    for plot in (lo_power, rf_sweep, if_response, linearity):
+    for plot in (lo_power, rf_sweep, if_response, compression, linearity):
         plot()
 
 

@@ -22,6 +22,7 @@ IF = 20e6
 BAND_CENTER = 5.2e9
 LO_LEVELS = (-9, -6, -3, 0, 3, 6)
 RF_FREQUENCIES = (5.0e9, 5.1e9, 5.2e9, 5.3e9, 5.4e9)
+COMPRESSION_LEVELS = (-40, -30, -25, -20, -17, -14, -11, -8, -5)
 TRANSISTOR_LEVELS = (-45, -40, -35)
 # The model is a pure cubic, whose output folds over above about -20 dBm, so its curve stops there
 MODEL_LEVELS = (-50, -45, -40, -35, -30, -25, -20)
@@ -104,6 +105,25 @@ def upper_corner(frequencies, response_db, reference, level=-3.0):
     return None
 
 
+def compression_point(levels, gains, drop=1.0):
+    """Input level where the gain has fallen by drop dB from its value at the first level, interpolated linearly."""
+    levels = np.asarray(levels, dtype=float)
+    gains = np.asarray(gains, dtype=float)
+    if levels.ndim != 1 or levels.shape != gains.shape or levels.size < 2:
+        raise SweepError("levels and gains differ in shape or hold fewer than two points")
+    if not (np.all(np.isfinite(levels)) and np.all(np.isfinite(gains))):
+        raise SweepError("the gains hold nan or inf")
+    if np.any(np.diff(levels) <= 0):
+        raise SweepError("levels are not rising")
+
+    target = gains[0] - drop
+    for low in range(levels.size - 1):
+        if gains[low] > target >= gains[low + 1]:
+            share = (gains[low] - target) / (gains[low] - gains[low + 1])
+            return float(levels[low] + share * (levels[low + 1] - levels[low]))
+    raise SweepError(f"the gain does not fall by {drop:g} dB up to {levels[-1]:g} dBm")
+
+
 # Command benches
 
 def lo_power(folder, env):
@@ -154,6 +174,28 @@ def rf_sweep(folder, env):
     write_csv(folder / "rf_sweep.csv", ["rf_ghz", "lo_ghz", "cg_db"], rows)
     figures.append(("cg_min_db", min(row[2] for row in rows)))
     report(folder, figures)
+
+
+def compression(folder, env):
+    names = []
+    for level in COMPRESSION_LEVELS:
+        name = f"mixer_rf_{tag(level)}"
+        names.append(write_variant(folder, "mixer", name, env,
+                                   f"Impari datasheet: whole mixer on transistors, RF at {level} dBm", [
+                                       ("rf_drive dbm=-40", f"rf_drive dbm={level}"),
+                                       ("write mixer.raw", f"write {name}.raw"),
+                                   ]))
+    model.run_decks(folder, names, WORKERS)
+
+    rows = []
+    for level, name in zip(COMPRESSION_LEVELS, names):
+        gain, amplitude = conversion_gain_db(model.read(folder, f"{name}.raw", "tran"))
+        rows.append((level, gain, tones.dbm(amplitude, modelfit.LOAD_OHMS)))
+    write_csv(folder / "compression.csv", ["pin_dbm", "cg_db", "output_dbm"], rows)
+    levels, gains, _ = zip(*rows)
+    p1db = compression_point(levels, gains)
+    report(folder, [("cg_small_signal_db", gains[0]), ("p1db_in_dbm", p1db),
+                    ("p1db_out_dbm", p1db + gains[0] - 1.0)])
 
 
 def linearity(folder, env):
@@ -239,7 +281,7 @@ def if_response(folder):
     report(folder, figures)
 
 
-COMMANDS = {"lo_power": lo_power, "rf_sweep": rf_sweep, "linearity": linearity}
+COMMANDS = {"lo_power": lo_power, "rf_sweep": rf_sweep, "compression": compression, "linearity": linearity}
 POSTS = {"s11": s11, "if_response": if_response}
 
 

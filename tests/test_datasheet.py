@@ -132,3 +132,29 @@ def test_upper_corner_refuses_a_garbled_sweep(garble):
         response = response[:-1]
     with pytest.raises(sweeps.SweepError):
         sweeps.upper_corner(frequencies, response, reference)
+
+
+# compression point
+
+def test_compression_point_of_a_known_curve():
+    # flat at 11 dB, then 0.5 dB down at -20 dBm and 1.5 dB down at -15 dBm: 1 dB down at -17.5 dBm
+    levels = [-40, -30, -20, -15, -10]
+    gains = [11.0, 11.0, 10.5, 9.5, 7.0]
+    assert sweeps.compression_point(levels, gains) == pytest.approx(-17.5, abs=1e-9)
+    assert sweeps.compression_point(levels, gains, drop=3.0) == pytest.approx(-12.0, abs=1e-9)
+
+
+def test_compression_point_follows_the_first_crossing():
+    # a gain that recovers after the crossing must not move the point
+    assert sweeps.compression_point([-40, -20, -10, 0], [10.0, 8.0, 10.0, 5.0]) == pytest.approx(-30.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("levels, gains, message", [
+    ([-40, -30, -20], [10.0, 9.8, 9.5], "does not fall"),
+    ([-40, -20, -30], [10.0, 8.0, 9.0], "not rising"),
+    ([-40, -30], [10.0, float("nan")], "nan"),
+    ([-40], [10.0], "fewer than two"),
+])
+def test_compression_point_refuses_a_bad_sweep(levels, gains, message):
+    with pytest.raises(sweeps.SweepError, match=message):
+        sweeps.compression_point(levels, gains)

@@ -9,8 +9,8 @@ DECK = Path(__file__).parent / "cases" / "post" / "mixer.sp"
 SCRIPT = "benches/mixer_post.py"
 VDD = 1.2
 EMF = 6.324555e-3  # -40 dBm available
-FIGURES = {"cg_db", "if_amplitude_mv", "if_offset_mv", "if_offset_abs_mv", "lo_min_mv", "power_mw", "vce_max_v",
-           "vce_min_v"}
+FIGURES = {"cg_db", "if_amplitude_mv", "if_offset_mv", "if_offset_abs_mv", "lo_min_mv", "supply_ma", "power_mw",
+           "iref_v", "if_cm_v", "vcm_ref_v", "vce_max_v", "vce_min_v"}
 
 # Peak amplitudes (V): a negative IF amplitude swaps if_p and if_n
 CASES = {
@@ -45,8 +45,12 @@ def test_figures(outputs, case):
     assert found["if_offset_abs_mv"] == pytest.approx(1e3 * abs(amplitudes["if_dc"]), abs=2e-3)
     assert found["lo_min_mv"] == pytest.approx(1e3 * min(amplitudes["lo_i_amp"], amplitudes["lo_q_amp"]), rel=1e-3)
 
-    # idd draws 3 mA on average
+    # idd draws 3 mA on average; iref sits at 1.65 V, the IF common mode at 0.9 V plus half the offset
+    assert found["supply_ma"] == pytest.approx(3.0, rel=1e-3)
     assert found["power_mw"] == pytest.approx(VDD * 3.0, rel=1e-3)
+    assert found["iref_v"] == pytest.approx(1.65, abs=1e-4)
+    assert found["if_cm_v"] == pytest.approx(0.9 + amplitudes["if_dc"] / 2, abs=1e-4)
+    assert found["vcm_ref_v"] == pytest.approx(2.35, abs=1e-4)
 
     # Vce of xq1 swings 1.25 to 1.75 V, and of xdut.xq2 0.4 to 0.9 V
     assert found["vce_max_v"] == pytest.approx(1.75, abs=1e-3)
@@ -64,6 +68,7 @@ def test_gain_against_polarity_and_amplitude(outputs):
 
 @pytest.mark.parametrize("kind, message", postrun.BAD_RAW + [
     ("v(xdut.e)", "node xdut.e is not in the raw file"),
+    ("v(xdut.vcm_ref)", "no vector 'v(xdut.vcm_ref)'"),
 ])
 def test_bad_raw_fails(folders, tmp_path, kind, message):
     stderr = postrun.bad_raw_stderr(SCRIPT, folders["base"], tmp_path, "mixer.raw", kind, VDD)

@@ -27,7 +27,12 @@ xcore rf core
 xrf rf gen
 xdut rf dut
 
-.save v(rf) v(xrf.emf) v(xdut.xcore.xmm_x) v(xdut.xcore.tail_p) v(xdut.xcore.tail_n)
+* LO tones across the IF pins, on a common mode of both that must cancel
+vifcm if_n 0 dc 2.4 sin(2.4 0.02 2.6e9)
+vif_lo if_p mid dc 0 sin(0 {if_lo_amp} 2.6e9 0 0 60)
+vif_lo2 mid if_n dc 0 sin(0 {if_lo2_amp} 5.2e9 0 0 20)
+
+.save v(rf) v(xrf.emf) v(xdut.xcore.xmm_x) v(xdut.xcore.tail_p) v(xdut.xcore.tail_n) v(if_p) v(if_n)
 
 .control
 tran 2p 120n 0 2p

@@ -25,19 +25,21 @@ vifcm if_n 0 dc 0.9 sin(0.9 0.05 20e6)
 vif if_p if_n dc 0 sin({if_dc} {if_amp} 20e6 0 0 30)
 ve e 0 dc 0.3
 vce c e dc 0.65 sin(0.65 0.25 25e6)
+vref vcm_ref 0 dc 2.35 sin(2.35 0.01 20e6)
 xq2 c 0 e 0 npn13G2
 .ends
 
 .param vdd=1.2
 vdd vdd 0 {vdd}
 idd vdd 0 dc 3m sin(3m 1.5m 100e6)
+viref iref 0 dc 1.65 sin(1.65 0.2 50e6)
 
 xrf rf gen
 xdut if_p if_n dut
 vc1 c1 0 dc 1.5 sin(1.5 0.25 50e6)
 xq1 c1 0 0 0 npn13G2
 
-.save v(if_p) v(if_n) v(xrf.emf) i(vdd)
+.save v(if_p) v(if_n) v(xrf.emf) i(vdd) v(iref) v(xdut.vcm_ref)
 .save v(xdut.lo_i_p) v(xdut.lo_i_n) v(xdut.lo_q_p) v(xdut.lo_q_n)
 .save v(c1) v(xdut.c) v(xdut.e)
 
