@@ -27,14 +27,20 @@ set lift_x  [expr {$pitch_x / 2 - 1.8}]
 set pad     0.5
 set cut     0.26
 set top_cut 0.62
-set trunk_w 0.5
+set trunk_w 0.3
 set trunk_start 2.3
 set track   1.0
 set riser_w 1.0
-set riser_pitch 2.0
+set slot    [expr {2 * $riser_w}]
 set tie_h   0.3
 set columns 8
 set axis [expr {($columns - 1) * $pitch_x / 2}]
+set array_left  [expr {-$pitch_x / 2}]
+set array_right [expr {($columns - 0.5) * $pitch_x}]
+
+# Magic couples facing edges of one layer up to this distance, so tracks of
+# neighbouring bands are kept at least this far apart
+set halo 8.0
 
 # rppd units; the generator adds a 0.43 um contact head at each end
 set re_w 2.0
@@ -44,13 +50,21 @@ set heads_l 0.86
 set head 0.19
 set resistor_clear 0.7
 
-# cap_cmim units; 2 pF comes as two parallel 25.8 um plates (the generator stops at 30 um)
+# cap_cmim units: 2 pF comes as two parallel 25.8 um plates (the generator stops
+# at 30 um), and the IF capacitor as two 12.87 um plates of opposite orientation,
+# which with the perimeter term keeps the 18.3 um plate's 0.516 pF
 set cblk_side 25.8
-set cf_side 18.3
+set cf_side 12.87
 set plate_margin 0.6
+set tm1_w 2.0
 
 proc column_x {col} { return [expr {$col * $::pitch_x}] }
 proc mirrored {x} { return [expr {$x > $::axis}] }
+proc mirror {x} { return [expr {2 * $::axis - $x}] }
+
+# ------------------------------------------------------------------
+# drawing
+# ------------------------------------------------------------------
 
 proc rect {layer x0 y0 x1 y1} {
     box [format %.3fum $x0] [format %.3fum $y0] [format %.3fum $x1] [format %.3fum $y1]
@@ -78,73 +92,161 @@ proc stack {x y from to} {
     }
 }
 
-# Metal3 stub from a lifted pin to a trunk, with the via onto the trunk
+# Metal3 stub from a lifted pin to a track, with the via onto the track
 proc stub {x y0 y1} {
     set h [expr {$::pad / 2}]
     rect metal3 [expr {$x - $h}] [expr {min($y0, $y1)}] [expr {$x + $h}] [expr {max($y0, $y1)}]
     stack $x $y1 3 4
 }
 
+# TopMetal1 strap, with TopVia1 onto Metal5 at its far end
+proc top_strap {x0 y0 x1 y1} {
+    set h [expr {$::tm1_w / 2}]
+    rect metal6 [expr {min($x0, $x1) - $h}] [expr {min($y0, $y1) - $h}] \
+                [expr {max($x0, $x1) + $h}] [expr {max($y0, $y1) + $h}]
+    square via5 $x1 $y1 $::top_cut
+}
+
 # ------------------------------------------------------------------
-# nets
+# tracks and risers
 # ------------------------------------------------------------------
 
-# Every terminal is lifted to a short Metal3 stub, each net runs as a Metal4 trunk
-# along its band, and nets that span bands climb Metal5 risers beside the array,
-# so no wire crosses another on its own layer.
+# Every terminal is lifted to a short Metal3 stub and each net runs as a Metal4
+# track along its band. Nets that span bands climb Metal5 risers in slots: the
+# micromixer's beside the array, the quads' and the load's beside the quads,
+# p nets on the left and n nets on the right. vss tracks and vss risers between
+# the pairs are shields, because Magic (like the field) couples only facing edges.
 
-array set trunk_y {}
+array set track_y {}
 array set trunk_span {}
 array set riser_x {}
 array set riser_span {}
+set shields {}
+set shield_risers {}
 
-proc trunk {band net y} { set ::trunk_y($band,$net) $y }
-
-# grow the span that spans(key) covers to take in value
-proc widen {spans key value} {
+# grow the span that spans(key) covers to take in every value
+proc widen {spans key args} {
     upvar #0 $spans span
-    if {[info exists span($key)]} {
-        lassign $span($key) low high
-        set span($key) [list [expr {min($low, $value)}] [expr {max($high, $value)}]]
-    } else {
-        set span($key) [list $value $value]
+    foreach value $args {
+        if {[info exists span($key)]} {
+            lassign $span($key) low high
+            set span($key) [list [expr {min($low, $value)}] [expr {max($high, $value)}]]
+        } else {
+            set span($key) [list $value $value]
+        }
     }
 }
 
-proc reach {key x} { widen trunk_span $key $x }
-proc riser_reach {net y} { widen riser_span $net $y }
-
-# pin at (x, y) joins the net's trunk in the band
-proc join_trunk {band net x y} {
-    set ty $::trunk_y($band,$net)
-    stub $x $y $ty
-    reach $band,$net $x
+# tracks of a band, bottom up from y; vss entries are shields
+proc tracks {band y nets} {
+    foreach net $nets {
+        if {$net eq "vss"} {
+            lappend ::shields [list $band $y]
+        } else {
+            set ::track_y($band,$net) $y
+        }
+        set y [expr {$y + $::track}]
+    }
 }
 
-# the net's riser meets its trunk in the band
+# pin at (x, y) joins the net's track in the band
+proc join_trunk {band net x y} {
+    stub $x $y $::track_y($band,$net)
+    widen trunk_span $band,$net $x
+}
+
+# the net's riser meets its track in the band
 proc riser_tap {band net} {
     set x $::riser_x($net)
-    set y $::trunk_y($band,$net)
-    reach $band,$net $x
-    square via4 $x $y $::cut
-    riser_reach $net $y
+    set y $::track_y($band,$net)
+    widen trunk_span $band,$net $x
+    widen riser_span $net $y
+    stack $x $y 4 5
+}
+
+# Both nets of a pair take the union of their spans, track by track over a
+# group of bands (the two rows of a quad carry its tails) and riser by riser,
+# so each passes the same risers, stubs and ends as its partner.
+proc route_pair {plus minus bands} {
+    set keys {}
+    foreach band $bands {
+        foreach net [list $plus $minus] {
+            if {[info exists ::trunk_span($band,$net)]} { lappend keys $band,$net }
+        }
+    }
+    set ends {}
+    foreach key $keys { lappend ends {*}$::trunk_span($key) }
+    foreach key $keys { widen trunk_span $key {*}$ends }
+    set ends {}
+    foreach net [list $plus $minus] {
+        if {[info exists ::riser_span($net)]} { lappend ends {*}$::riser_span($net) }
+    }
+    foreach net [list $plus $minus] { widen riser_span $net {*}$ends }
+}
+
+# Riser slots outward from edge; a slot holds one net, a pair stem (its p net on
+# the left, n net on the right), several of them that never overlap in height, or
+# a vss shield from the first quad band's floor to its neighbours' top, so both
+# rows of a quad pass the same shields
+proc riser_slots {slots edge step suffix} {
+    set k 0
+    foreach entry $slots {
+        incr k
+        set x [expr {$edge + $step * $k}]
+        if {$entry eq "vss"} {
+            set inner [lindex $slots [expr {$k - 2}]]
+            set outer [lindex $slots $k]
+            lappend ::shield_risers [list $x $inner $outer $suffix]
+            continue
+        }
+        foreach stem $entry { set ::riser_x($stem$suffix) $x }
+    }
 }
 
 proc draw_trunks {} {
     set h [expr {$::trunk_w / 2}]
     foreach key [array names ::trunk_span] {
         lassign $::trunk_span($key) x0 x1
-        set y $::trunk_y($key)
+        set y $::track_y($key)
         rect metal4 [expr {$x0 - $::pad / 2}] [expr {$y - $h}] [expr {$x1 + $::pad / 2}] [expr {$y + $h}]
     }
 }
 
-proc draw_risers {} {
+proc draw_riser {x y0 y1} {
     set h [expr {$::riser_w / 2}]
-    foreach net [array names ::riser_span] {
-        lassign $::riser_span($net) y0 y1
-        set x $::riser_x($net)
-        rect metal5 [expr {$x - $h}] [expr {$y0 - $h}] [expr {$x + $h}] [expr {$y1 + $h}]
+    rect metal5 [expr {$x - $h}] [expr {$y0 - $h}] [expr {$x + $h}] [expr {$y1 + $h}]
+}
+
+# vss shields: each track spans its band and the array and is tied to the
+# substrate ladders at both array edges; each riser is tapped onto every shield
+# track it crosses
+proc draw_shields {} {
+    set h [expr {$::trunk_w / 2}]
+    set spans {}
+    foreach shield $::shields {
+        lassign $shield band y
+        set ends [list $::array_left $::array_right]
+        foreach key [array names ::trunk_span $band,*] { lappend ends {*}$::trunk_span($key) }
+        set x0 [tcl::mathfunc::min {*}$ends]
+        set x1 [tcl::mathfunc::max {*}$ends]
+        rect metal4 [expr {$x0 - $::pad / 2}] [expr {$y - $h}] [expr {$x1 + $::pad / 2}] [expr {$y + $h}]
+        foreach x [list $::array_left $::array_right] { stack $x $y 1 4 }
+        lappend spans [list $y $x0 $x1]
+    }
+    foreach riser $::shield_risers {
+        lassign $riser x inner outer suffix
+        set ends {}
+        foreach stem [concat $inner $outer] {
+            if {[info exists ::riser_span($stem$suffix)]} { lappend ends {*}$::riser_span($stem$suffix) }
+        }
+        if {$ends eq ""} continue
+        set y0 $::shield_floor
+        set y1 [tcl::mathfunc::max {*}$ends]
+        draw_riser $x $y0 $y1
+        foreach span $spans {
+            lassign $span y sx0 sx1
+            if {$y >= $y0 && $y <= $y1 && $x >= $sx0 && $x <= $sx1} { stack $x $y 4 5 }
+        }
     }
 }
 
@@ -199,7 +301,6 @@ proc tie_box {x0 y0 x1 y1} {
     sg13g2::subconn_draw
 }
 
-# tie row from x0 to x1
 proc ties {x0 x1 y} {
     tie_box $x0 [expr {$y - $::tie_h / 2}] $x1 [expr {$y + $::tie_h / 2}]
 }
@@ -213,7 +314,7 @@ proc label_port {name layer x y} {
 # floorplan
 # ------------------------------------------------------------------
 
-# Letters of the micromixer rows: device, collector, base, emitter. "re" is the
+# Micromixer rows, by letter: device, collector, base, emitter. "re" is the
 # unit's own degeneration resistor in the band below. Devices and inner nets take
 # the flattened names of the schematic (xmm/XQ1_1 is xmm_XQ1_1).
 set mixer_units {
@@ -222,32 +323,25 @@ set mixer_units {
     C {Q11 tail_p vb_cb re}
     D {Q12 tail_n vb_cb c2}
 }
-set inner_labels {}
 set mixer_bottom ABBAABBA
 set mixer_top    CDDCCDDC
+set inner_labels {}
 
-# Quads, by collector: P and N are the quad's out_p and out_n. Row a rides on
-# tail_p and row b on tail_n, the left column takes lo_p and the right lo_n.
+# Quads, one row per tail: the row's units share its tail as emitters, the left
+# column takes lo_p and the right lo_n, and the letters give each unit's
+# collector, P for the quad's out_p. The collector cross lies on the diagonals.
 set quad_i {PN NP}
 set quad_q {PN NP}
-set quad_col 3
+set quad_col [expr {$columns / 2 - 1}]
 
-# risers, by slot outward from the array edge
-set left_risers  {x tail_p mid_p out_p lo_i_p lo_q_p}
-set right_risers {c2 tail_n mid_n out_n lo_i_n lo_q_n vb_cb}
-set array_left  [expr {[column_x 0] - $pitch_x / 2}]
-set array_right [expr {[column_x [expr {$columns - 1}]] + $pitch_x / 2}]
-proc riser_slots {nets edge step} {
-    set slot 0
-    foreach net $nets {
-        incr slot
-        set ::riser_x($net) [expr {$edge + $step * $slot}]
-    }
-}
-riser_slots $left_risers $array_left -$riser_pitch
-riser_slots $right_risers $array_right $riser_pitch
+# Risers, by slot outward from each edge
+set quad_slots {vss mid vss {tail out} vss {lo_i lo_q} vss}
+riser_slots $quad_slots [expr {[column_x $quad_col] - $pitch_x / 2}] -$slot _p
+riser_slots $quad_slots [expr {[column_x [expr {$quad_col + 1}]] + $pitch_x / 2}] $slot _n
+riser_slots {x} $array_left -$slot ""
+riser_slots {c2 vb_cb} $array_right $slot ""
 
-# Each band starts with a row of substrate ties; trunks are listed bottom up
+# Each band starts with a row of substrate ties
 set band_y 0.0
 set tie_rows {}
 proc band {height} {
@@ -256,19 +350,14 @@ proc band {height} {
     set ::band_y [expr {$base + $height}]
     return $base
 }
-proc band_trunks {band y0 nets} {
-    set k 0
-    foreach net $nets {
-        trunk $band $net [expr {$y0 + $k * $::track}]
-        incr k
-    }
-}
 
-# npn band: the unit row with its trunks over the units' upper half
+# npn band: the unit row with its tracks over the units' upper half, and tall
+# enough that the next band's tracks lie a halo above its own
 proc npn_band {name nets} {
-    set base [band $::pitch_y]
+    set room [expr {([llength $nets] - 1) * $::track + $::halo + $::trunk_w}]
+    set base [band [expr {max($::pitch_y, $room)}]]
     set y [expr {$base + $::gap_y - $::unit_bottom}]
-    band_trunks $name [expr {$y + $::trunk_start}] $nets
+    tracks $name [expr {$y + $::trunk_start}] $nets
     return $y
 }
 
@@ -308,7 +397,7 @@ riser_tap M0 c2
 
 # RE11 under Q11, from its emitter down to x
 set base [band [expr {$gap_y + $track / 2 + $re_l + $heads_l + $resistor_clear}]]
-trunk R1 x [expr {$base + $gap_y}]
+tracks R1 [expr {$base + $gap_y}] {x}
 set re_y [expr {$base + $gap_y + $track / 2}]
 set col 0
 foreach letter [split $mixer_top ""] {
@@ -324,8 +413,10 @@ foreach letter [split $mixer_top ""] {
 }
 riser_tap R1 x
 
-# Q11 and Q12
-set y [npn_band M1 {c2 vb_cb tail_n tail_p}]
+# Q11 and Q12. c2 and vb_cb go under the tails, so every tail stub crosses both
+# and neither reaches past a tail, and the Q12 emitter stubs (c2) stay short
+# beside the tail_n collector stubs.
+set y [npn_band M1 {c2 vb_cb vss tail_p tail_n vss}]
 set col 0
 foreach letter [split $mixer_top ""] {
     lassign [dict get $mixer_units $letter] device collector base emitter
@@ -341,65 +432,71 @@ foreach letter [split $mixer_top ""] {
     join_trunk M1 $base {*}[dict get $pins b]
     incr col
 }
-foreach net {c2 vb_cb tail_n tail_p} { riser_tap M1 $net }
+foreach net {c2 vb_cb tail_p tail_n} { riser_tap M1 $net }
 
-# one quad: two rows of two units, collectors from the pattern strings
+# One quad: two rows, each on its own tail. Both rows carry the same tracks, so
+# each tail, LO and output net of the quad meets its partner's neighbours.
 proc quad {name pattern tail_p tail_n lo_p lo_n out_p out_n} {
-    set rows [list [list a $tail_p] [list b $tail_n]]
-    foreach row $rows letters $pattern {
-        lassign $row suffix tail
+    set outputs [dict create P $out_p N $out_n]
+    foreach suffix {a b} tail [list $tail_p $tail_n] letters $pattern {
         set band $name$suffix
-        set y [npn_band $band [list $tail $lo_p $lo_n $out_p $out_n]]
+        set y [npn_band $band [list $tail vss $lo_p $lo_n vss $out_p $out_n vss]]
         set col $::quad_col
-        foreach letter [split $letters ""] base [list $lo_p $lo_n] {
-            set collector [dict get [dict create P $out_p N $out_n] $letter]
+        foreach letter [split $letters ""] lo [list $lo_p $lo_n] {
             set device x[string tolower $name]_XQ[string toupper $suffix][expr {$col - $::quad_col + 1}]
             set pins [unit $device [column_x $col] $y]
             join_trunk $band $tail {*}[dict get $pins e]
-            join_trunk $band $base {*}[dict get $pins b]
-            join_trunk $band $collector {*}[dict get $pins c]
+            join_trunk $band $lo {*}[dict get $pins b]
+            join_trunk $band [dict get $outputs $letter] {*}[dict get $pins c]
             incr col
         }
         foreach net [list $tail $lo_p $lo_n $out_p $out_n] { riser_tap $band $net }
     }
 }
 
+set shield_floor $band_y
 quad QI $quad_i tail_p tail_n lo_i_p lo_i_n mid_p mid_n
 quad QQ $quad_q mid_p mid_n lo_q_p lo_q_n out_p out_n
 
-# load resistors under the vdd trunk
-set rl_y_offset [expr {$gap_y + 2.5 * $track}]
+# load resistors under the vdd track
+set rl_y_offset [expr {$gap_y + 4.5 * $track}]
 set base [band [expr {$rl_y_offset + $rl_l + $heads_l + $track + $gap_y}]]
-band_trunks L [expr {$base + $gap_y}] {out_p out_n}
+tracks L [expr {$base + $gap_y}] {vss out_p out_n vss}
 set rl_y [expr {$base + $rl_y_offset}]
-trunk L vdd [expr {$rl_y + $rl_l + $heads_l + $track}]
+set track_y(L,vdd) [expr {$rl_y + $rl_l + $heads_l + $track}]
 foreach net {out_p out_n} col [list $quad_col [expr {$quad_col + 1}]] {
     set heads [resistor xload_XRL_[string index $net end] [column_x $col] $rl_y $rl_l]
     join_trunk L $net {*}[dict get $heads bottom]
     join_trunk L vdd {*}[dict get $heads top]
     riser_tap L $net
 }
-reach L,vdd [expr {$axis - $pitch_x}]
-reach L,vdd [expr {$axis + $pitch_x}]
+widen trunk_span L,vdd [expr {$axis - $pitch_x}] [expr {$axis + $pitch_x}]
 
-# IF filter cap, centred on the axis: top plate out_p, bottom plate out_n
+# IF capacitor: two plates mirrored about the axis, over the ends of the out
+# risers, each plate's top one output and its bottom the other. The top plate's
+# strap and the bottom plate's tab both drop onto the output tracks below.
 set full_cf [expr {$cf_side + 2 * $plate_margin}]
-set base [band [expr {$full_cf + $gap_y + $track}]]
-set plate [mim xload_XCF [expr {$axis - $full_cf / 2}] [expr {$base + $gap_y}] $cf_side]
-lassign $plate px0 py0 px1 py1
-set tap_y [expr {($py0 + $py1) / 2}]
-rect metal5 $px1 [expr {$tap_y - $riser_w / 2}] $riser_x(out_n) [expr {$tap_y + $riser_w / 2}]
-riser_reach out_n $tap_y
-riser_reach out_p $tap_y
-
-# TopMetal1 strap from a MIM top plate to a riser, through TopVia1
-set tm1_w 2.0
-proc top_strap {x0 x1 y} {
-    set h [expr {$::tm1_w / 2}]
-    rect metal6 [expr {min($x0, $x1) - $h}] [expr {$y - $h}] [expr {max($x0, $x1) + $h}] [expr {$y + $h}]
-    square via5 $x1 $y $::top_cut
+set base [band [expr {$gap_y + 4 * $track + $gap_y + $full_cf + $gap_y}]]
+tracks CF [expr {$base + $gap_y}] {vss out_p out_n vss}
+riser_tap CF out_p
+riser_tap CF out_n
+set plate_y [expr {$track_y(CF,out_n) + 2 * $track + $gap_y}]
+set cf_gap $tm1_w
+set plate_x [expr {$axis - $cf_gap / 2 - $full_cf}]
+foreach {index x top bottom} [list 1 $plate_x out_p out_n 2 [mirror [expr {$plate_x + $full_cf}]] out_n out_p] {
+    lassign [mim xload_XCF_$index $x $plate_y $cf_side] px0 py0 px1 py1
+    set centre_x [expr {($px0 + $px1) / 2}]
+    set outer [expr {[mirrored $centre_x] ? 1 : -1}]
+    set strap_x [expr {$centre_x + $outer * $full_cf / 4}]
+    set tab_x [expr {$centre_x - $outer * $full_cf / 4}]
+    top_strap $strap_x [expr {($py0 + $py1) / 2}] $strap_x $track_y(CF,$top)
+    square metal5 $strap_x $track_y(CF,$top) $riser_w
+    stack $strap_x $track_y(CF,$top) 4 5
+    rect metal5 [expr {$tab_x - $pad / 2}] $track_y(CF,$bottom) [expr {$tab_x + $pad / 2}] [expr {$py0 + $plate_margin}]
+    stack $tab_x $track_y(CF,$bottom) 4 5
+    widen trunk_span CF,$top $strap_x
+    widen trunk_span CF,$bottom $tab_x
 }
-top_strap $axis $riser_x(out_p) $tap_y
 
 # side caps: DC block on the left (rf_in over x), vb_cb decoupling on the right (vb_cb over vss)
 set full_side [expr {$cblk_side + 2 * $plate_margin}]
@@ -417,16 +514,27 @@ proc cap_pair {prefix x} {
     return $first
 }
 
-set cblk [cap_pair xmm_XCBLK [expr {$riser_x([lindex $left_risers end]) - $riser_pitch - $full_side}]]
+set cblk [cap_pair xmm_XCBLK [expr {$riser_x(x) - $slot - $full_side}]]
 lassign $cblk bx0 by0 bx1 by1
-set x_y $trunk_y(M0,x)
+set x_y $track_y(M0,x)
 rect metal5 $bx1 [expr {$x_y - $riser_w / 2}] $riser_x(x) [expr {$x_y + $riser_w / 2}]
 
-set ccb [cap_pair xmm_XCCB [expr {$riser_x([lindex $right_risers end]) + $riser_pitch}]]
+set ccb [cap_pair xmm_XCCB [expr {$riser_x(vb_cb) + $slot}]]
 lassign $ccb cx0 cy0 cx1 cy1
 set cb_y [expr {($cy0 + $cy1) / 2}]
-top_strap [expr {($cx0 + $cx1) / 2}] $riser_x(vb_cb) $cb_y
-riser_reach vb_cb $cb_y
+top_strap [expr {($cx0 + $cx1) / 2}] $cb_y $riser_x(vb_cb) $cb_y
+widen riser_span vb_cb $cb_y
+
+# pairs
+route_pair tail_p tail_n {M1}
+route_pair tail_p tail_n {QIa QIb}
+route_pair lo_i_p lo_i_n {QIa QIb}
+route_pair mid_p mid_n {QIa QIb}
+route_pair mid_p mid_n {QQa QQb}
+route_pair lo_q_p lo_q_n {QQa QQb}
+route_pair out_p out_n {QQa QQb}
+route_pair out_p out_n {L}
+route_pair out_p out_n {CF}
 
 # substrate: tie rows across every band, joined by a ladder at both array edges,
 # and the bottom row runs under both cap pairs to take the decoupling plate to vss
@@ -435,6 +543,7 @@ set top_tie [lindex $tie_rows end]
 foreach y $tie_rows { ties $array_left $array_right $y }
 ties [expr {$bx0 + $pad}] [expr {$array_left - $pad}] $bottom_tie
 ties [expr {$array_right + $pad}] [expr {$cx1 - $pad}] $bottom_tie
+foreach shield $shields { set top_tie [expr {max($top_tie, [lindex $shield 1])}] }
 foreach x [list $array_left $array_right] {
     tie_box [expr {$x - $tie_h / 2}] $bottom_tie [expr {$x + $tie_h / 2}] $top_tie
 }
@@ -443,7 +552,8 @@ rect metal5 [expr {$vss_x - $pad / 2}] [expr {$bottom_tie - $pad / 2}] [expr {$v
 stack $vss_x $bottom_tie 1 5
 
 draw_trunks
-draw_risers
+foreach net [array names riser_span] { draw_riser $riser_x($net) {*}$riser_span($net) }
+draw_shields
 
 # ports
 label_port rf_in metal6 [expr {($bx0 + $bx1) / 2}] [expr {($by0 + $by1) / 2}]
@@ -451,7 +561,7 @@ foreach net {lo_i_p lo_i_n lo_q_p lo_q_n vb_cb out_p out_n} {
     lassign $riser_span($net) y0 y1
     label_port $net metal5 $riser_x($net) [expr {($y0 + $y1) / 2}]
 }
-label_port vdd metal4 $axis $trunk_y(L,vdd)
+label_port vdd metal4 $axis $track_y(L,vdd)
 label_port vss metal1 [expr {($array_left + $array_right) / 2}] $bottom_tie
 port makeall
 

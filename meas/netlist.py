@@ -2,7 +2,7 @@
 
 import os
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 
@@ -43,12 +43,22 @@ class _Call:
     where: str
 
 
+@dataclass(frozen=True)
+class Capacitor:
+    """One capacitor element as written: its name, two nodes and value text."""
+    name: str
+    nodes: tuple
+    value: str
+    where: str
+
+
 @dataclass
 class _Subckt:
     name: str
     ports: list
     calls: list
     where: str
+    capacitors: list = field(default_factory=list)
 
 
 @dataclass
@@ -57,6 +67,7 @@ class Deck:
     subckts: dict
     top: list
     globals: set
+    top_capacitors: list = field(default_factory=list)
 
 
 def kit_root():
@@ -242,6 +253,14 @@ def _read_file(path, is_top, deck_dir, root, state, stack, scope):
                 raise NetlistError(f"{where}: instance {words[0]} has no subcircuit")
             call = _Call(fields[0].lower(), [n.lower() for n in fields[1:-1]], fields[-1].lower(), where)
             (scope[0].calls if scope[0] is not None else state.top).append(call)
+            continue
+
+        # Capacitors, kept as written; capacitors() reads their values
+        if keyword.startswith("c"):
+            fields = _split_params(_tokens(line))
+            value = fields[3] if len(fields) == 4 else None
+            capacitor = Capacitor(fields[0].lower(), tuple(n.lower() for n in fields[1:3]), value, where)
+            (scope[0].capacitors if scope[0] is not None else state.top_capacitors).append(capacitor)
 
     if is_top and scope[0] is not None:
         raise NetlistError(f"{scope[0].where}: .subckt {scope[0].name} has no .ends")
@@ -298,3 +317,47 @@ def _check_count(call, count, path):
         raise NetlistError(
             f"{call.where}: instance {path} of {call.cell} has {len(call.nodes)} nodes, "
             f"the subcircuit has {count} ports")
+
+
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15,
+         "a": 1e-18}
+_NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?f?", re.I)
+
+
+def spice_number(text):
+    """Value of a SPICE number such as 2.3e-18, 1.5f or 1.5fF."""
+    match = _NUMBER.fullmatch(text.strip()) if text else None
+    if match is None:
+        raise NetlistError(f"not a number: {text!r}")
+    return float(match.group(1)) * SCALE.get((match.group(2) or "").lower(), 1.0)
+
+
+def capacitors(deck, cell=None, root=None):
+    """Plain capacitors of one subcircuit (or of the top level) as (name, node, node, farads).
+
+    With no cell named, the deck must hold capacitors in exactly one place."""
+    state = deck if isinstance(deck, Deck) else read_deck(deck, root)
+    places = {name: sub.capacitors for name, sub in state.subckts.items() if sub.capacitors}
+    if state.top_capacitors:
+        places[""] = state.top_capacitors
+    if cell is not None:
+        if cell.lower() not in state.subckts:
+            raise NetlistError(f"no subcircuit {cell}")
+        found = state.subckts[cell.lower()].capacitors
+    elif len(places) == 1:
+        found = next(iter(places.values()))
+    elif not places:
+        raise NetlistError("no capacitors in the deck")
+    else:
+        raise NetlistError(f"capacitors in several subcircuits ({', '.join(sorted(places))}); name one")
+
+    result = []
+    for capacitor in found:
+        if len(capacitor.nodes) != 2 or capacitor.value is None:
+            raise NetlistError(f"{capacitor.where}: capacitor {capacitor.name} is not 'name node node value'")
+        try:
+            farads = spice_number(capacitor.value)
+        except NetlistError as error:
+            raise NetlistError(f"{capacitor.where}: capacitor {capacitor.name}: {error}") from None
+        result.append((capacitor.name, *capacitor.nodes, farads))
+    return result
