@@ -115,7 +115,8 @@ proc top_strap {x0 y0 x1 y1} {
 # track along its band. Nets that span bands climb Metal5 risers in slots: the
 # micromixer's beside the array, the quads' and the load's beside the quads,
 # p nets on the left and n nets on the right. vss tracks and vss risers between
-# the pairs are shields, because Magic (like the field) couples only facing edges.
+# the pairs are shields: a grounded wire between two nets takes their coupling,
+# and Magic extracts it that way too.
 
 array set track_y {}
 array set trunk_span {}
@@ -165,7 +166,7 @@ proc riser_tap {band net} {
 }
 
 # Both nets of a pair take the union of their spans, track by track over a
-# group of bands (the two rows of a quad carry its tails) and riser by riser,
+# group of bands (a quad's two rows, one per tail) and riser by riser,
 # so each passes the same risers, stubs and ends as its partner.
 proc route_pair {plus minus bands} {
     set keys {}
