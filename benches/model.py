@@ -1,8 +1,11 @@
 """Model bench: fit the Verilog-A mixer from block runs at this corner and seed, then run it against the transistors.
 
-With --iip2 it fits the same way and prints the model's IIP2 and the IF offset of this mismatch sample."""
+With --iip2 it fits the same way and prints the model's IIP2 and the IF offset of this mismatch sample.
+With --check it fits the same way and sets the model beside the transistors with two tones 1 MHz apart
+and into a second load, runs too long for the model bench."""
 
 import argparse
+import cmath
 import concurrent.futures
 import math
 import os
@@ -21,9 +24,16 @@ from mixer_post import conversion_gain_db  # noqa: E402
 TEMPLATES = ROOT / "benches" / "model"
 OSDI = ROOT / "build" / "model" / "impari.osdi"
 START, STOP = 20e-9, 120e-9
-TWO_TONE_START, TWO_TONE_STOP = 40e-9, 140e-9
+SWITCHING_STOP = 70e-9
+CHAIN_START, CHAIN_STOP = 100e-9, 1.1e-6
 IIP3_START, IIP3_STOP = 20e-9, 1.02e-6
+TWO_TONE_START, TWO_TONE_STOP = 40e-9, 140e-9
+IF_FIT_TOP = 40e6
 R_CM = 10e3
+WORKERS = 3
+
+# transistor runs, longest first so that the short ones fill the gaps
+FIT_DECKS = ["core_two_tone", "switching", "switching_half", "blocks_ac", "if_two_tone"]
 
 
 class BenchError(RuntimeError):
@@ -31,7 +41,7 @@ class BenchError(RuntimeError):
 
 
 def environment():
-    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP", "SIGNOFF_VDD"]
+    names = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"]
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise BenchError(f"not set: {', '.join(missing)}")
@@ -46,7 +56,7 @@ def write_spiceinit(folder):
         raise BenchError(f"no compiled kit models in {kit}")
     if not OSDI.is_file():
         raise BenchError(f"{OSDI} is missing; make builds it")
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"]
+    lines = ["* written by benches/model.py", "set num_threads=1", "set ng_nomodcheck", "set norefvalue"]
     lines += [f"osdi '{path}'" for path in kit_models + [OSDI]]
     lines.append(f"setcs sourcepath = ( $sourcepath '{ROOT}' )")
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
@@ -56,13 +66,15 @@ def prepare(folder, env):
     """Simulator set-up and the probed core, which every deck that write_deck composes includes."""
     write_spiceinit(folder)
     probed, moved = modelfit.probe_core(Path(env["SIGNOFF_NETLIST"]).read_text())
-    (folder / "core_probe.spice").write_text(probed)
+    (folder / "core_probe.spice").write_text(
+        "* written by benches/model.py: subckt core with its micromixer and top-quad collectors on ports\n" + probed)
     print("# probed core collectors: " + ", ".join(f"{net} {count}" for net, count in moved.items()))
 
 
 def write_deck(folder, name, env):
     """The template with the corner's header, the cells and the probed core included under its title."""
     title, _, body = (TEMPLATES / f"{name}.sp").read_text().partition("\n")
+    title += f" (written by benches/model.py from benches/model/{name}.sp)"
     includes = [f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}", ".include core_probe.spice"]
     (folder / f"{name}.sp").write_text("\n".join([title, *includes, body]))
 
@@ -71,7 +83,7 @@ def simulate(folder, name):
     deck = folder / f"{name}.sp"
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
+    (folder / f"{name}.log").write_text(f"* ngspice on {name}.sp, written by benches/model.py\n{log}")
     if result.returncode != 0:
         raise BenchError(f"ngspice stopped on {name}.sp with exit code {result.returncode}")
     errors = [line for line in log.splitlines() if re.match(r"\s*error", line, re.I)]
@@ -80,9 +92,9 @@ def simulate(folder, name):
     return name
 
 
-def run_decks(folder, names, workers=None):
-    """Decks already in folder, side by side, workers at a time (all at once by default)."""
-    with concurrent.futures.ThreadPoolExecutor(max_workers=workers or len(names)) as pool:
+def run_decks(folder, names, workers=WORKERS):
+    """Decks already in folder, side by side, workers at a time."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=min(workers, len(names))) as pool:
         for future in [pool.submit(simulate, folder, name) for name in names]:
             future.result()
 
@@ -123,72 +135,142 @@ def tone_dbm(plot, frequency, start=START, stop=STOP):
     return modelfit.available_dbm(emf)
 
 
-def fit_blocks(folder, temperature):
-    """Every model parameter that comes from the block runs: small-signal, switching and two-tone."""
+def switching_point(plot):
+    """Switching gain (quad collector current at the IF over the injected tail current) and LO peaks."""
+    window = dict(start=START, stop=SWITCHING_STOP)
+    quad = phasor(plot, plot["i(vquad_p)"] - plot["i(vquad_n)"], modelfit.IF, **window)
+    injected = phasor(plot, plot["i(@iinj_p[current])"] - plot["i(@iinj_n[current])"], modelfit.RF, **window)
+    gain = abs(quad) / abs(modelfit._nonzero("injected tail current", injected))
+    peaks = {name: abs(phasor(plot, differential(plot, f"{name}_p", f"{name}_n"), modelfit.LO, **window))
+             for name in ("lo", "lo_i", "lo_q")}
+    return gain, peaks
+
+
+def fit_blocks(folder):
+    """Every model parameter, from the block runs: small-signal, switching and the two large-signal runs."""
     fit = {}
 
+    # RF port and micromixer
     rf = read(folder, "blocks_rf.raw", "ac")
     pin_v, pin_i = at(rf, "v(pin_v)", modelfit.RF), at(rf, "i(pin_i)", modelfit.RF)
     fit["gm"] = abs(at(rf, "mm_i", modelfit.RF) / pin_v)
     fit["r_in"], fit["c_in"] = modelfit.input_network(pin_v, pin_i, modelfit.RF)
     input_admittance = at(rf, "i(pin_i)", modelfit.RF_LEAK) / at(rf, "v(pin_v)", modelfit.RF_LEAK)
     source_impedance = at(rf, "v(source_v)", modelfit.RF_LEAK)
-
-    # 2 A of differential collector current into the load side of the quads
-    transimpedance = abs(at(read(folder, "blocks_if.raw", "ac"), "if_v", modelfit.IF)) / 2.0
-    measured = -at(read(folder, "blocks_out.raw", "ac"), "out_v", modelfit.IF)
-    fit["r_out"] = modelfit.output_resistance(measured, modelfit.IF)
     fit["r_lo"], fit["c_lo"] = modelfit.series_rc(at(read(folder, "blocks_lo.raw", "ac"), "lo_v", modelfit.LO),
                                                   modelfit.LO)
 
+    # load and IF amplifier, per ampere of differential (or summed common-mode) current at the quads
+    transfer = read(folder, "blocks_if.raw", "ac")
+    measured = -read(folder, "blocks_out.raw", "ac")["out_v"]
+    common = read(folder, "blocks_cm.raw", "ac")["cm_v"] / 2.0
+    frequencies = transfer["frequency"].real
+    loaded = transfer["if_v"] / 2.0
+    open_transfer = modelfit.open_circuit(loaded, measured, frequencies)
+    open_common = modelfit.open_circuit(common, measured, frequencies)
+
+    def point(values, frequency):
+        index = int(abs(frequencies - frequency).argmin())
+        if abs(frequencies[index] - frequency) > 1e-6 * frequency:
+            raise BenchError(f"{frequency:.6g} Hz is not a point of the IF sweep")
+        return complex(values[index])
+
+    fit["transimpedance"] = abs(point(loaded, modelfit.IF))
+    fit["r_out"], fit["c_out"] = modelfit.output_network(point(measured, modelfit.IF), modelfit.IF)
+    # the pole left once the output network's own is taken out
+    source = open_transfer / modelfit.output_response(fit["r_out"], fit["c_out"], frequencies)
+    band = frequencies <= IF_FIT_TOP
+    _, fit["f_if"] = modelfit.if_pole(frequencies[band], source[band])
+
+    def response(frequency):
+        """Model's open-circuit IF over its source v_oc, both poles."""
+        pole = 1.0 / (1.0 + 1j * frequency / fit["f_if"])
+        return abs(pole * modelfit.output_response(fit["r_out"], fit["c_out"], frequency))
+
+    fit["open_factor"] = abs(point(open_transfer, modelfit.IF)) / fit["transimpedance"]
+
+    # stacked quads with the real LO, at the LO of the benches and at half its amplitude
     quads = read(folder, "switching.raw", "tran")
-    quad = phasor(quads, quads["i(vquad_p)"] - quads["i(vquad_n)"], modelfit.IF)
-    injected = phasor(quads, quads["i(@iinj_p[current])"] - quads["i(@iinj_n[current])"], modelfit.RF)
-    fit["switching_gain"] = abs(quad) / abs(modelfit._nonzero("injected tail current", injected))
-    fit["a_lo"] = abs(phasor(quads, differential(quads, "lo_p", "lo_n"), modelfit.LO))
-    lo_i = abs(phasor(quads, differential(quads, "lo_i_p", "lo_i_n"), modelfit.LO))
-    lo_q = abs(phasor(quads, differential(quads, "lo_q_p", "lo_q_n"), modelfit.LO))
-    fit["lo_i"], fit["lo_q"] = lo_i, lo_q
-    fit["k_sw"], fit["s1"] = modelfit.switching_shape(lo_i, lo_q, temperature)
-    fit["ideal_switching_gain"] = 0.5 * switching.quad_product_fundamental(math.sqrt(fit["k_sw"]))
-    leak = phasor(quads, quads["v(rf)"], modelfit.RF_LEAK)
+    fit["switching_gain"], peaks = switching_point(quads)
+    fit["a_lo"], fit["lo_i"], fit["lo_q"] = peaks["lo"], peaks["lo_i"], peaks["lo_q"]
+    fit["half_gain"], half = switching_point(read(folder, "switching_half.raw", "tran"))
+    fit["half_ratio"] = half["lo"] / fit["a_lo"]
+    fit["a_sw"], fit["knee"], fit["s1"] = modelfit.switching_shape(
+        fit["switching_gain"], fit["half_gain"], fit["half_ratio"])
+    fit["g_c"] = modelfit.conversion_gain(fit["gm"], fit["switching_gain"], fit["transimpedance"],
+                                          fit["open_factor"] / response(modelfit.IF))
+
+    # 2LO leakage, offset, IF common mode and supply current with the LO running and the RF off
+    window = dict(start=START, stop=SWITCHING_STOP)
+    leak = phasor(quads, quads["v(rf)"], modelfit.RF_LEAK, **window)
     fit["g_leak"] = modelfit.leakage_current(leak, input_admittance, source_impedance)
     fit["leak_dbm"] = tones.dbm(leak)
+    fit["offset"] = tones.mean(quads["time"], differential(quads, "if_p", "if_n"), **window)
+    fit["v_off"] = fit["offset"] * modelfit.open_circuit_factor(fit["r_out"], fit["c_out"], 0.0)
+    fit["v_cm"] = tones.mean(quads["time"], 0.5 * (quads["v(if_p)"] + quads["v(if_n)"]), **window)
+    fit["i_dd"] = -tones.mean(quads["time"], quads["i(vdd)"], **window)
 
-    fit["transimpedance"] = transimpedance
-    fit["open_factor"] = modelfit.open_circuit_factor(fit["r_out"], modelfit.IF, R_CM)
-    fit["g_c"] = modelfit.conversion_gain(fit["gm"], fit["switching_gain"], transimpedance, fit["open_factor"])
+    # micromixer into the switching quads, at the core's outputs
+    core = read(folder, "core_two_tone.raw", "tran")
+    output = core["i(vquad_p)"] - core["i(vquad_n)"]
+    pins = [abs(phasor(core, core["v(rf)"], frequency)) for frequency in modelfit.TWO_TONE_RF]
+    fundamentals = [phasor(core, output, frequency) for frequency in modelfit.TWO_TONE_IF]
+    front = modelfit.cubic_coefficient(fundamentals, [phasor(core, output, frequency)
+                                                      for frequency in modelfit.TWO_TONE_IM3], 0.5 * sum(pins))
+    fit["core_gm"] = 0.5 * sum(abs(value) for value in fundamentals) / (0.5 * sum(pins))
+    core_dm = modelfit.square_coefficient(phasor(core, output, modelfit.TWO_TONE_IM2), pins)
+    core_cm = modelfit.square_coefficient(
+        phasor(core, core["i(vquad_p)"] + core["i(vquad_n)"], modelfit.TWO_TONE_IM2), pins)
 
-    two_tone = read(folder, "two_tone.raw", "tran")
-    window = dict(start=TWO_TONE_START, stop=TWO_TONE_STOP)
-    output = differential(two_tone, "if_p", "if_n")
-    fundamentals = [phasor(two_tone, output, frequency, **window) for frequency in modelfit.TWO_TONE_IF]
-    im3 = [phasor(two_tone, output, frequency, **window) for frequency in modelfit.TWO_TONE_IM3]
-    im2 = phasor(two_tone, output, modelfit.TWO_TONE_IM2, **window)
-    pins = [abs(phasor(two_tone, two_tone["v(rf)"], frequency, **window)) for frequency in modelfit.TWO_TONE_RF]
-    fit["a3"] = modelfit.cubic_coefficient(fundamentals, im3, 0.5 * sum(pins))
-    fit["a2"] = modelfit.square_coefficient(
-        im2, pins, modelfit.open_circuit_factor(fit["r_out"], modelfit.TWO_TONE_IM2, R_CM))
-    level = tone_dbm(two_tone, modelfit.TWO_TONE_RF[0], **window)
-    fit["transistor_iip3_dbm"] = modelfit.iip3_dbm(level, fundamentals, im3)
-    fit["transistor_iip2_dbm"] = modelfit.iip2_dbm(level, fundamentals, im2)
-    fit["two_tone_offset"] = tones.mean(two_tone["time"], output, **window)
-    fit["v_cm"] = tones.mean(two_tone["time"], 0.5 * (two_tone["v(if_p)"] + two_tone["v(if_n)"]), **window)
+    # load and IF amplifier from a two-tone test current
+    chain = read(folder, "if_two_tone.raw", "tran")
+    window = dict(start=CHAIN_START, stop=CHAIN_STOP)
+    output = differential(chain, "if_p", "if_n")
+    currents = [abs(phasor(chain, chain[f"i(@itest{tone}_p[current])"] - chain[f"i(@itest{tone}_n[current])"],
+                           frequency, **window)) for tone, frequency in zip((1, 2), modelfit.CHAIN_IF)]
+    back = modelfit.cubic_coefficient([phasor(chain, output, frequency, **window) for frequency in modelfit.CHAIN_IF],
+                                      [phasor(chain, output, frequency, **window)
+                                       for frequency in modelfit.CHAIN_IM3], 0.5 * sum(currents))
+    chain_square = modelfit.square_coefficient(phasor(chain, output, modelfit.CHAIN_IM2, **window), currents)
+
+    # a3 from both, a2 from every path of the f2 - f1 product to the IF pins
+    fit["a3_core"], fit["a3_chain"] = front, back * fit["core_gm"] ** 2
+    fit["a3"] = modelfit.real_cubic(modelfit.cascade_cubic([(front, 1.0), (back, fit["core_gm"])]))
+    im2, low = modelfit.TWO_TONE_IM2, modelfit.CHAIN_IM2
+    fit["a2"] = modelfit.square_paths([
+        (core_dm, point(open_transfer, im2) / response(im2)),
+        (core_cm, point(open_common, im2) / response(im2)),
+        (chain_square, point(open_transfer, low) / point(loaded, low) / response(low), fit["core_gm"] ** 2),
+    ])
     return fit
 
 
-def offset_from(loaded, r_out):
-    return loaded * modelfit.open_circuit_factor(r_out, 0.0, R_CM)
+def write_card(folder, fit):
+    names = ["a_lo", "r_lo", "c_lo", "a_sw", "knee", "s1", "r_in", "c_in", "g_leak", "g_c", "a2", "a3", "v_off",
+             "f_if", "r_out", "c_out", "v_cm", "i_dd"]
+    values = " ".join(f"{name}={fit[name]:.9g}" for name in names)
+    (folder / "model_card.spice").write_text(
+        f"* written by benches/model.py from this run's block fits\n"
+        f".model impari_fit impari_model {values} r_cm={R_CM:g}\n")
 
 
-def fit_model(folder, temperature):
-    """The block fit with the offset and supply current of the transistor mixer run, and its model card."""
-    fit = fit_blocks(folder, temperature)
-    mixer = read(folder, "mixer.raw", "tran")
-    loaded = tones.mean(mixer["time"], differential(mixer, "if_p", "if_n"), START, STOP)
-    fit["v_off"] = offset_from(loaded, fit["r_out"])
-    write_card(folder, fit, -tones.mean(mixer["time"], mixer["i(vdd)"], START, STOP))
-    return fit, mixer
+def print_fit(fit):
+    figures = [
+        ("gm_ms", 1e3 * fit["gm"]), ("switching_gain", fit["switching_gain"]), ("half_gain", fit["half_gain"]),
+        ("half_ratio", fit["half_ratio"]), ("a_sw", fit["a_sw"]), ("knee", fit["knee"]), ("s1", fit["s1"]),
+        ("transimpedance_ohm", fit["transimpedance"]), ("open_factor", fit["open_factor"]),
+        ("r_out_ohm", fit["r_out"]), ("c_out_ff", 1e15 * fit["c_out"]), ("f_if_mhz", 1e-6 * fit["f_if"]),
+        ("g_c", fit["g_c"]), ("a_lo_mv", 1e3 * fit["a_lo"]), ("lo_i_mv", 1e3 * fit["lo_i"]),
+        ("lo_q_mv", 1e3 * fit["lo_q"]), ("r_lo_ohm", fit["r_lo"]), ("c_lo_pf", 1e12 * fit["c_lo"]),
+        ("r_in_ohm", fit["r_in"]), ("c_in_ff", 1e15 * fit["c_in"]), ("g_leak_ua", 1e6 * fit["g_leak"]),
+        ("leak_dbm", fit["leak_dbm"]), ("core_gm_ms", 1e3 * fit["core_gm"]),
+        ("a3_core_per_v2", abs(fit["a3_core"])), ("a3_core_deg", math.degrees(cmath.phase(fit["a3_core"]))),
+        ("a3_chain_per_v2", abs(fit["a3_chain"])), ("a3_chain_deg", math.degrees(cmath.phase(fit["a3_chain"]))),
+        ("a3_per_v2", fit["a3"]), ("a2_per_v", fit["a2"]), ("offset_mv", 1e3 * fit["offset"]),
+        ("v_off_mv", 1e3 * fit["v_off"]), ("v_cm_v", fit["v_cm"]), ("i_dd_ma", 1e3 * fit["i_dd"]),
+    ]
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
 
 
 def two_tone_point(plot, rf, fundamentals, products, start, stop):
@@ -203,75 +285,80 @@ def two_tone_point(plot, rf, fundamentals, products, start, stop):
     return level, output_dbm, im3_dbm, iip3
 
 
-def write_card(folder, fit, supply_current):
-    names = ["a_lo", "r_lo", "c_lo", "k_sw", "s1", "r_in", "c_in", "g_leak", "g_c", "a2", "a3", "v_off",
-             "r_out", "v_cm"]
-    values = " ".join(f"{name}={fit[name]:.9g}" for name in names)
-    (folder / "model_card.spice").write_text(
-        f"* written by benches/model.py from this run's block fits\n"
-        f".model impari_fit impari_model {values} r_cm={R_CM:g} i_dd={supply_current:.9g}\n")
+def if_amplitude(folder, raw):
+    return conversion_gain_db(read(folder, raw, "tran"))[1]
 
 
-def print_fit(fit):
-    figures = [
-        ("gm_ms", 1e3 * fit["gm"]), ("switching_gain", fit["switching_gain"]),
-        ("ideal_switching_gain", fit["ideal_switching_gain"]), ("transimpedance_ohm", fit["transimpedance"]),
-        ("r_out_ohm", fit["r_out"]), ("g_c", fit["g_c"]), ("k_sw", fit["k_sw"]), ("s1", fit["s1"]),
-        ("a_lo_mv", 1e3 * fit["a_lo"]), ("lo_i_mv", 1e3 * fit["lo_i"]), ("lo_q_mv", 1e3 * fit["lo_q"]),
-        ("r_lo_ohm", fit["r_lo"]), ("c_lo_pf", 1e12 * fit["c_lo"]), ("r_in_ohm", fit["r_in"]),
-        ("c_in_ff", 1e15 * fit["c_in"]), ("g_leak_ua", 1e6 * fit["g_leak"]), ("leak_dbm", fit["leak_dbm"]),
-        ("a3_per_v2", fit["a3"]), ("a2_per_v", fit["a2"]), ("v_off_mv", 1e3 * fit["v_off"]),
-        ("v_cm_v", fit["v_cm"]), ("transistor_iip3_dbm", fit["transistor_iip3_dbm"]),
-        ("transistor_iip2_dbm", fit["transistor_iip2_dbm"]),
-    ]
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--iip2", action="store_true", help="fit, then the model's IIP2 and the IF offset")
-    args = parser.parse_args(argv)
-
-    env = environment()
-    folder = Path(env["SIGNOFF_DIR"])
-    temperature, vdd = float(env["SIGNOFF_TEMP"]), float(env["SIGNOFF_VDD"])
-    prepare(folder, env)
-
-    # transistor runs
-    transistor_decks = ["blocks_ac", "switching", "two_tone"] + ([] if args.iip2 else ["mixer"])
-    run_all(folder, transistor_decks, env)
-    if args.iip2:
-        fit = fit_blocks(folder, temperature)
-        fit["v_off"] = offset_from(fit["two_tone_offset"], fit["r_out"])
-        write_card(folder, fit, 0.0)
-    else:
-        fit, mixer = fit_model(folder, temperature)
-        transistor_cg, _ = conversion_gain_db(mixer)
+def model_bench(folder, env, vdd):
+    run_all(folder, ["core_two_tone", "mixer", *FIT_DECKS[1:]], env)
+    fit = fit_blocks(folder)
+    write_card(folder, fit)
     print_fit(fit)
+    transistor_cg, _ = conversion_gain_db(read(folder, "mixer.raw", "tran"))
 
-    # model runs
-    model_decks = ["model_iip2"] if args.iip2 else ["model_mixer", "model_iip3"]
-    run_all(folder, model_decks, env)
-
-    if args.iip2:
-        plot = read(folder, "model_iip2.raw", "tran")
-        output = differential(plot, "if_p", "if_n")
-        fundamentals = [phasor(plot, output, frequency) for frequency in modelfit.TWO_TONE_IF]
-        im2 = phasor(plot, output, modelfit.TWO_TONE_IM2)
-        print(f"iip2_dbm = {modelfit.iip2_dbm(tone_dbm(plot, modelfit.TWO_TONE_RF[0]), fundamentals, im2):.4f}")
-        print(f"offset_mv = {1e3 * fit['two_tone_offset']:.5f}")
-        return
-
+    run_all(folder, ["model_mixer", "model_iip3"], env)
     model_cg, _ = conversion_gain_db(read(folder, "model_mixer.raw", "tran"))
     print(f"transistor_cg_db = {transistor_cg:.4f}")
     print(f"model_cg_db = {model_cg:.4f}")
     print(f"cg_error_db = {abs(model_cg - transistor_cg):.4f}")
-
     _, _, _, iip3 = two_tone_point(read(folder, "model_iip3.raw", "tran"), modelfit.IIP3_RF[0], modelfit.IIP3_IF,
                                    modelfit.IIP3_IM3, IIP3_START, IIP3_STOP)
     print(f"iip3_dbm = {iip3:.4f}")
     print(f"vdd_v = {vdd:.4g}")
+
+
+def iip2_bench(folder, env):
+    run_all(folder, FIT_DECKS, env)
+    fit = fit_blocks(folder)
+    write_card(folder, fit)
+    print_fit(fit)
+
+    run_all(folder, ["model_iip2"], env)
+    plot = read(folder, "model_iip2.raw", "tran")
+    output = differential(plot, "if_p", "if_n")
+    fundamentals = [phasor(plot, output, frequency) for frequency in modelfit.TWO_TONE_IF]
+    im2 = phasor(plot, output, modelfit.TWO_TONE_IM2)
+    print(f"iip2_dbm = {modelfit.iip2_dbm(tone_dbm(plot, modelfit.TWO_TONE_RF[0]), fundamentals, im2):.4f}")
+
+
+def check_bench(folder, env):
+    # the 1 us transistor run takes most of the time, so it starts first
+    run_all(folder, ["iip3_mixer", "core_two_tone", "mixer_10k", *FIT_DECKS[1:]], env)
+    fit = fit_blocks(folder)
+    write_card(folder, fit)
+    print_fit(fit)
+
+    run_all(folder, ["model_iip3", "model_mixer_10k"], env)
+    iip3 = {}
+    for name in ("iip3_mixer", "model_iip3"):
+        iip3[name] = two_tone_point(read(folder, f"{name}.raw", "tran"), modelfit.IIP3_RF[0], modelfit.IIP3_IF,
+                                    modelfit.IIP3_IM3, IIP3_START, IIP3_STOP)[3]
+    print(f"transistor_iip3_dbm = {iip3['iip3_mixer']:.4f}")
+    print(f"model_iip3_dbm = {iip3['model_iip3']:.4f}")
+    print(f"iip3_error_db = {abs(iip3['model_iip3'] - iip3['iip3_mixer']):.4f}")
+
+    transistor, model = if_amplitude(folder, "mixer_10k.raw"), if_amplitude(folder, "model_mixer_10k.raw")
+    print(f"transistor_if_10k_mv = {1e3 * transistor:.4f}")
+    print(f"model_if_10k_mv = {1e3 * model:.4f}")
+    print(f"load_10k_error_db = {abs(20 * math.log10(model / transistor)):.4f}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    group = parser.add_mutually_exclusive_group()
+    group.add_argument("--iip2", action="store_true", help="fit, then the model's IIP2")
+    group.add_argument("--check", action="store_true", help="fit, then IIP3 and a 10 kOhm load beside the transistors")
+    args = parser.parse_args(argv)
+
+    env = environment()
+    folder = Path(env["SIGNOFF_DIR"])
+    prepare(folder, env)
+    if args.iip2:
+        iip2_bench(folder, env)
+    elif args.check:
+        check_bench(folder, env)
+    else:
+        model_bench(folder, env, float(env["SIGNOFF_VDD"]))
 
 
 if __name__ == "__main__":

@@ -18,7 +18,7 @@ OUT = ROOT / "doc" / "datasheet"
 CONFIG = "impari_datasheet"
 CORNER = "typical"
 SIZE, DPI = (6.4, 4.0), 100
-GAIN, MATCH, MODEL, TRANSISTOR = "tab:blue", "tab:red", "tab:gray", "black"
+GAIN, MATCH, MODEL, TRANSISTOR, DRIVE = "tab:blue", "tab:red", "tab:gray", "black", "tab:brown"
 
 
 class PlotError(RuntimeError):
@@ -101,15 +101,17 @@ def save(figure, name, label):
 def lo_power():
     data = table("lo_power", "lo_power.csv")
     figure, axes = new_figure()
-    axes.plot(data["lo_dbm"], data["cg_db"], "o-", color=GAIN)
+    axes.plot(data["lo_dbm"], data["model_cg_db"], "-", color=MODEL, label="model, fitted from the block runs")
+    axes.plot(data["lo_dbm"], data["cg_db"], "o", color=GAIN, label="transistors")
     axes.set_xlabel("LO power available from the 50 Ohm generator (dBm)")
     axes.set_ylabel("Conversion gain (dB)", color=GAIN)
+    axes.legend(fontsize=7, loc="lower right")
 
     # the smaller of the two quads' differential LO peaks
     drive = axes.twinx()
     lowest = [min(pair) for pair in zip(data["lo_i_mv"], data["lo_q_mv"])]
-    drive.plot(data["lo_dbm"], lowest, "s--", color=MODEL, markersize=4)
-    drive.set_ylabel("LO peak at the quad bases (mV)", color=MODEL)
+    drive.plot(data["lo_dbm"], lowest, "s--", color=DRIVE, markersize=4, linewidth=0.8)
+    drive.set_ylabel("LO peak at the quad bases (mV)", color=DRIVE)
     axes.set_title("Conversion gain against LO power, RF 5.22 GHz at -40 dBm")
     save(figure, "lo_power", run_label("lo_power"))
 

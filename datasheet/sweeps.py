@@ -17,7 +17,7 @@ import model  # noqa: E402
 from meas import modelfit, rawfile, tones  # noqa: E402
 from mixer_post import conversion_gain_db, lo_amplitudes_mv  # noqa: E402
 
-WORKERS = 4
+WORKERS = 3
 IF = 20e6
 BAND_CENTER = 5.2e9
 LO_LEVELS = (-9, -6, -3, 0, 3, 6)
@@ -25,7 +25,6 @@ RF_FREQUENCIES = (5.0e9, 5.1e9, 5.2e9, 5.3e9, 5.4e9)
 TRANSISTOR_LEVELS = (-45, -40, -35)
 # The model is a pure cubic, whose output folds over above about -20 dBm, so its curve stops there
 MODEL_LEVELS = (-50, -45, -40, -35, -30, -25, -20)
-FIT_DECKS = ["blocks_ac", "switching", "two_tone", "mixer"]
 
 # levels written in the templates of benches/model
 TWO_TONE_LEVEL = -40
@@ -56,7 +55,7 @@ def write_variant(folder, template, name, env, title, changes):
     composed = folder / f"{template}.sp"
     _, _, body = substitute(composed.read_text(), changes).partition("\n")
     composed.unlink()
-    (folder / f"{name}.sp").write_text(f"{title}\n{body}")
+    (folder / f"{name}.sp").write_text(f"{title} (written by datasheet/sweeps.py from benches/model/{template}.sp)\n{body}")
     return name
 
 
@@ -118,16 +117,33 @@ def lo_power(folder, env):
                                         ".save v(xdut.lo_i_p) v(xdut.lo_i_n) v(xdut.lo_q_p) v(xdut.lo_q_n)"),
                                        ("write mixer.raw", f"write {name}.raw"),
                                    ]))
-    model.run_decks(folder, names, WORKERS)
+    for name in model.FIT_DECKS:
+        model.write_deck(folder, name, env)
+    model.run_decks(folder, model.FIT_DECKS[:1] + names + model.FIT_DECKS[1:], WORKERS)
+
+    # the model, fitted as the model bench fits it, at the same LO levels
+    model.write_card(folder, model.fit_blocks(folder))
+    fitted = []
+    for level in LO_LEVELS:
+        name = f"model_lo_{tag(level)}"
+        fitted.append(write_variant(folder, "model_mixer", name, env,
+                                    f"Impari datasheet: Verilog-A model, LO at {level} dBm", [
+                                        ("lo_drive dbm=0", f"lo_drive dbm={level}"),
+                                        ("write model_mixer.raw", f"write {name}.raw"),
+                                    ]))
+    model.run_decks(folder, fitted, WORKERS)
 
     rows, figures = [], []
-    for level, name in zip(LO_LEVELS, names):
+    for level, name, twin in zip(LO_LEVELS, names, fitted):
         plot = model.read(folder, f"{name}.raw", "tran")
         gain, _ = conversion_gain_db(plot)
+        model_gain, _ = conversion_gain_db(model.read(folder, f"{twin}.raw", "tran"))
         lo = lo_amplitudes_mv(plot)
-        rows.append((level, gain, lo["i"], lo["q"]))
-        figures += [(f"cg_lo_{tag(level)}_db", gain), (f"lo_min_lo_{tag(level)}_mv", min(lo.values()))]
-    write_csv(folder / "lo_power.csv", ["lo_dbm", "cg_db", "lo_i_mv", "lo_q_mv"], rows)
+        rows.append((level, gain, model_gain, lo["i"], lo["q"]))
+        figures += [(f"cg_lo_{tag(level)}_db", gain), (f"model_cg_lo_{tag(level)}_db", model_gain),
+                    (f"lo_min_lo_{tag(level)}_mv", min(lo.values()))]
+    write_csv(folder / "lo_power.csv", ["lo_dbm", "cg_db", "model_cg_db", "lo_i_mv", "lo_q_mv"], rows)
+    figures.append(("model_error_max_db", max(abs(row[2] - row[1]) for row in rows)))
     report(folder, figures)
 
 
@@ -167,12 +183,13 @@ def linearity(folder, env):
                     (f"rf_two_tone dbm={TWO_TONE_LEVEL}", f"rf_two_tone dbm={level}"),
                     ("write two_tone.raw", f"write two_tone_{tag(level)}.raw"),
                 ])
-    for name in FIT_DECKS:
+    for name in model.FIT_DECKS + ["two_tone"]:
         model.write_deck(folder, name, env)
-    model.run_decks(folder, FIT_DECKS + list(others.values()), WORKERS)
+    model.run_decks(folder, model.FIT_DECKS[:1] + ["two_tone"] + list(others.values()) + model.FIT_DECKS[1:],
+                    WORKERS)
 
     # fit and card, as the model bench makes them
-    model.fit_model(folder, float(env["SIGNOFF_TEMP"]))
+    model.write_card(folder, model.fit_blocks(folder))
 
     names = {}
     for level in MODEL_LEVELS:

@@ -4,20 +4,27 @@ import math
 import re
 
 import numpy as np
+from scipy.optimize import brentq
 
 from meas import switching, tones
 
-BOLTZMANN_OVER_Q = 8.617333262e-5
 RF, RF_LEAK, LO, IF = 5.22e9, 5.2e9, 2.6e9, 20e6
 LOAD_OHMS, LOAD_FARADS = 2000.0, 1e-12
+SQUARE_WAVE = 4.0 / math.pi
+KNEE_MAX = 4.0
 
-# the transistor two-tone run: IF tones at 30 and 40 MHz, IM3 at 20 and 50, IM2 at 10
+# the core's two-tone run and the model's IIP2 run: IF tones at 30 and 40 MHz, IM3 at 20 and 50, IM2 at 10
 TWO_TONE_RF = (5.23e9, 5.24e9)
 TWO_TONE_IF = (30e6, 40e6)
 TWO_TONE_IM3 = (20e6, 50e6)
 TWO_TONE_IM2 = 10e6
 
-# the model's IIP3 run: tones 1 MHz apart on a 1 us window
+# the test current into the load and IF amplifier: IM3 at 19 and 22 MHz, IM2 at 1 MHz
+CHAIN_IF = (20e6, 21e6)
+CHAIN_IM3 = (19e6, 22e6)
+CHAIN_IM2 = 1e6
+
+# the IIP3 runs, model and transistors: tones 1 MHz apart on a 1 us window
 IIP3_RF = (5.22e9, 5.221e9)
 IIP3_IF = (20e6, 21e6)
 IIP3_IM3 = (19e6, 22e6)
@@ -74,9 +81,9 @@ def probe_core(netlist):
     return "\n".join(result) + "\n", moved
 
 
-def load_impedance(frequency):
-    """The receiver's load across the IF pins, 2 kOhm parallel 1 pF."""
-    return 1.0 / (1.0 / LOAD_OHMS + 2j * math.pi * frequency * LOAD_FARADS)
+def load_impedance(frequency, ohms=LOAD_OHMS, farads=LOAD_FARADS):
+    """The receiver's load across the IF pins, 2 kOhm parallel 1 pF unless told otherwise."""
+    return 1.0 / (1.0 / ohms + 2j * math.pi * frequency * farads)
 
 
 def _finite(name, value):
@@ -87,7 +94,7 @@ def _finite(name, value):
 
 def _nonzero(name, value):
     _finite(name, value)
-    if abs(value) == 0:
+    if np.any(np.abs(value) == 0):
         raise FitError(f"{name} is zero")
     return value
 
@@ -108,57 +115,136 @@ def series_rc(impedance, frequency):
     return impedance.real, -1.0 / (2 * math.pi * frequency * impedance.imag)
 
 
-def output_resistance(measured, frequency):
-    """IF output resistance from the differential impedance measured across the pins with the load in place."""
+def output_impedance(measured, frequency):
+    """Differential IF output impedance from the impedance measured across the pins with the load in place."""
     inverse = 1.0 / _nonzero("IF impedance", measured) - 1.0 / load_impedance(frequency)
-    output = 1.0 / _nonzero("IF output admittance", inverse)
-    if output.real <= 0:
-        raise FitError(f"IF output resistance {output.real:.4g} Ohm is not positive")
-    return output.real
+    return 1.0 / _nonzero("IF output admittance", inverse)
 
 
-def open_circuit_factor(r_out, frequency, r_cm):
-    """Open-circuit over loaded IF voltage for the model's Norton output.
-
-    The model's two common-mode legs lie in series across the pins, so they join the load."""
-    load = 1.0 / (1.0 / load_impedance(frequency) + 1.0 / (2.0 * r_cm))
-    return abs(load + r_out) / abs(load)
-
-
-def thermal_voltage(temperature_c):
-    return BOLTZMANN_OVER_Q * (temperature_c + 273.15)
+def output_network(measured, frequency):
+    """Parallel r_out and c_out of the IF output, from the impedance measured with the load in place."""
+    admittance = 1.0 / output_impedance(measured, frequency)
+    if admittance.real <= 0 or admittance.imag < 0:
+        raise FitError(f"IF output admittance {admittance:.4g} S is not a resistance in parallel with a capacitance")
+    return 1.0 / admittance.real, admittance.imag / (2 * math.pi * frequency)
 
 
-def switching_shape(lo_i_peak, lo_q_peak, temperature_c):
-    """k_sw of tanh(k u_i u_q) from the LO peaks at the quad bases, and its 2LO fundamental s1.
-
-    For small drive tanh(a_i cos) tanh(a_q sin) is a_i a_q cos sin, with a = peak / (2 V_T), so
-    k = a_i a_q matches it there and both tend to a square wave for large drive."""
-    vt = thermal_voltage(temperature_c)
-    k_sw = (_nonzero("LO I peak", lo_i_peak) / (2 * vt)) * (_nonzero("LO Q peak", lo_q_peak) / (2 * vt))
-    return k_sw, switching.fundamental(k_sw)
+def open_circuit(loaded, measured, frequency):
+    """Open-circuit IF voltage (or transfer) from its value into the load and the impedance measured with the load."""
+    output = output_impedance(measured, frequency)
+    load = load_impedance(frequency)
+    return loaded * (load + output) / load
 
 
-def cubic_coefficient(fundamentals, im3, pin_peak):
-    """a3 of y = v + a3 v^3 from the IF tones of a two-tone run and the pin voltage per tone.
+def open_circuit_factor(r_out, c_out, frequency, load=None):
+    """Open-circuit over loaded IF voltage of an output r_out parallel c_out into the load (the receiver's by default)."""
+    load = load_impedance(frequency) if load is None else load
+    output = 1.0 / (1.0 / r_out + 2j * math.pi * frequency * c_out)
+    return abs(load + output) / abs(load)
 
-    fundamentals are the IF phasors of the tones at f1 and f2, im3 those at 2 f1 - f2 and 2 f2 - f1.
-    The sign is the phase of the lower IM3 against 2 phi1 - phi2: in phase for an expanding term."""
-    fund_1, fund_2 = (_nonzero("IF tone", value) for value in fundamentals)
+
+def output_response(r_out, c_out, frequency):
+    """Open-circuit pin voltage over the source voltage of the model's Norton output into r_out and c_out."""
+    return 1.0 / (1.0 + 2j * np.pi * np.asarray(frequency) * r_out * c_out)
+
+
+def if_pole(frequencies, transfer):
+    """Low-frequency magnitude and pole of a single-pole fit to an IF transfer over a sweep.
+
+    1 / |H|^2 of a single pole is a straight line in f^2, so the fit is linear least squares."""
+    frequencies = np.asarray(_finite("IF frequencies", frequencies), dtype=float)
+    magnitude = np.abs(np.asarray(_finite("IF transfer", transfer)))
+    if frequencies.ndim != 1 or frequencies.shape != magnitude.shape or frequencies.size < 2:
+        raise FitError("the IF sweep needs at least two points, as many frequencies as values")
+    if np.any(magnitude == 0):
+        raise FitError("the IF transfer is zero at a point of the sweep")
+    slope, intercept = np.polyfit(frequencies ** 2, 1.0 / magnitude ** 2, 1)
+    if intercept <= 0 or slope <= 0:
+        raise FitError(f"the IF transfer does not fall like a single pole (1/|H|^2 = {intercept:.4g} + {slope:.4g} f^2)")
+    return 1.0 / math.sqrt(intercept), math.sqrt(intercept / slope)
+
+
+def switching_shape(gain, half_gain, half_ratio):
+    """a_sw and knee of the model's g(a u_i) g(a u_q), and its 2LO fundamental s1.
+
+    gain is the switching gain at the fitted LO and half_gain the one at half_ratio of its amplitude.
+    The fundamental at the fitted LO is twice the gain, which sets a for each knee, and the knee
+    is then the one whose fundamental falls by half_gain / gain at half_ratio of the drive."""
+    for name, value in (("switching gain", gain), ("switching gain at the lower LO", half_gain),
+                        ("LO ratio", half_ratio)):
+        if not (math.isfinite(value) and value > 0):
+            raise FitError(f"{name} {value} is not positive")
+    fundamental = 2.0 * gain
+    if fundamental >= SQUARE_WAVE:
+        raise FitError(f"switching gain {gain:.4g} is at or above that of hard switching ({SQUARE_WAVE / 2:.4g})")
+    if half_ratio >= 1.0:
+        raise FitError(f"the lower LO is not lower ({half_ratio:.4g} of the fitted one)")
+    target = half_gain / gain
+
+    def argument(knee):
+        return brentq(lambda a: switching.quad_product_fundamental(a, knee) - fundamental, 1e-6, 1e3, xtol=1e-10)
+
+    def falls(knee):
+        a = argument(knee)
+        return switching.quad_product_fundamental(half_ratio * a, knee) / fundamental - target
+
+    # a tanh product that fits exactly leaves low at the solver's rounding, either side of zero
+    low, high = falls(1.0), falls(KNEE_MAX)
+    if low < -1e-9 or high > 0:
+        raise FitError(f"the gain at the lower LO ({target:.4f} of the fitted) is outside what knees 1 to "
+                       f"{KNEE_MAX:g} give ({low + target:.4f} to {high + target:.4f})")
+    knee = 1.0 if low <= 1e-9 else brentq(falls, 1.0, KNEE_MAX, xtol=1e-6)
+    return argument(knee), knee, fundamental
+
+
+def cubic_coefficient(fundamentals, im3, input_peak):
+    """a3 of y = x + a3 x^3 as a phasor, from the output tones of a two-tone run and the input per tone.
+
+    fundamentals are the output phasors of the tones at f1 and f2, im3 those at 2 f1 - f2 and 2 f2 - f1.
+    Each IM3 is turned back by its own reference phase (2 phi1 - phi2 and 2 phi2 - phi1), so a memoryless
+    compressing term is real and negative, and the two sides are averaged."""
+    fund_1, fund_2 = (_nonzero("fundamental tone", value) for value in fundamentals)
     low, high = (_nonzero("IM3 tone", value) for value in im3)
-    ratio = 0.5 * (abs(low) + abs(high)) / (0.5 * (abs(fund_1) + abs(fund_2)))
-    reference = fund_1 ** 2 * fund_2.conjugate() / (abs(fund_1) ** 2 * abs(fund_2))
-    sign = 1.0 if (low / reference).real > 0 else -1.0
-    return sign * 4.0 / 3.0 * ratio / _nonzero("pin peak", pin_peak) ** 2
+    turned = 0.5 * (low * abs(fund_1) ** 2 * abs(fund_2) / (fund_1 ** 2 * fund_2.conjugate())
+                    + high * abs(fund_2) ** 2 * abs(fund_1) / (fund_2 ** 2 * fund_1.conjugate()))
+    fundamental = 0.5 * (abs(fund_1) + abs(fund_2))
+    return 4.0 / 3.0 * turned / fundamental / _nonzero("input peak", input_peak) ** 2
 
 
-def square_coefficient(im2, pin_peaks, open_factor):
-    """a2 of the model's IF term a2 v^2, in open-circuit volts per volt squared.
+def real_cubic(a3):
+    """The model's real a3: the size of the phasor, with the sign of its real part."""
+    _nonzero("a3", a3)
+    return math.copysign(abs(a3), complex(a3).real)
 
-    The two tones' cross product a2 v1 v2 lands at f2 - f1 at the IF; open_factor refers the
-    loaded IM2 back to the model's open-circuit source at that frequency."""
-    peak_1, peak_2 = (_nonzero("pin peak", value) for value in pin_peaks)
-    return abs(_finite("IM2 tone", im2)) * open_factor / (peak_1 * peak_2)
+
+def cascade_cubic(stages):
+    """a3 of a chain referred to its input, from (a3, gain ahead of the stage) for each stage.
+
+    A stage whose own a3 is per unit of its input squared adds a3 times the square of the gain ahead."""
+    total = 0.0
+    for a3, gain in stages:
+        total += _finite("stage a3", a3) * _nonzero("gain ahead of a stage", gain) ** 2
+    return total
+
+
+def square_coefficient(im2, input_peaks):
+    """|X(f2 - f1)| / (p1 p2) of a two-tone run: the IM2 output per product of the input peaks."""
+    peak_1, peak_2 = (_nonzero("input peak", value) for value in input_peaks)
+    return abs(_finite("IM2 tone", im2)) / (peak_1 * peak_2)
+
+
+def square_paths(paths):
+    """a2 as the sum of the magnitudes of its paths, each a product of factors.
+
+    The paths come from separate block runs whose phases cannot be lined up, so they are added
+    in the worse phase."""
+    total = 0.0
+    for path in paths:
+        product = 1.0
+        for factor in path:
+            product *= abs(_finite("a2 path factor", factor))
+        total += product
+    return total
 
 
 def leakage_current(pin_leak, input_admittance, source_impedance):

@@ -4,11 +4,12 @@ import math
 
 import numpy as np
 
-# Midpoint samples over one LO period. Both integrands have at most a kink once the
-# switching is hard (the weight sin(2 theta) vanishes where tanh jumps), so this grid
-# stays within 1e-9 of the integral for any argument.
-POINTS = 1 << 18
-_THETA = 2.0 * np.pi * (np.arange(POINTS) + 0.5) / POINTS
+# Midpoint samples over a quarter of the LO period, which holds the whole mean because both
+# integrands repeat every quarter. Both have at most a kink once the switching is hard (the
+# weight sin(2 theta) vanishes where tanh jumps), so this grid stays within 1e-9 of the
+# integral for any argument.
+POINTS = 1 << 16
+_THETA = 0.5 * np.pi * (np.arange(POINTS) + 0.5) / POINTS
 _WEIGHT = np.sin(2.0 * _THETA)
 
 
@@ -29,7 +30,23 @@ def fundamental(k):
     return _second_harmonic(np.tanh(0.5 * k * _WEIGHT))
 
 
-def quad_product_fundamental(a):
-    """2LO fundamental amplitude of tanh(a cos theta) tanh(a sin theta), from a^2 / 2 (small a) to 4 / pi (large a)."""
+def knee_tanh(x, knee=1.0):
+    """x (tanh(|x|^knee) / |x|^knee)^(1 / knee): tanh itself at knee 1, with a sharper bend above it.
+
+    Slope 1 at the origin and limits of +-1 for every knee, as the model's own function."""
+    x = np.asarray(x, dtype=float)
+    power = np.abs(x) ** knee
+    small = power < 1e-6
+    ratio = np.tanh(power) / np.where(small, 1.0, power)
+    return np.where(small, x, x * np.where(small, 1.0, ratio) ** (1.0 / knee))
+
+
+def quad_product_fundamental(a, knee=1.0):
+    """2LO fundamental amplitude of g(a cos theta) g(a sin theta) with g = knee_tanh, from a^2 / 2 (small a) to 4 / pi (large a)."""
     a = _check("a", a)
-    return _second_harmonic(np.tanh(a * np.cos(_THETA)) * np.tanh(a * np.sin(_THETA)))
+    knee = _check("knee", knee)
+    if knee < 1.0:
+        raise ValueError(f"knee must be at least 1, not {knee!r}")
+    if knee == 1.0:
+        return _second_harmonic(np.tanh(a * np.cos(_THETA)) * np.tanh(a * np.sin(_THETA)))
+    return _second_harmonic(knee_tanh(a * np.cos(_THETA), knee) * knee_tanh(a * np.sin(_THETA), knee))

@@ -5,6 +5,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from meas import modelfit, rawfile, switching
@@ -92,15 +93,83 @@ def test_ports_refuse_the_wrong_sign():
         modelfit.series_rc(47.0 + 30j, modelfit.LO)
 
 
-def test_output_resistance_and_open_circuit_factor():
-    load = modelfit.load_impedance(modelfit.IF)
-    measured = 1.0 / (1.0 / 8000.0 + 1.0 / load)
-    assert modelfit.output_resistance(measured, modelfit.IF) == pytest.approx(8000.0, rel=1e-9)
+# IF output
 
-    # a 2k load and 2k source halve the voltage; the 2 r_cm legs join the load
-    assert modelfit.open_circuit_factor(2000.0, 0.0, 1e12) == pytest.approx(2.0, rel=1e-9)
-    assert modelfit.open_circuit_factor(2000.0, 0.0, 1000.0) == pytest.approx(1.0 + 2000.0 / 1000.0, rel=1e-9)
-    assert modelfit.open_circuit_factor(0.0, modelfit.IF, 1e4) == pytest.approx(1.0)
+def parallel(*impedances):
+    return 1.0 / sum(1.0 / value for value in impedances)
+
+
+def rc(r, c, frequency):
+    return parallel(r, 1.0 / (2j * math.pi * frequency * c))
+
+
+def test_output_network_from_the_loaded_impedance():
+    load = modelfit.load_impedance(modelfit.IF)
+    measured = parallel(rc(15e3, 480e-15, modelfit.IF), load)
+    r_out, c_out = modelfit.output_network(measured, modelfit.IF)
+    assert r_out == pytest.approx(15e3, rel=1e-9)
+    assert c_out == pytest.approx(480e-15, rel=1e-9)
+    assert modelfit.output_impedance(measured, modelfit.IF) == pytest.approx(rc(15e3, 480e-15, modelfit.IF))
+
+
+def test_output_network_refuses_an_inductive_or_active_output():
+    load = modelfit.load_impedance(modelfit.IF)
+    inductive = parallel(15e3 + 0j, 2j * math.pi * modelfit.IF * 1e-6, load)
+    with pytest.raises(modelfit.FitError, match="parallel"):
+        modelfit.output_network(inductive, modelfit.IF)
+    with pytest.raises(modelfit.FitError, match="parallel"):
+        modelfit.output_network(parallel(-15e3 + 0j, load), modelfit.IF)
+    with pytest.raises(modelfit.FitError):
+        modelfit.output_network(float("nan"), modelfit.IF)
+
+
+def test_open_circuit_of_a_known_source():
+    # 1 V behind 15k || 480 fF into 2k || 1 pF
+    frequency = modelfit.IF
+    output, load = rc(15e3, 480e-15, frequency), modelfit.load_impedance(frequency)
+    loaded = load / (load + output)
+    measured = parallel(output, load)
+    assert modelfit.open_circuit(loaded, measured, frequency) == pytest.approx(1.0)
+    assert modelfit.open_circuit_factor(15e3, 480e-15, frequency) == pytest.approx(abs(1.0 / loaded))
+
+    # a 2k source into a 2k load halves the voltage, at DC or into a load given
+    assert modelfit.open_circuit_factor(2000.0, 0.0, 0.0) == pytest.approx(2.0, rel=1e-12)
+    assert modelfit.open_circuit_factor(2000.0, 1e-12, 0.0, load=10e3) == pytest.approx(1.2, rel=1e-12)
+
+
+def test_output_response_of_the_norton_output():
+    # the corner of 10k and 1 pF is 15.9 MHz, where the response is 1 / (1 + j)
+    corner = 1.0 / (2 * math.pi * 10e3 * 1e-12)
+    assert modelfit.output_response(10e3, 1e-12, corner) == pytest.approx(1.0 / (1.0 + 1j))
+    assert modelfit.output_response(10e3, 0.0, corner) == pytest.approx(1.0)
+
+
+def test_if_pole_of_a_single_pole():
+    frequencies = np.arange(1, 41) * 1e6
+    transfer = 25e3 / (1 + 1j * frequencies / 30e6)
+    gain, pole = modelfit.if_pole(frequencies, transfer)
+    assert gain == pytest.approx(25e3, rel=1e-9)
+    assert pole == pytest.approx(30e6, rel=1e-9)
+    _, double = modelfit.if_pole(frequencies, 25e3 / (1 + 1j * frequencies / 60e6))
+    assert double == pytest.approx(60e6, rel=1e-9)
+
+
+@pytest.mark.parametrize("transfer, match", [
+    (lambda f: 1e3 * (1 + 1j * f / 30e6), "single pole"),
+    (lambda f: np.where(f > 10e6, 0.0, 1e3 + 0j), "zero"),
+    (lambda f: np.full(f.shape, np.nan), "not finite"),
+])
+def test_if_pole_refuses_a_rising_empty_or_broken_sweep(transfer, match):
+    frequencies = np.arange(1, 41) * 1e6
+    with pytest.raises(modelfit.FitError, match=match):
+        modelfit.if_pole(frequencies, transfer(frequencies))
+
+
+def test_if_pole_needs_a_sweep():
+    with pytest.raises(modelfit.FitError, match="two points"):
+        modelfit.if_pole([20e6], [1e3])
+    with pytest.raises(modelfit.FitError, match="two points"):
+        modelfit.if_pole([1e6, 2e6, 3e6], [1e3, 1e3])
 
 
 # conversion and switching
@@ -114,23 +183,35 @@ def test_conversion_gain_is_the_product():
         modelfit.conversion_gain(-0.02, 0.5, 2500.0, 4.0)
 
 
-def test_switching_shape():
-    vt = modelfit.thermal_voltage(27.0)
-    assert vt == pytest.approx(0.025865, rel=1e-4)
+@pytest.mark.parametrize("a_sw, knee", [(2.5, 1.3), (2.9, 1.0), (1.2, 2.0)])
+def test_switching_shape_returns_its_own_shape(a_sw, knee):
+    gain = 0.5 * switching.quad_product_fundamental(a_sw, knee)
+    half = 0.5 * switching.quad_product_fundamental(0.5 * a_sw, knee)
+    fitted, sharpness, s1 = modelfit.switching_shape(gain, half, 0.5)
+    assert fitted == pytest.approx(a_sw, rel=1e-5)
+    assert sharpness == pytest.approx(knee, abs=1e-5)
+    assert s1 == pytest.approx(2.0 * gain, rel=1e-12)
 
-    # small drive: tanh(a_i cos) tanh(a_q sin) is a_i a_q cos sin, so k = a_i a_q
-    k_sw, s1 = modelfit.switching_shape(0.02, 0.01, 27.0)
-    assert k_sw == pytest.approx((0.02 / (2 * vt)) * (0.01 / (2 * vt)), rel=1e-12)
-    assert s1 == pytest.approx(k_sw / 2, rel=1e-3)
 
-    # hard drive tends to the square wave, colder is harder
-    k_hot, s1_hot = modelfit.switching_shape(0.22, 0.22, 85.0)
-    k_cold, s1_cold = modelfit.switching_shape(0.22, 0.22, -40.0)
-    assert k_cold > k_hot
-    assert s1_hot < s1_cold < 4 / math.pi
-    assert s1_cold == pytest.approx(switching.fundamental(k_cold))
-    with pytest.raises(modelfit.FitError):
-        modelfit.switching_shape(0.0, 0.2, 27.0)
+def test_switching_shape_of_the_typical_quads():
+    # switching gains at 0 dBm and at half the LO amplitude from the typical block runs
+    a_sw, knee, s1 = modelfit.switching_shape(0.5165, 0.2847, 0.5011)
+    assert 2.3 < a_sw < 2.7
+    assert 1.2 < knee < 1.4
+    assert s1 == pytest.approx(1.033)
+
+
+@pytest.mark.parametrize("gain, half, ratio, match", [
+    (0.64, 0.3, 0.5, "hard switching"),
+    (0.52, 0.3, 1.0, "not lower"),
+    (0.52, 0.40, 0.5, "outside"),
+    (0.52, 0.05, 0.5, "outside"),
+    (0.52, 0.0, 0.5, "not positive"),
+    (float("nan"), 0.3, 0.5, "not positive"),
+])
+def test_switching_shape_refuses_what_no_knee_gives(gain, half, ratio, match):
+    with pytest.raises(modelfit.FitError, match=match):
+        modelfit.switching_shape(gain, half, ratio)
 
 
 # tones
@@ -145,8 +226,8 @@ def two_tone(a3, gain=3.0, pin=0.01, phase_1=0.4, phase_2=-1.1):
     return [fund_1, fund_2], [low, high]
 
 
-@pytest.mark.parametrize("a3", [-26.0, 10.0])
-def test_cubic_coefficient_with_its_sign(a3):
+@pytest.mark.parametrize("a3", [-26.0, 10.0, -20j])
+def test_cubic_coefficient_with_its_phase(a3):
     fundamentals, im3 = two_tone(a3)
     assert modelfit.cubic_coefficient(fundamentals, im3, 0.01) == pytest.approx(a3, rel=1e-9)
 
@@ -155,12 +236,39 @@ def test_cubic_coefficient_refuses_a_missing_tone():
     fundamentals, im3 = two_tone(-26.0)
     with pytest.raises(modelfit.FitError, match="IM3"):
         modelfit.cubic_coefficient(fundamentals, [0.0, im3[1]], 0.01)
+    with pytest.raises(modelfit.FitError, match="input peak"):
+        modelfit.cubic_coefficient(fundamentals, im3, 0.0)
+
+
+def test_real_cubic_keeps_the_size_and_the_sign():
+    assert modelfit.real_cubic(-3.0 + 4.0j) == pytest.approx(-5.0)
+    assert modelfit.real_cubic(3.0 - 4.0j) == pytest.approx(5.0)
+    with pytest.raises(modelfit.FitError):
+        modelfit.real_cubic(0.0)
+
+
+def test_cascade_cubic_refers_each_stage_to_the_input():
+    # a back stage of -1e5 per A^2 behind 10 mA/V adds -10 per V^2
+    assert modelfit.cascade_cubic([(-10.0, 1.0), (-1e5, 0.01)]) == pytest.approx(-20.0)
+    assert modelfit.cascade_cubic([(-10.0, 1.0), (-1e5, 0.02)]) == pytest.approx(-50.0)
+    assert modelfit.cascade_cubic([(-10.0, 1.0), (1e5j, 0.01)]) == pytest.approx(-10.0 + 10.0j)
+    with pytest.raises(modelfit.FitError, match="gain"):
+        modelfit.cascade_cubic([(-10.0, 0.0)])
 
 
 def test_square_coefficient():
-    # a2 v1 v2 open circuit, seen through a load that halves it
-    assert modelfit.square_coefficient(0.5 * 2.0 * 0.01 * 0.02, (0.01, 0.02), 2.0) == pytest.approx(2.0)
-    assert modelfit.square_coefficient(0.5 * 4.0 * 0.01 * 0.02, (0.02, 0.01), 2.0) == pytest.approx(4.0)
+    # a2 v1 v2 at f2 - f1 from tones of 10 and 20 mV
+    assert modelfit.square_coefficient(2.0 * 0.01 * 0.02, (0.01, 0.02)) == pytest.approx(2.0)
+    assert modelfit.square_coefficient(-4.0 * 0.01 * 0.02, (0.02, 0.01)) == pytest.approx(4.0)
+    with pytest.raises(modelfit.FitError, match="input peak"):
+        modelfit.square_coefficient(1e-6, (0.0, 0.01))
+
+
+def test_square_paths_add_in_the_worse_phase():
+    assert modelfit.square_paths([(2.0, 3.0), (-1.0, 4.0)]) == pytest.approx(10.0)
+    assert modelfit.square_paths([(2.0, 3.0), (-1.0, 4.0j, 2.0)]) == pytest.approx(14.0)
+    with pytest.raises(modelfit.FitError):
+        modelfit.square_paths([(2.0, float("nan"))])
 
 
 def test_leakage_current():
@@ -187,13 +295,13 @@ def test_iip3_takes_the_worse_side_in_either_order():
 
 def test_missing_raw_fails(tmp_path):
     with pytest.raises(bench.BenchError, match="no blocks_rf.raw"):
-        bench.fit_blocks(tmp_path, 27.0)
+        bench.fit_blocks(tmp_path)
 
 
 def test_garbled_raw_fails(tmp_path):
     (tmp_path / "blocks_rf.raw").write_text("Title: nothing\nPlotname: AC Analysis\nFlags: complex\nNo. Variables: x\n")
     with pytest.raises(rawfile.RawError):
-        bench.fit_blocks(tmp_path, 27.0)
+        bench.fit_blocks(tmp_path)
 
 
 def test_failed_simulation_fails(tmp_path):
@@ -216,3 +324,35 @@ def test_available_power():
     assert modelfit.available_dbm(2 * 6.324555e-3) == pytest.approx(-40.0 + 6.0206, abs=1e-4)
     with pytest.raises(modelfit.FitError):
         modelfit.available_dbm(0.0)
+
+
+# files the bench writes name their generator
+
+def test_written_files_name_their_generator(tmp_path, monkeypatch):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* corner\n")
+    netlist.write_text((ROOT / "spice" / "core.spice").read_text())
+    env = {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist)}
+    folder = tmp_path / "run"
+    folder.mkdir()
+
+    bench.write_deck(folder, "switching", env)
+    title = (folder / "switching.sp").read_text().splitlines()[0]
+    assert title.startswith("Impari model fit:")
+    assert title.endswith("(written by benches/model.py from benches/model/switching.sp)")
+
+    fit = {name: 1.0 for name in ["a_lo", "r_lo", "c_lo", "a_sw", "knee", "s1", "r_in", "c_in", "g_leak", "g_c",
+                                  "a2", "a3", "v_off", "f_if", "r_out", "c_out", "v_cm", "i_dd"]}
+    bench.write_card(folder, fit)
+    card = (folder / "model_card.spice").read_text().splitlines()
+    assert card[0].startswith("* written by benches/model.py")
+    assert "knee=1" in card[1] and "r_cm=10000" in card[1]
+
+    monkeypatch.setattr(bench, "write_spiceinit", lambda target: (target / ".spiceinit").write_text(""))
+    bench.prepare(folder, env)
+    assert (folder / "core_probe.spice").read_text().startswith("* written by benches/model.py")
+
+
+def test_card_needs_every_parameter(tmp_path):
+    with pytest.raises(KeyError):
+        bench.write_card(tmp_path, {"g_c": 100.0})

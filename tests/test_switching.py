@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from meas.switching import fundamental, quad_product_fundamental
+from meas.switching import fundamental, knee_tanh, quad_product_fundamental
 
 SQUARE = 4.0 / math.pi
 FUNCTIONS = [fundamental, quad_product_fundamental]
@@ -74,3 +74,41 @@ def test_doubling():
 def test_bad_argument(function, argument):
     with pytest.raises(ValueError):
         function(argument)
+
+
+# Sharper knee
+def test_knee_tanh_is_tanh_at_knee_one():
+    x = np.linspace(-4.0, 4.0, 81)
+    assert np.allclose(knee_tanh(x, 1.0), np.tanh(x), atol=1e-12)
+
+
+@pytest.mark.parametrize("knee", [1.3, 2.0, 8.0])
+def test_knee_tanh_shape(knee):
+    x = np.array([1e-4, 0.2, 1.0, 3.0, 50.0])
+    y = knee_tanh(x, knee)
+    assert y[0] == pytest.approx(1e-4, rel=1e-9)
+    assert np.all(knee_tanh(-x, knee) == -y)
+    assert np.all(np.diff(y) >= 0) and y[-1] == pytest.approx(1.0, abs=1e-9)
+
+    # sharper than tanh: nearer the straight line below the bend and nearer 1 above it
+    assert y[1] > np.tanh(0.2) and y[3] > np.tanh(3.0)
+
+
+def test_knee_tends_to_a_clip():
+    assert knee_tanh(np.array([0.5, 2.0]), 200.0) == pytest.approx([0.5, 1.0], abs=1e-3)
+
+
+@pytest.mark.parametrize("a", [0.5, 2.5, 10.0])
+def test_quad_product_with_knee_against_quadrature(a):
+    expected = quarter_period(
+        lambda theta: knee_tanh(a * np.cos(theta), 1.3) * knee_tanh(a * np.sin(theta), 1.3) * np.sin(2.0 * theta))
+    assert quad_product_fundamental(a, 1.3) == pytest.approx(expected, abs=1e-9)
+
+
+def test_quad_product_with_knee_limits():
+    assert quad_product_fundamental(1e-3, 1.3) == pytest.approx(0.5e-6, rel=1e-6)
+    assert quad_product_fundamental(1e4, 1.3) == pytest.approx(SQUARE, abs=1e-6)
+    with pytest.raises(ValueError, match="knee"):
+        quad_product_fundamental(2.0, 0.8)
+    with pytest.raises(ValueError):
+        quad_product_fundamental(2.0, math.nan)

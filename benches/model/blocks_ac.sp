@@ -48,19 +48,25 @@ write blocks_rf.raw pin_v pin_i mm_i source_v
 alter @v.xrf.vemf[acmag] = 0
 alter @isource[acmag] = 0
 
-* IF transimpedance: 1 A into out_p and out of out_n, a differential 2 A
+* IF transimpedance from 1 to 100 MHz in 1 MHz steps: 1 A into out_p and out of out_n, a differential 2 A
 alter @iout_p[acmag] = 1
 alter @iout_n[acmag] = 1
-ac lin 1 20meg 20meg
+ac lin 100 1meg 100meg
 let if_v = v(if_p) - v(if_n)
 write blocks_if.raw if_v
+
+* common mode into differential: 1 A out of both, 2 A in all
+alter @iout_n[acmag] = -1
+ac lin 100 1meg 100meg
+let cm_v = v(if_p) - v(if_n)
+write blocks_cm.raw cm_v
 alter @iout_p[acmag] = 0
 alter @iout_n[acmag] = 0
 
 * IF output impedance, with the receiver's load in place
 alter @iifo_p[acmag] = 1
 alter @iifo_n[acmag] = 1
-ac lin 1 20meg 20meg
+ac lin 100 1meg 100meg
 let out_v = v(if_p) - v(if_n)
 write blocks_out.raw out_v
 alter @iifo_p[acmag] = 0

@@ -8,7 +8,8 @@ iref vdd iref dc 100u
 
 .include benches/model/probed_top.spice
 
-* RF generator off, so rf carries only the 2LO leakage; the micromixer keeps the quads' DC
+* RF generator off, so rf carries only the 2LO leakage; the micromixer keeps the quads' DC.
+* The 20 MHz IF, the offset and the supply current are read from 20 to 70 ns.
 xrf rf rf_drive on=0
 xlo lo_p lo_n lo_drive dbm=0
 
@@ -20,10 +21,10 @@ rload if_p if_n 2k
 cload if_p if_n 1p
 
 .save v(rf) v(lo_p) v(lo_n) v(lo_i_p) v(lo_i_n) v(lo_q_p) v(lo_q_n) v(if_p) v(if_n)
-.save i(vquad_p) i(vquad_n) @iinj_p[current] @iinj_n[current]
+.save i(vquad_p) i(vquad_n) @iinj_p[current] @iinj_n[current] i(vdd)
 
 .control
-tran 2p 120n 0 2p
+tran 2p 70n 0 2p
 set filetype=binary
 write switching.raw
 .endc

@@ -1,4 +1,4 @@
-Impari model fit: whole mixer on transistors, two tones 10 MHz apart at -40 dBm each
+Impari datasheet: whole mixer on transistors, two tones 10 MHz apart at -40 dBm each
 
 .include spice/impari.spice
 .include benches/rf_two_tone.spice
