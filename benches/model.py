@@ -206,7 +206,9 @@ def fit_blocks(folder):
     fit["g_leak"] = modelfit.leakage_current(leak, input_admittance, source_impedance)
     fit["leak_dbm"] = tones.dbm(leak)
     fit["offset"] = tones.mean(quads["time"], differential(quads, "if_p", "if_n"), **window)
-    fit["v_off"] = fit["offset"] * modelfit.open_circuit_factor(fit["r_out"], fit["c_out"], 0.0)
+    # the model makes part of the offset itself, from its own leakage, so v_off leaves that part out
+    fit["self_mixing"] = modelfit.self_mixing(fit["g_c"], fit["g_leak"], fit["r_in"], fit["c_in"], source_impedance)
+    fit["v_off"] = fit["offset"] * modelfit.open_circuit_factor(fit["r_out"], fit["c_out"], 0.0) - fit["self_mixing"]
     fit["v_cm"] = tones.mean(quads["time"], 0.5 * (quads["v(if_p)"] + quads["v(if_n)"]), **window)
     fit["i_dd"] = -tones.mean(quads["time"], quads["i(vdd)"], **window)
 
@@ -267,7 +269,7 @@ def print_fit(fit):
         ("a3_core_per_v2", abs(fit["a3_core"])), ("a3_core_deg", math.degrees(cmath.phase(fit["a3_core"]))),
         ("a3_chain_per_v2", abs(fit["a3_chain"])), ("a3_chain_deg", math.degrees(cmath.phase(fit["a3_chain"]))),
         ("a3_per_v2", fit["a3"]), ("a2_per_v", fit["a2"]), ("offset_mv", 1e3 * fit["offset"]),
-        ("v_off_mv", 1e3 * fit["v_off"]), ("v_cm_v", fit["v_cm"]), ("i_dd_ma", 1e3 * fit["i_dd"]),
+        ("self_mixing_mv", 1e3 * fit["self_mixing"]), ("v_off_mv", 1e3 * fit["v_off"]), ("v_cm_v", fit["v_cm"]), ("i_dd_ma", 1e3 * fit["i_dd"]),
     ]
     for name, value in figures:
         print(f"{name} = {value:.6g}")

@@ -1,4 +1,4 @@
-"""Writes doc/datasheet/*.png from the CSVs that make datasheet leaves in build/signoff/impari_datasheet.sim.*."""
+"""Writes doc/datasheet/*.png, or the ones named, from the CSVs that make datasheet leaves in build/signoff/impari_datasheet.sim.*."""
 
 import csv
 import datetime
@@ -184,9 +184,16 @@ def linearity():
     save(figure, "linearity", run_label("linearity"))
 
 
-def main():
-    for plot in (lo_power, rf_sweep, if_response, linearity):
-        plot()
+PLOTS = {"lo_power": lo_power, "rf_sweep": rf_sweep, "if_response": if_response, "linearity": linearity}
+
+
+def main(argv=None):
+    names = sys.argv[1:] if argv is None else argv
+    unknown = [name for name in names if name not in PLOTS]
+    if unknown:
+        raise PlotError(f"no plot {', '.join(unknown)}; the plots are {', '.join(PLOTS)}")
+    for name in names or PLOTS:
+        PLOTS[name]()
 
 
 if __name__ == "__main__":

@@ -253,6 +253,16 @@ def leakage_current(pin_leak, input_admittance, source_impedance):
     return 2.0 * abs(_finite("2LO at the pin", pin_leak)) * abs(total)
 
 
+def self_mixing(g_c, g_leak, r_in, c_in, source_impedance, frequency=RF_LEAK):
+    """Open-circuit IF offset that the model makes from its own 2LO leakage.
+
+    The leakage current g_leak u_i u_q develops -g_leak / 2 Re(Z) of 2LO at the pin in phase with the
+    switching, where Z is the pin's own r_in and c_in against the source, and the conversion
+    2 g_c s / s1 brings it to DC."""
+    admittance = 1.0 / r_in + 2j * math.pi * frequency * c_in + 1.0 / _nonzero("source impedance", source_impedance)
+    return -0.5 * g_c * _finite("g_leak", g_leak) * (1.0 / admittance).real
+
+
 def conversion_gain(gm, switching_gain, transimpedance, open_factor):
     """g_c, RF pin volts to open-circuit IF volts, as a product of the block figures."""
     for name, value in (("gm", gm), ("switching gain", switching_gain),

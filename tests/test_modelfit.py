@@ -278,6 +278,18 @@ def test_leakage_current():
         modelfit.leakage_current(float("nan"), 1 / 50.0, 50.0)
 
 
+def test_self_mixing_of_the_models_own_leakage():
+    # 50 Ohm against a 50 Ohm source is 25 Ohm, so 8 uA of g_leak gives -0.5 * 100 * 8e-6 * 25 = -10 mV
+    assert modelfit.self_mixing(100.0, 8e-6, 50.0, 0.0, 50.0) == pytest.approx(-10e-3)
+    assert modelfit.self_mixing(100.0, -8e-6, 50.0, 0.0, 50.0) == pytest.approx(10e-3)
+
+    # a capacitance that resonates nothing away only turns Z: 1 / (0.04 + 0.02j) has a real part of 20 Ohm
+    capacitance = 0.02 / (2 * math.pi * modelfit.RF_LEAK)
+    assert modelfit.self_mixing(100.0, 8e-6, 50.0, capacitance, 50.0) == pytest.approx(-8e-3)
+    with pytest.raises(modelfit.FitError):
+        modelfit.self_mixing(100.0, 8e-6, 50.0, 0.0, 0.0)
+
+
 def test_intercepts_of_ideal_laws():
     # IM3 falls 2 dB per dB below the intercept and IM2 1 dB per dB
     assert modelfit.intercept_dbm(-40.0, 1.0, 10 ** (-60 / 20), 3) == pytest.approx(-10.0)
