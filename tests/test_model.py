@@ -104,7 +104,7 @@ def plots(osdi, tmp_path_factory, ngspice_run):
         folders[case] = folder
 
     # one ngspice thread per run, the runs side by side
-    with ThreadPoolExecutor(max_workers=4) as pool:
+    with ThreadPoolExecutor(max_workers=3) as pool:
         jobs = {case: pool.submit(ngspice_run, folder, DECK, ["model.raw"]) for case, folder in folders.items()}
         for job in jobs.values():
             job.result()
