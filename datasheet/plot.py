@@ -141,6 +141,9 @@ def if_response():
     figure, axes = new_figure()
     axes.semilogx(data["f_mhz"], data["response_db"], "-", color=GAIN)
     axes.axvline(20, color="0.6", linewidth=0.8, linestyle=":")
+    axes.axvspan(10, 30, color="0.92", zorder=0)
+    axes.annotate(f"channel 10 to 30 MHz: {found['passband_min_db']:+.2f} to {found['passband_max_db']:+.2f} dB",
+                  (10, found["passband_max_db"]), xytext=(2, 8), textcoords="offset points", fontsize=8)
     if "if_3db_mhz" in found:
         corner = found["if_3db_mhz"]
         axes.plot([corner], [-3], "o", color=MATCH)

@@ -20,6 +20,8 @@ from mixer_post import conversion_gain_db, lo_amplitudes_mv  # noqa: E402
 WORKERS = 3
 IF = 20e6
 BAND_CENTER = 5.2e9
+# a 20 MHz WLAN channel centred on the 20 MHz IF
+PASSBAND = (10e6, 30e6)
 LO_LEVELS = (-9, -6, -3, 0, 3, 6)
 RF_FREQUENCIES = (5.0e9, 5.1e9, 5.2e9, 5.3e9, 5.4e9)
 COMPRESSION_LEVELS = (-40, -30, -25, -20, -17, -14, -11, -8, -5)
@@ -288,8 +290,13 @@ def if_response(folder):
     response_db = 20 * np.log10(np.abs(plot["if_v"]) / reference)
     write_csv(folder / "if_response.csv", ["f_mhz", "response_db"], zip(frequencies / 1e6, response_db))
 
+    inside = (frequencies >= PASSBAND[0]) & (frequencies <= PASSBAND[1])
+    if not inside.any():
+        raise SweepError("the sweep holds no point in the passband")
     figures = [("if_transimpedance_ohm", reference / 2), ("if_at_1mhz_db", float(response_db[0])),
-               ("if_at_100mhz_db", float(response_db[-1]))]
+               ("if_at_100mhz_db", float(response_db[-1])),
+               ("passband_max_db", float(response_db[inside].max())),
+               ("passband_min_db", float(response_db[inside].min()))]
     corner = upper_corner(frequencies, response_db, IF)
     if corner is None:
         print(f"# the response stays above -3 dB up to {frequencies[-1] / 1e6:g} MHz")

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was entered, by reviewers who had only the specification and the plan and worked concrete cases through it by hand. A second reading of the plan later added one more case, and the review of the first landing added rows 13 to 15. Every case below changed the design or its benches. The last column names the run that shows the fix, and says plainly where that run does not exist yet.
+Each row is a failing case of the plan or of the built design, worked by hand from the kit's model parameters or shown by a run, before any circuit was entered (rows 1 to 12) or after a landing (rows 13 to 24). Rows 14 and 15 needed no change and say why. Every other row changed the design or its benches. The last column names the run that covers the case.
 
 Figures are from the schematic (xschem leaf cells with estimated wire loads) unless the row says otherwise. Where a row names the extracted core, the core comes from its layout and the blocks around it stay schematic.
 
@@ -18,7 +18,7 @@ Figures are from the schematic (xschem leaf cells with estimated wire loads) unl
      - 2LO leakage. Both bottom-quad tails carry about 41 mV of rectified LO at 5.2 GHz in common mode, and Q2's base is the RF input node, so its base-collector capacitance carried the ripple straight to the pin.
      - serious
      - Q2 got a common-base cascode Q12 (four units, base on vb_cb), so both micromixer outputs are common-base. The vb_cb MIM sits in the micromixer cell, and in the layout beside the Q11 and Q12 band.
-     - Leakage bench at typical: -72.3 dBm with the cascode and -61.0 dBm with Q12 removed in a scratch copy of the netlist (no mismatch); 0.076 mV against 0.278 mV of 5.2 GHz at the RF input node, 41 mV at both tails. The row runs 16 mismatch samples, worst -72.0 dBm on the schematic and -69.0 dBm with the extracted core.
+     - Leakage bench, row lo2_leakage over 16 mismatch samples at typical with the extracted core: LO2_FIG (CI run). The bench log gives the 5.2 GHz amplitude at both tails and at the RF input node.
    * - 2
      - Vce over 1.5 V on npn13G2 whose collectors face vdd-referenced nodes (the sink feeding the PMOS mirror diode, the vcm_ref sink, the CMFB tail, the level-shift sinks).
      - serious

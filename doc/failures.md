@@ -61,3 +61,51 @@ The first CI run on a clean tree missed the ifamp_degeneration fault, because th
 ## Probed core found nothing in the schematic core
 
 The model bench first found the micromixer and top-quad collectors only as npn13G2 lines of a flat core, which is what the extraction gives. A run with `--schematic` hands it the hierarchical core of spice/core.spice, and it stopped with "no npn13G2 collector found". The probe now renames the same nets on the micromixer and quad instances as well, and a test runs it on spice/core.spice. On the schematic the model bench gave 0.024 dB of model error at typical.
+
+## IF offset and LO mixing from unequal layout coupling
+
+The first drawn core gave -22.6 mV of IF offset with the LO running, against 0.14 mV on the schematic, and mixed a 2.63 GHz tone down through the LO fundamental only 56 dB under the wanted gain. Both quad rows used one trunk order while p nets rose on the left and n nets on the right, so lo_i_p ran beside mid_p alone and the n risers climbed a band further than the p ones. tail_n ran 54 um beside vb_cb against 12 um for tail_p, and out_n was the IF capacitor's bottom plate. The core was redrawn with every pair routed by one procedure over the union of both partners' spans, vss shields on both sides of every pair, c2 and vb_cb under the tails and the IF capacitor as two opposed plates. The offset is now under 1 mV and the rejection 66 to 71 dB at every corner and crossing.
+
+## Unshielded top track of each pair
+
+In the first redraw the upper track of each pair had no shield above it, so mid_p saw 3.3 fF more to vss than mid_n, and out_p 7 fF more than out_n. A shield track now lies above every pair in the quad, load and capacitor bands.
+
+## Floating shield above the last tie row
+
+The capacitor band's top shield lay above the last row of substrate ties, and its ladder stacks floated as a net of their own, which showed as a 3.2 fF out imbalance against that net. The ladders now run up to the highest shield.
+
+## Shield risers unequal between the two quad rows
+
+Shield risers that spanned only where both neighbours stood crossed the tail_n track of row b but not the tail_p track of row a, for 0.74 fF of tail-to-vss difference, and the ones that reached into the Q11 and Q12 band sat over tail_n collector stubs. Every shield riser now starts at the floor of the first quad band.
+
+## c2 stubs beside the tail_n collectors
+
+With c2 above the tails, the Q12 emitter stubs (c2) ran long beside the tail_n collector stubs, for 1.07 fF of difference. c2 and vb_cb now run under the tails, which leaves 0.83 fF, and that rest comes from inside the units.
+
+## Shielded tracks cost gain
+
+Shielded 0.5 um tracks added enough capacitance to take 0.17 dB off the conversion gain (10.93 dB at typical). 0.3 um tracks with pads at the riser vias gave 11.00 dB.
+
+## Model too soft at low LO power
+
+The model's switching function tanh(k u_i u_q), with k from V_T, moved only 3.0 dB from 0 to -9 dBm of LO where the transistors moved 9.9 dB. A product of each quad's own tanh, fitted at 0 dBm, still read 1.43 dB high at -9 dBm, because a degenerated pair stays linear further than tanh and then bends more sharply. A knee fitted from a second switching run at half the LO amplitude brings the model within 0.22 dB from -9 to +6 dBm.
+
+## IF pole fitted on the wrong transfer
+
+The first IF pole was fitted on the transistors' open-circuit transfer, 19.6 MHz, but the model's Norton output adds its own r_out c_out pole near 21 MHz, so the model read 2.6 dB low and its IIP3 came out at -9.2 dBm. The output network's pole is now divided out before the fit, which gives f_if near 104 MHz at typical.
+
+## Held quads miss the quads' own IM3
+
+a3 from the micromixer into held quads and the IF chain put the model's IIP3 1.7 dB above the transistors', because the switching quads add IM3 of their own and the micromixer's drive into them matters (ideal current injected at the tails gave yet another figure). The core is now run with the real LO and read at its own collectors, and the IF chain's a3 is added as a phasor. The cross-check against the transistors' 1 us two-tone now agrees within 0.22 dB at every corner.
+
+## Model offset counted twice
+
+The model mixes its own 2LO leakage down to about -2.3 mV across 2 kOhm, and that part was also in the v_off taken from the switching run. It is now computed and subtracted from v_off.
+
+## Old model fault too weak for the new switching function
+
+The planted fault that divided the switching function by its fundamental twice moved the gain by only 0.28 dB once s1 was near 1.03. The fault now normalises the LO twice, which moves model_agreement by 1.5 to 2.0 dB.
+
+## Install line stopped on a managed Python
+
+`python3 -m pip install` in the README and in .ci/run stopped with externally-managed-environment on a Debian system Python (PEP 668). make now builds a virtual environment in .venv from requirements.txt and puts it first on PATH for make and the post scripts, and .ci/run installs python3-venv where it is missing.
