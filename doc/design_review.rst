@@ -18,17 +18,17 @@ Figures are from the schematic (xschem leaf cells with estimated wire loads) unl
      - 2LO leakage. Both bottom-quad tails carry about 41 mV of rectified LO at 5.2 GHz in common mode, and Q2's base is the RF input node, so its base-collector capacitance carried the ripple straight to the pin.
      - serious
      - Q2 got a common-base cascode Q12 (four units, base on vb_cb), so both micromixer outputs are common-base. The vb_cb MIM sits in the micromixer cell, and in the layout beside the Q11 and Q12 band.
-     - Leakage bench, row lo2_leakage over 16 mismatch samples at typical with the extracted core: LO2_FIG (CI run). The bench log gives the 5.2 GHz amplitude at both tails and at the RF input node.
+     - Leakage bench, row lo2_leakage over 16 mismatch samples at typical with the extracted core: -71.19 dBm at worst (CI run of 2026-12-23). The bench log gives the 5.2 GHz amplitude at both tails and at the RF input node.
    * - 2
      - Vce over 1.5 V on npn13G2 whose collectors face vdd-referenced nodes (the sink feeding the PMOS mirror diode, the vcm_ref sink, the CMFB tail, the level-shift sinks).
      - serious
      - Series rppd drops above every such collector: 10 kOhm on the PMOS-diode sink, 12.5 kOhm on the vcm_ref sink, 21 kOhm on each level-shift sink. The CMFB tail sits under 0.39 V of pair emitter resistance plus 0.26 V of its own degeneration, 0.65 V of drop in all, rather than the planned 0.55 V of tail degeneration alone, because vb_n is too low for that.
-     - Mixer bench at 3.45 V at all three corners, Vce over all 42 npn13G2 of impari found from the netlist, extreme device printed: 1.196 V at typical and 1.389 V at fast_hot (both the CMFB tail xdut.xif.xqat), 1.100 V at slow_cold (the IF pair unit xdut.xif.xq1_n).
+     - Mixer bench at 3.45 V at all three corners, Vce over all 42 npn13G2 of impari found from the netlist, extreme device printed: 1.194 V at typical and 1.387 V at fast_hot (both the CMFB tail xdut.xif.xqat), 1.095 V at slow_cold (the IF pair unit xdut.xif.xq2_n), in the CI run of 2026-12-23.
    * - 3
      - Vce floor at fast_hot for the bottom quad, Q11 and Q12, with tap drops 9% low at bcs and the tails riding up with the LO.
      - serious
      - dVb 0.52 V, dVa raised to 0.46 V (the plan's 0.42 V left Q11 and Q12 at 0.348 V in a core run at fast_hot), LO held near 225 mV at the bases.
-     - Mixer bench at fast_hot with the per-group Vce table in its log. Lowest per group: bottom quad 0.370 V, Q11 and Q12 0.375 V, CMFB error pair 0.615 V, everything else above 0.72 V.
+     - Mixer bench at fast_hot with the per-group Vce table in its log (CI run of 2026-12-23). Lowest per group: bottom quad 0.373 V, Q11 and Q12 0.375 V, CMFB error pair 0.615 V, everything else above 0.72 V.
    * - 4
      - Dummy npn13G2 units in the layout extract as devices that sit outside the Vce window or fail LVS.
      - serious
@@ -38,7 +38,7 @@ Figures are from the schematic (xschem leaf cells with estimated wire loads) unl
      - model_agreement cannot fail if the model's gain is fitted to the mixer's conversion gain.
      - serious
      - g_c is the product of four block figures: the micromixer's gm into the quad tails (.ac at 5.22 GHz, LO held), the stacked quads' switching gain (transient with the real LO and an ideal 5.22 GHz tail current), the load and IF transimpedance (.ac at 20 MHz) and the factor that refers the loaded IF to the model's open-circuit source. The mixer's gain is only compared with.
-     - model bench at every corner, printing g_c and its factors: model against transistors 0.034, 0.035 and 0.032 dB at typical, slow_cold and fast_hot (CI run of 2026-12-23). The planted fault that divides the switching function by its fundamental twice fails model_agreement at every corner (2.05 to 2.12 dB).
+     - model bench at every corner, printing g_c and its factors: model against transistors 0.044, 0.044 and 0.043 dB at typical, slow_cold and fast_hot (CI run of 2026-12-23). The planted fault that normalises the model's LO twice fails model_agreement at every corner (1.59 to 2.12 dB).
    * - 6
      - Model parameters at slow_cold and fast_hot had no source run, and a stale cache could leak between benches.
      - moderate
@@ -53,7 +53,7 @@ Figures are from the schematic (xschem leaf cells with estimated wire loads) unl
      - A replica holding one RE drop would run the micromixer 24% low.
      - moderate
      - The vb_cb replica stacks two unit diodes and two unit RE, as Q11 over Q1, at 125 uA.
-     - Operating point of core and bias at typical: 122 uA in each Q11, Q1 and Q2 unit (0.49 mA per side).
+     - Mixer bench, 3.72 mA of supply current at typical against the 3.8 mA budget, and the model bench's micromixer gm of 15.2 mS at typical (CI run of 2026-12-23).
    * - 9
      - A CI run holds 41 to 48 whole-mixer transients, not 30.
      - moderate
@@ -63,7 +63,7 @@ Figures are from the schematic (xschem leaf cells with estimated wire loads) unl
      - The IF pair had only 0.52 V of Vce at fast_hot, and IIP3 fits could read a clipped or unsettled run.
      - moderate
      - A level shift (5.1 kOhm rppd and a 50 uA sink) sits before the IF bases, for 0.83 to 1.12 V of pair Vce. The IF tail spreads 0.71 V over the corners (0.60 to 1.31 V), which cannot fit the planned 0.7 to 1.35 V window, so it is centred between the hard limits instead. a3 is fitted at -40 dBm per tone after 40 ns of settling.
-     - Mixer bench Vce table. Transistor two-tone runs on the extracted core at -45, -40 and -35 dBm per tone: IIP3 -3.30, -4.02 and -3.97 dBm at fast_hot and -3.97, -4.50 and -4.42 dBm at typical, so the three levels agree within 0.72 dB at fast_hot and 0.53 dB at typical (runs of 2026-12-23 outside CI, from the model bench's decks with the level changed).
+     - Mixer bench Vce table. The datasheet's linearity run (`make datasheet`, typical) puts two tones on the transistors at -45, -40 and -35 dBm per tone: IIP3 -4.51, -4.57 and -4.58 dBm, within 0.07 dB. The model_check bench compares the model's IIP3 with a 1 us transistor two-tone at every corner (row model_iip3_error).
    * - 11
      - The polyphase filter's input is not 100 Ohm, so the planned 100 Ohm sections overdrive the quads.
      - moderate
@@ -73,7 +73,7 @@ Figures are from the schematic (xschem leaf cells with estimated wire loads) unl
      - The CMFB loop was checked with a purely differential load. A next stage with 2 pF from each pin to vss lowers the output common-mode pole and could cost tens of degrees of margin.
      - moderate
      - The cmfb bench runs both loads, 2 kOhm and 1 pF across the pins and the same plus 2 pF from each pin to vss, and reports the lower margin.
-     - cmfb bench at every corner, and the project's own row cmfb_margin_cm_load: 75.9 degrees with the common-mode load against 84.1 degrees without it, at typical. The cmfb_step bench steps vcm_ref by 10 mV under both loads, with 0.01 and 0.03% overshoot at typical.
+     - cmfb bench at every corner, and the project's own row cmfb_margin_cm_load: 75.9 degrees with the common-mode load against 84.1 degrees without it, at typical (CI run of 2026-12-23). The cmfb_step bench steps vcm_ref by 10 mV under both loads (`signoff sim signoff/impari.toml cmfb_step --corner typical`).
    * - 13
      - The CMFB planted fault with swapped error-amplifier inputs latches the loop, and the loop-gain script then stops with an error, which signoff counts as no catch.
      - moderate
@@ -83,9 +83,54 @@ Figures are from the schematic (xschem leaf cells with estimated wire loads) unl
      - The bias has no start-up circuit, and the CMFB loop could come up in a wrong state.
      - moderate
      - No change was needed. The powerup bench ramps vdd and iref from zero over 100 ns with the LO held, and the own row powerup_common_mode holds the IF common mode within 5 mV of vcm_ref 1 us later.
-     - powerup bench at every corner: 0.91, 0.94 and 0.64 mV at typical, slow_cold and fast_hot, the same as the operating point's 0.91 mV at typical.
+     - powerup bench at every corner: 0.91, 0.94 and 0.64 mV at typical, slow_cold and fast_hot (CI run of 2026-12-23).
    * - 15
      - The kit's VBIC model printed a "temperature limiting function received NaN" notice at every operating point of the mixer.
      - minor
      - Traced to the first Newton attempt, which pulls the thermal nodes of the Q11 units to 15 K, where the model's temperature derivative of the saturation currents is 0/0. Gmin stepping converges to the same point, so nothing was changed.
-     - Operating point at typical started from a .nodeset of the normal result: no notice, and every node within 14 nV of the normal run. The note is in doc/failures.md.
+     - Every whole-mixer run prints the notice once and then converges, and every row is judged on that operating point. The trace is in doc/failures.md.
+   * - 16
+     - IF offset with the LO running, -22.6 mV across 2 kOhm at typical on the first drawn core (mixer bench at commit a094846, which added the figure). Both quad rows used one trunk order with p risers left and n risers right, so lo_i_p ran beside mid_p alone, the n risers climbed a band further, tail_n ran 54 um beside vb_cb against 12 um for tail_p, and out_n was the IF capacitor's bottom plate.
+     - serious
+     - Core redrawn: every pair routed by one procedure over the union of both partners' spans, vss shields on both sides of every pair, c2 and vb_cb under the tails, the IF capacitor as two opposed plates. The largest coupling difference of any LO net between partners fell from 3.3 to 0.02 fF (README, coupling table from meas.coupling).
+     - Own row if_offset at every corner, at most 5 mV: 0.64, 0.59 and 0.52 mV (CI run of 2026-12-23), and 0.52 to 0.58 mV at the crossings.
+   * - 17
+     - 2LO leakage on the first drawn core was -69.0 dBm over 16 samples (CI run of commit 334d4f7), raised by the same tail_n to vb_cb asymmetry (5.98 against 1.00 fF).
+     - moderate
+     - The redraw of row 16. tail_p and tail_n now differ most in their coupling to c2 (0.83 fF), which comes from inside the units.
+     - lo2_leakage over 16 samples: -71.19 dBm at worst (CI run of 2026-12-23).
+   * - 18
+     - Mixing through the LO fundamental. An RF tone near 2.6 GHz (LTE band 7 lies at 2.62 to 2.69 GHz) converted to the IF only 56.3 dB under the wanted gain on the first drawn core (fundamental bench at typical, commit a094846).
+     - moderate
+     - The redraw of row 16, and a bench that measures it.
+     - Own row fundamental_rejection at every corner, at least 60 dB, from one transient with 5.22 and 2.63 GHz at -40 dBm each: 68.2, 67.5 and 69.1 dB (CI run of 2026-12-23), 66.5 dB at worst at the crossings.
+   * - 19
+     - The model's switching function tanh(k u_i u_q), with k from V_T, saturated too hard, so the model barely followed a weaker LO, where the transistors lose 10 dB from 0 to -9 dBm of LO (datasheet lo_power run).
+     - moderate
+     - Each quad's own switching, a tanh sharpened by a knee, with a_sw from the switching gain at 0 dBm and the knee from a second switching run at half the LO amplitude.
+     - Datasheet lo_power run (`make datasheet`): model within 0.24 dB of the transistors from -9 to +6 dBm. tests/test_model.py runs the model at half its LO amplitude.
+   * - 20
+     - The model's common-mode legs also lay across the differential IF output, and it had no IF pole, so its gain followed the IF load wrongly.
+     - moderate
+     - A Norton output into r_out and c_out, the common-mode legs driven by the mean of both pins, and an IF pole f_if, all from the IF part of the blocks_ac run.
+     - model_check bench at every corner, the model against the transistors into 10 kOhm and 1 pF: 0.033, 0.038 and 0.017 dB (CI run of 2026-12-23).
+   * - 21
+     - The model's cubic and square terms acted on the whole pin voltage, so 0.1 V of DC at the pin scaled its gain by 1 + 3 a3 (0.1 V)^2, which is 0.21 for a3 = -26.3.
+     - minor
+     - A 100 MHz DC block inside the model ahead of the conversion, as on the chip.
+     - tests/test_model.py puts 0.1 V of DC on the pin and holds the gain.
+   * - 22
+     - a3, a2, v_cm, v_off and i_dd came from whole-mixer runs, one of them the run that model_agreement compares with, so the model kept the layout's offset with the LO off.
+     - moderate
+     - Every parameter from block runs: a3 from the core with the real LO and the IF chain from a test current (phasor sum), a2 from the same runs under each sample, v_off, v_cm and i_dd from the switching run. The whole-mixer two-tone became a cross-check.
+     - Own row model_iip3_error at every corner, at most 1 dB: 0.036, 0.025 and 0.038 dB (CI run of 2026-12-23). The iip2 stretch row now reads 15.4 dBm at worst, because a2 takes its three paths in their worst phase.
+   * - 23
+     - The ifamp_degeneration fault's header gave 56 and 18 Ohm, but the rppd end resistance stays when the length is cut.
+     - minor
+     - The header gives the kit's values at the patched lengths, 87.4 and 49.5 Ohm.
+     - doc/verification.md, planted faults.
+   * - 24
+     - On a Debian system Python (PEP 668) the README's and CI's `pip install` stopped with externally-managed-environment.
+     - moderate
+     - make builds .venv from requirements.txt and puts it first on PATH, and .ci/run installs python3-venv where it is missing.
+     - The CI run of 2026-12-23, on a clean clone with an empty HOME and PATH=/usr/local/bin:/usr/bin:/bin, where python3 is the system's.

@@ -1,6 +1,6 @@
 # Impari
 
-Impari is a 5.2 GHz sub-harmonic downconversion mixer for the direct-conversion receiver of a 5 GHz WLAN radio, built on IHP SG13G2 with npn13G2 transistors. A 2.6 GHz LO is split into quadrature by an RC polyphase filter and drives two stacked switching quads, so the RF current from a micromixer input stage is commutated by the XOR of two quadrature square waves, which runs at 5.2 GHz. Neither the LO nor its second harmonic is at the RF frequency, which keeps both off the RF port. The 20 MHz IF leaves the quads differentially and goes through a DC-coupled IF amplifier with PMOS loads and common-mode feedback, so ripple from the baseband logic next to the mixer arrives as common mode and is rejected. The technique follows the three-level stacked-LO Gilbert cell of "GaInP/GaAs HBT Sub-Harmonic Gilbert Mixers Using Stacked-LO and Leveled-LO Topologies" (Wu, Tseng, Meng and Huang, IEEE Transactions on Microwave Theory and Techniques, 2007, Section II-A), with the fully differential IF path of "A Novel 20 to 40 GHz Monolithic InGaP/GaAs HBT Double Balanced Mixer" (Hamed, Freundorfer and Antar, Section II).
+Impari is a 5.2 GHz sub-harmonic downconversion mixer for the direct-conversion receiver of a 5 GHz WLAN radio, built on IHP SG13G2 with npn13G2 transistors. A 2.6 GHz LO is split into quadrature by an RC polyphase filter and drives two stacked switching quads, so the RF current from a micromixer input stage is commutated by the XOR of two quadrature square waves, which runs at 5.2 GHz. The LO fundamental is half the RF frequency and far out of band. Its second harmonic, 5.2 GHz, lies only 20 MHz from the RF, so it is kept off the RF port by the circuit rather than by frequency. The 2LO exists only as the rectified LO on the quad tails, where it is common mode, and both micromixer outputs are common-base transistors (Q11, and the cascode Q12 over the mirror Q2), so that ripple never reaches the RF input's base nodes. The 20 MHz IF leaves the quads differentially and goes through a DC-coupled IF amplifier with PMOS loads and common-mode feedback, so ripple from the baseband logic next to the mixer arrives as common mode and is rejected. The technique follows the three-level stacked-LO Gilbert cell of "GaInP/GaAs HBT Sub-Harmonic Gilbert Mixers Using Stacked-LO and Leveled-LO Topologies" (Wu, Tseng, Meng and Huang, IEEE Transactions on Microwave Theory and Techniques, 2007, Section II-A), with the fully differential IF path of "A Novel 20 to 40 GHz Monolithic InGaP/GaAs HBT Double Balanced Mixer" (Hamed, Freundorfer and Antar, Section II).
 
 ```
                       vb_cb          vb_i   vb_q            vb_n   vcm_ref
@@ -12,75 +12,63 @@ Impari is a 5.2 GHz sub-harmonic downconversion mixer for the direct-conversion 
                            --> lo_q_p/n (top quad)
 ```
 
+## Ports
+
+| Pin | Direction | Description |
+|---|---|---|
+| rf | input | 5.0 to 5.4 GHz, single-ended, DC-blocked on chip; an off-chip 6 nH shunt inductor (Q of 10) at the pin completes the 50 Ohm match |
+| lo_p, lo_n | input | 2.6 GHz at 0 dBm, differential from 100 Ohm through a balun, which also gives the pins their DC return |
+| if_p, if_n | output | 20 MHz, differential and DC-coupled, for 2 kOhm in parallel with 1 pF; common mode at vcm_ref, about vdd - 0.82 V |
+| iref | input | 100 uA sunk from vdd |
+| vdd | supply | 3.15 to 3.45 V |
+| vss | supply | ground and substrate |
+
 ## Results
 
-All figures below come from the CI run (`.ci/run`, which makes one `signoff run` of signoff/impari.toml and one of signoff/impari_core.toml) on a clean clone of this tree on 2026-12-23. The datasheet, doc/datasheet.md, gives the same results for a user of the IP, with its main curves. The core (micromixer, both quads and the load) is simulated as extracted from its layout, capacitance only, and the blocks around it (polyphase, ifamp, bias) as xschem netlists with estimated wire loads. signoff prints these rows as "met on the schematic" because those three blocks have no layout, which the specification does not ask for. Supply rejection and 2LO leakage are the worst of the fixed-seed mismatch samples (12 per corner and 16 at typical). The vce_max row is run at 3.45 V at every corner.
+The figures below come from one CI run (`.ci/run`, which makes one `signoff run` of signoff/impari.toml and one of signoff/impari_core.toml) on a clean clone of commit 466abc8 on 2026-12-23, with an empty HOME and the system's externally managed Python. The core (micromixer, both quads and the load) is simulated as extracted from its layout, capacitance only, and the blocks around it (polyphase, ifamp, bias) as xschem netlists with estimated wire loads. signoff prints these rows as "met on the schematic" because those three blocks have no layout, which the specification does not ask for. Supply rejection and 2LO leakage are the worst of the fixed-seed mismatch samples (12 per corner and 16 at typical). The vce_max row is run at 3.45 V at every corner. The datasheet (doc/datasheet.md) gives the same results for a user of the IP, with its main curves, and doc/verification.md covers the planted faults, run times and the noise estimate.
 
 | Figure | Limit | typical | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| Conversion gain (dB) | at least 8 | 11.10 | 11.84 | 10.47 | extracted core |
-| 2LO leakage at the RF port, RF off (dBm) | at most -55 | -69.02 | | | extracted core, 16 samples |
-| Supply rejection at 1 MHz (dB) | at least 34 | 59.64 | 48.14 | 50.89 | extracted core, 12 samples |
-| Supply rejection at 20 MHz (dB) | at least 34 | 58.98 | 56.92 | 59.88 | extracted core, 12 samples |
-| S11, worst from 5.0 to 5.4 GHz (dB) | at most -10 | -16.71 | -18.50 | -15.54 | extracted core |
-| Highest Vce of any npn13G2 at 3.45 V (V) | at most 1.5 | 1.195 | 1.113 | 1.387 | extracted core |
-| Lowest Vce of any npn13G2 (V) | at least 0.3 | 0.403 | 0.433 | 0.371 | extracted core |
-| LO at the quad bases, smaller of the two (mV peak) | at least 120 | 223.2 | 221.9 | 225.1 | extracted core |
+| Conversion gain (dB) | at least 8 | 11.00 | 11.76 | 10.36 | extracted core |
+| 2LO leakage at the RF port, RF off (dBm) | at most -55 | -71.19 | | | extracted core, 16 samples |
+| Supply rejection at 1 MHz (dB) | at least 34 | 60.50 | 47.51 | 51.11 | extracted core, 12 samples |
+| Supply rejection at 20 MHz (dB) | at least 34 | 53.36 | 52.14 | 55.21 | extracted core, 12 samples |
+| S11, worst from 5.0 to 5.4 GHz (dB) | at most -10 | -16.76 | -18.58 | -15.59 | extracted core |
+| Highest Vce of any npn13G2 at 3.45 V (V) | at most 1.5 | 1.194 | 1.095 | 1.387 | extracted core |
+| Lowest Vce of any npn13G2 (V) | at least 0.3 | 0.405 | 0.439 | 0.373 | extracted core |
+| LO at the quad bases, smaller of the two (mV peak) | at least 120 | 219.4 | 218.4 | 221.1 | extracted core |
 | CMFB phase margin, lower of the two loads (deg) | at least 55 | 75.9 | 79.1 | 71.9 | extracted core |
 | Supply power at 3.3 V (mW) | at most 30 | 12.29 | | | extracted core |
-| DSB noise figure, an estimate from .noise (dB) | at most 20 (stretch) | 13.03 | 12.99 | 13.19 | extracted core |
-| Core area (um2) | reported only | 15,398 | | | layout |
-| IF common mode after power-up, against vcm_ref (mV) | at most 5 (own row) | 0.91 | 0.94 | 0.64 | extracted core |
-| IIP3 on the model, two tones 1 MHz apart (dBm) | at least -12 | -4.14 | -4.15 | -3.69 | model fitted on the extracted core |
-| Model against transistor gain (dB) | at most 1 | 0.034 | 0.035 | 0.032 | model and extracted core |
-| IIP2 on the model (dBm) | at least 20 (stretch) | 25.92 | | | model, 8 samples |
+| DSB noise figure, an estimate from .noise (dB) | at most 20 (stretch) | 13.13 | 13.07 | 13.29 | extracted core |
+| IIP3 on the model, two tones 1 MHz apart (dBm) | at least -12 | -4.39 | -4.57 | -4.12 | model fitted on the extracted core |
+| Model against transistor gain (dB) | at most 1 | 0.044 | 0.044 | 0.043 | model and extracted core |
+| IIP2 on the model (dBm) | at least 20 (stretch) | 15.45, unmet | | | model, 8 samples |
+| Core area (um2) | reported only | 17,376 | | | layout |
 
-The CMFB margin is the lower of two IF loads, 2 kOhm and 1 pF across the pins alone and with 2 pF more from each pin to vss, and the project keeps the second as a row of its own (cmfb_margin_cm_load). After a run, build/signoff/impari/spec/values.csv holds every corner and sample. The core configuration passes DRC with no marker, LVS with a unique match and S11 at all three corners (the same figures as the S11 row above), and its planted layout fault is caught by LVS. The three planted faults of the models configuration are caught too: the CMFB compensation at a tenth (cmfb_phase_margin 20.1 to 27.9 degrees), the IF amplifier's degeneration at a tenth (iip3 on the model -12.89 dBm at fast_hot and -12.41 dBm at typical, -11.82 dBm at slow_cold) and the model's switching function normalised twice (model_agreement 2.05 to 2.12 dB).
+The project holds five rows of its own at every corner, beside the specification's.
 
-Against the schematic with estimated wire loads (the last whole run before the core was drawn), the extracted core costs 0.1 to 0.15 dB of conversion gain, 0.8 to 0.9 dB of S11 margin and 3.0 dB of 2LO leakage margin (-71.98 dBm on the schematic). Supply rejection moved by a few dB either way (at 1 MHz 48.14 dB worst at slow_cold against 48.96 dB on the schematic, at 20 MHz 2 to 5 dB better). The worst sample of a supply row also moved between extractions: an earlier layout of the same circuit, whose band heights differed by up to 0.11 um, read 44.67 dB at 1 MHz and slow_cold, and the cause of that spread has not been traced.
+| Own row | Limit | typical | slow_cold | fast_hot | Source |
+|---|---|---|---|---|---|
+| CMFB margin with 2 pF more from each IF pin to vss (deg) | at least 55 | 75.9 | 79.1 | 71.9 | extracted core |
+| IF common mode 1 us after power-up, against vcm_ref (mV) | at most 5 | 0.91 | 0.94 | 0.64 | extracted core |
+| IF offset with the LO running, magnitude (mV) | at most 5 | 0.64 | 0.59 | 0.52 | extracted core |
+| Rejection of a 2.63 GHz tone mixed by the LO fundamental (dB) | at least 60 | 68.2 | 67.5 | 69.1 | extracted core |
+| Model IIP3 against the transistors', 1 us two-tone (dB) | at most 1 | 0.036 | 0.025 | 0.038 | model and extracted core |
 
-Every row of the specification that is not met yet, and every part not built yet, is in signoff/pending, which CI prints. Today that is the matched second mixer of an I/Q pair, which is later work. The corner crossings (slow transistors with bcs passives, fast ones with wcs passives, and the low supply) are run by hand with `make crossings` and recorded in doc/crossings.md. Every row held there, with the Vce window at 0.347 to 1.409 V.
-
-## Model
-
-model/impari.va is a Verilog-A model of the whole mixer with the pins of the impari subcircuit, compiled by OpenVAF (`make model` writes build/model/impari.osdi). It forms the I phase from the LO voltage and the Q phase from its time derivative, and the stacked quads' switching function is s = tanh(k u_i u_q), whose 2LO fundamental is divided out so that only g_c sets the gain. The open-circuit IF voltage is 2 g_c (s / s1) y(v) + a2 v^2 + v_off with y = v + a3 v^3 and v the RF pin voltage, behind the IF amplifier's output resistance. The RF pin is a parallel R and C that also draws g_leak u_i u_q for the 2LO leakage, and the LO pins are the polyphase filter's series R and C. OpenVAF is continuous-time only, so nothing in the model uses events or delays.
-
-The model bench (benches/model.py, decks in benches/model/) fits every parameter at its own corner and seed from transistor runs of the blocks and never from the mixer's conversion gain. It writes a probed copy of the core with the micromixer and top-quad collectors on ports of their own, and runs four decks side by side through the corner's header and netlist, in its own run folder only.
-
-| Run | Gives |
-|---|---|
-| blocks_ac, .ac with the LO held | micromixer gm into the quad tails (5.22 GHz), r_in and c_in, the generator's impedance, the load and IF transimpedance and the IF output resistance (20 MHz), r_lo and c_lo (2.6 GHz) |
-| switching, transient with the real LO and 20 uA of 5.22 GHz current injected into each tail | switching gain of the stacked quads (20 MHz collector current over tail current), LO amplitudes for k, 2LO at the RF pin for g_leak |
-| two_tone, whole mixer at -40 dBm per tone, 5.23 and 5.24 GHz | a3 from IM3 at 20 and 50 MHz, a2 from IM2 at 10 MHz, the IF common mode |
-| mixer, whole mixer under the mixer bench's conditions | the transistor conversion gain that the model is compared with, and the IF offset |
-
-g_c is the product of the micromixer gm, the switching gain, the transimpedance and the factor that refers the loaded IF voltage to the model's open-circuit source. The bench then runs the model under the mixer bench's conditions for model.cg_error_db, and with two tones 1 MHz apart at -35 dBm on a 1 us window for model.iip3_dbm. The iip2 bench runs the same fit under each of 8 mismatch samples and the model with two tones 10 MHz apart. Fitted values from the run of the results above:
-
-| Parameter | typical | slow_cold | fast_hot |
-|---|---|---|---|
-| micromixer gm (mS) | 15.21 | 16.05 | 14.68 |
-| switching gain (tanh product from the LO amplitude) | 0.517 (0.581) | 0.537 (0.602) | 0.498 (0.559) |
-| transimpedance into 2k and 1 pF (Ohm) | 2518 | 2560 | 2471 |
-| IF output resistance (kOhm) | 8.23 | 7.61 | 8.66 |
-| g_c (V/V, open circuit) | 111.2 | 116.4 | 106.0 |
-| a3 (1/V2) | -26.3 | -27.7 | -22.9 |
-| transistor IIP3 at -40 dBm per tone (dBm) | -4.51 | -4.61 | -4.02 |
-| model conversion gain against transistors (dB) | 11.063 / 11.097 | 11.802 / 11.837 | 10.433 / 10.465 |
-
-The switching gain measured with the real quads is 11% under the ideal tanh product of the same LO amplitude, which is about 1 dB of conversion gain. A model built on the ideal product alone would read about 1 dB high, so the bench measures the switching gain instead. The whole model bench takes about 75 s per corner on four threads.
+The IIP2 stretch row is printed unmet. Its a2 now comes from block runs under each sample, and the three IM2 paths (the core's differential IM2, its common-mode IM2 through the IF amplifier's conversion, and the IF amplifier's own) are added in magnitude, which is their worst phase, so the figure is a bound rather than an estimate. Over the 8 samples it runs from 15.4 to 28.0 dBm. The earlier fit, which took a2 from a whole-mixer two-tone run, gave 25.9 dBm at worst (CI run of commit 334d4f7). A stretch row gates nothing, and the miss is listed in signoff/pending.
 
 ## Getting started
 
-The project needs the IHP SG13G2 kit under $PDK_ROOT, ngspice 45, xschem, Magic, KLayout, OpenVAF, and the signoff command, which judges every figure against the locked specification. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has everything that failed on the pending list.
+The project needs the IHP SG13G2 kit under $PDK_ROOT, ngspice 45, xschem, Magic, KLayout, OpenVAF, a Python 3 with its venv module (python3-venv on Debian), and the signoff command, which judges every figure against the locked specification. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has everything that failed on the pending list.
 
 ```
-python3 -m pip install scipy matplotlib pytest
+make venv
 make test
 ```
 
-`make all` netlists the leaf cells into build/xschem, draws the core into build/layout/core.gds, compiles the model, extracts the core with `signoff extract` into build/extracted/core.spice, and writes the Vce probe list from that netlist. `make run` simulates the whole mixer at the typical corner and prints its figures. `make datasheet` draws the datasheet's curves into doc/datasheet/ (about 6 minutes, outside CI), and `make crossings` runs the corner crossings. `make test` runs the Python tests and `signoff run` on each configuration in signoff/. CI (`.ci/run`) does the same from a clean tree.
+`make venv` builds a virtual environment in .venv with the packages of requirements.txt, so a system Python that is externally managed (PEP 668) is never touched. The Makefile puts .venv/bin first on PATH for everything it starts, the post scripts that signoff runs as `python3` among them. For a bench run by hand, put it there yourself (`export PATH=$PWD/.venv/bin:$PATH`) and then use `signoff sim signoff/impari.toml BENCH --corner typical`.
 
-## Layout of the tree
+`make all` netlists the leaf cells into build/xschem, draws the core into build/layout/core.gds, compiles the model, extracts the core with `signoff extract` into build/extracted/core.spice, and writes the Vce probe list from that netlist. `make run` simulates the whole mixer at the typical corner and prints its figures. `make test` runs the Python tests and `signoff run` on each configuration in signoff/. CI (`.ci/run`) does the same from a clean tree, after installing python3-venv where it is missing. `make datasheet` draws the datasheet's curves into doc/datasheet/ (about 9 minutes, outside CI), and `make crossings` runs the corner crossings (about 2 minutes, outside CI). `make clean` removes build/ and .venv.
 
 | Folder | Contents |
 |---|---|
@@ -89,46 +77,89 @@ make test
 | layout | the core's Magic script, the GDS touch-up for rppd, and the picture script |
 | benches | ngspice testbenches, their post scripts, the RF and LO sources, and the model bench with its decks |
 | model | the Verilog-A model |
-| crossings | the configuration of the corner crossings, run by `make crossings` outside CI |
-| datasheet | the configuration and scripts of the datasheet's curves, run by `make datasheet` outside CI |
-| meas | measurement code: raw-file reader, tone extraction, netlist flattening, Vce extremes, loop gain, noise, switching functions and the model fit |
+| meas | measurement code: raw-file reader, tone extraction, netlist flattening, Vce extremes, wire coupling, loop gain, noise, switching functions and the model fit |
 | signoff | the two configurations (impari of kind models, impari_core of kind analog), the locked limits and the pending list |
+| crossings, datasheet | the configurations and scripts of `make crossings` and `make datasheet` |
 | tests | pytest tests of the measurement code, with their inputs in tests/cases, and the planted faults in tests/faults |
-| doc | datasheet and its curves, design review table, design failures, corner crossings and the layout picture |
+| doc | datasheet and its curves, verification, design review, design failures, corner crossings and the layout picture |
+
+## Design
+
+The blocks are xschem leaf cells in cells/, with the reason for each size beside its devices. spice/core.spice joins the micromixer, both quads and the load into the core, the block that is drawn, and spice/impari.spice joins the core, the polyphase filter, the IF amplifier and the bias into the mixer. Every npn13G2 is a one-unit device, and a larger transistor is several units in parallel, so each unit draws its own mismatch and the layout matches the schematic one to one.
+
+### Micromixer
+
+The RF pin enters through a 2 pF MIM DC block to the emitter node x of the common-base Q11 and the diode Q1, four units each. Each half sets its input resistance with 56 Ohm of rppd degeneration (four units of 223 Ohm), and the loss of the shunt inductor brings the pair to 50 Ohm. Q2 mirrors Q1 1:1 and drives tail_n through the common-base cascode Q12, while Q11 drives tail_p, so the RF current leaves as a differential current of about 15 mS times the pin voltage. Both outputs are common-base, which keeps the rectified LO on the quad tails away from the RF input node. vb_cb comes from a replica stack in the bias cell (two diodes and two RE, as Q11 over Q1), so the micromixer runs at 0.5 mA per side whatever the supply, and a 2 pF MIM at Q11 and Q12 grounds it at RF.
+
+### Quads
+
+Each quad is two emitter-coupled pairs with crossed collectors, one unit per switch. Quad I sits on the micromixer's tails and is driven by the polyphase filter's I outputs, and quad Q sits on quad I's collectors (mid_p, mid_n) and is driven by the Q outputs, so the output current is the RF current times sgn(cos) sgn(sin) of the LO, a square wave at 5.2 GHz. The LO at the bases is 219 to 221 mV differential peak, inside the 200 to 250 mV window that keeps the bottom quad's Vce above 0.3 V at fast_hot, since the tails ride up with the rectified LO.
+
+### Load
+
+Two 1.3 kOhm rppd loads to vdd drop 0.65 V at 0.5 mA and set the top quad's headroom. Two 12.87 um MIM plates across the outputs, one each way round, give 0.52 pF and an IF pole near 120 MHz, and each output sees one top plate and one bottom plate.
+
+### Polyphase filter
+
+Two RC sections of 75 Ohm rppd with 964 fF and 684 fF MIM capacitors (poles at 2.2 and 3.1 GHz) give the I and Q phases. The section resistance sets the LO amplitude at the bases, and 75 Ohm puts it near 220 mV from 0 dBm. Each output reaches its base line through a 2 pF coupling capacitor, and a 3 kOhm rppd biases the line from vb_i (quad I) or vb_q (quad Q).
+
+### IF amplifier
+
+The core's outputs drop 0.27 V through a 5.1 kOhm rppd level shift with a 50 uA sink, so the IF pair keeps 0.83 to 1.12 V of Vce at every corner. The pair is two units per side with 560 Ohm emitter resistors and 180 Ohm between the tails, which gives 6 dB into the 2 kOhm load at 20 MHz and keeps its own intercept far above the mixer's. Its tail is four units over 470 Ohm at 2 mA in all. The loads are 300/0.6 um sg13_hv PMOS devices, and two 10 kOhm resistors sense the output common mode for an npn error amplifier, which compares it with vcm_ref and drives the PMOS gate line. A 0.73 pF MIM from the gate line to each output compensates the loop, for a 30 to 42 MHz crossover.
+
+### Bias
+
+iref feeds a diode-connected unit over 3 kOhm through a 1 kOhm rppd, and a degenerated mirror sets every tail in the mixer from it. A PMOS mirror delivers 125 uA into the replica stack and the tap resistors above it, so vb_cb sits two Vbe and two RE drops above vss, vb_i 0.46 V above vb_cb (the Q11 and Q12 headroom) and vb_q 0.52 V above vb_i (the bottom quad's). These taps are iref times rppd, so they move 9% with the resistor corner. vcm_ref is 8.5 kOhm under vdd at 100 uA, and every npn13G2 whose collector faces a vdd-referenced node has a series rppd drop that keeps its Vce under 1.5 V at 3.45 V.
 
 ## Core layout
 
 ![Core layout](doc/core_layout.png)
 
-The core is drawn by layout/core.tcl in Magic from the kit's one-unit npn13G2 cell (read from sg13g2_pr.gds as read-only) and Magic's rppd and cap_cmim generators. `make layout` runs it into build/layout/core.gds, and layout/extblock.py then copies the rppd bodies to the EXTBlock layer, which Magic does not write and the kit's LVS needs. The core is 148 by 104 um (15,398 um2). `make picture` redraws the picture above from the GDS with layout/picture.py.
+The core is drawn by layout/core.tcl in Magic from the kit's one-unit npn13G2 cell (read from sg13g2_pr.gds as read-only) and Magic's rppd and cap_cmim generators. `make layout` runs it into build/layout/core.gds, and layout/extblock.py then copies the rppd bodies to the EXTBlock layer, which Magic does not write and the kit's LVS needs. The core is 128 by 136 um (17,376 um2). `make picture` redraws the picture above from the GDS with layout/picture.py.
 
-The units sit on a grid derived from the kit cell (6.7 by 7.11 um) with 1.3 um between columns and 2.0 um between bands, which gives an 8.0 by 9.11 um pitch. The bands follow the stack from vss at the bottom to vdd at the top.
+The units sit on a grid derived from the kit cell (6.7 by 7.11 um) with 1.3 um between columns, an 8.0 um column pitch. Each band is tall enough that the next band's tracks lie at least 8 um above its own, which is the distance over which Magic extracts coupling between facing edges. The bands follow the stack from vss at the bottom to vdd at the top.
 
-| Band | Contents | Pattern per row |
+| Band | Contents | Pattern per row | Tracks, bottom up |
+|---|---|---|---|
+| R0 | emitter resistors of Q1 and Q2, each under its unit | | |
+| M0 | Q1 (A) and Q2 (B) | ABBAABBA | x, c2 |
+| R1 | emitter resistors of Q11, each under its unit | | x |
+| M1 | Q11 (C) and Q12 (D) | CDDCCDDC | c2, vb_cb, vss, tail_p, tail_n, vss |
+| QI | bottom quad, rows a and b | PN, NP | tail, vss, lo_p, lo_n, vss, out_p, out_n, vss |
+| QQ | top quad, rows a and b | PN, NP | as QI |
+| L | load resistors under the vdd track | | vss, out_p, out_n, vss, then vdd |
+| CF | IF filter capacitor, two plates mirrored about the axis | | |
+
+In a quad the letters give each unit's collector, out_p (P) or out_n (N) of that quad. Row a runs on tail_p and row b on tail_n, the left column takes lo_p and the right one lo_n. Each switching pair has its two units side by side in one row, so a gradient across the array shifts both pairs' switching instants the same way, and the collector cross lies on the diagonals. The planted layout fault types the second row of quad Q as PN, and LVS refuses it.
+
+Every device terminal is lifted to a short Metal3 stub, each net runs as a Metal4 track along its band, and nets that span bands climb Metal5 risers in slots, the p nets on the left and the n nets on the right. The micromixer's risers stand beside the array, and the quads' and the load's stand beside the quads. The script routes every differential pair with one procedure, route_pair, which gives both partners the union of their spans, track by track over a group of bands (a quad's two rows) and riser by riser, so each net passes the same risers, stubs and ends as its partner. A vss track lies on both sides of every pair's two tracks, and vss risers stand between the riser slots from the first quad band up, so a grounded wire takes the coupling that would otherwise fall on one partner only. In the Q11 and Q12 band c2 and vb_cb run under the tails, behind a vss shield, so every tail stub crosses both equally. The IF capacitor is two plates, out_p on top of one and out_n on top of the other. The 2 pF DC block on the left (rf_in on TopMetal1) and the 2 pF vb_cb decoupling on the right are each two 25.8 um plates, because Magic's generator stops at 30 um, and the schematic carries the same plates. Every band starts with a row of p+ substrate ties under Metal1, joined by ladders at both array edges that also tie every shield, and that Metal1 is vss. No dummy devices are drawn.
+
+signoff/impari_core.toml holds the drawn core to the kit's DRC deck and to LVS, extracts it (capacitance only) and runs the S11 row on it. In signoff/impari.toml the same extraction replaces the micromixer, quad and load schematics in every bench.
+
+### Coupling between the partners of each pair
+
+`python3 -m meas.coupling build/extracted/core.spice` lists, for each differential pair, the third nets whose coupling to the two partners differs most. The table gives its largest entries for the earlier layout (commit e2eb2cf, whose core had one trunk order in both quad rows and one IF capacitor plate) and for this one. For the earlier layout the same command reads the extraction that `make all` writes in a checkout of that commit. A difference is C to the p net minus C to the n net.
+
+| Pair | Earlier layout, largest differences (fF) | This layout, largest differences (fF) |
 |---|---|---|
-| R0 | emitter resistors of Q1 and Q2, each under its unit | |
-| M0 | Q1 (A) and Q2 (B) | ABBAABBA |
-| R1 | emitter resistors of Q11, each under its unit | |
-| M1 | Q11 (C) and Q12 (D) | CDDCCDDC |
-| QI | bottom quad, rows a and b | PN, NP |
-| QQ | top quad, rows a and b | PN, NP |
-| L | load resistors under the vdd trunk | |
-| CF | IF filter capacitor, on the core's axis | |
+| tail_p, tail_n | vb_cb -4.99 (1.00 against 5.98), lo_i_p +3.12, lo_i_n -1.13 | c2 -0.83 (0.20 against 1.03), vss -0.27, each Q11 emitter net +0.15 |
+| mid_p, mid_n | lo_q_p +3.32, lo_i_p +2.69, lo_i_n -2.47 | vss -0.13, every LO net within 0.011 |
+| out_p, out_n | lo_q_p +2.84, lo_q_n -2.60, vss -1.32 | each load resistor body 0.15 to its own output, vss +0.12 |
+| lo_i_p, lo_i_n | tail_p +2.98, mid_p +2.68, mid_n -2.48 | vss -0.13, mid and tail within 0.02 |
+| lo_q_p, lo_q_n | mid_p +3.32, out_p +2.83, out_n -2.61 | vss -0.12, mid and out within 0.014 |
 
-In a quad the letters give each unit's collector, out_p (P) or out_n (N) of that quad. Row a runs on tail_p and row b on tail_n, the left column takes lo_p and the right one lo_n. Each switching pair therefore has its two units side by side in one row, so a gradient across the array shifts both pairs' switching instants the same way, and the collector cross lies on the diagonals. The planted layout fault types the second row of quad Q as PN, and LVS refuses it.
+The remaining tail difference lies in the circuit itself. Q12's emitter is c2 while Q11's emitters are the four e11 nets, so inside the units tail_n couples to c2 (1.03 fF) where tail_p couples to the e11 nets (0.58 fF together). The shields add wire capacitance. The sum of the wire capacitors on each main net is below, in fF.
 
-Every device terminal is lifted to a short vertical Metal3 stub. Each net runs as a Metal4 trunk along its band, and nets that span bands climb Metal5 risers beside the array, the p nets on the left and the n nets on the right, mirrored about the core's axis. Units right of the axis have their base and collector stubs mirrored as well, so no wire crosses another on its own layer. The 2 pF DC block on the left (rf_in on TopMetal1) and the 2 pF vb_cb decoupling beside the Q11 and Q12 band on the right are each two 25.8 um plates, because Magic's generator stops at 30 um, and the schematic carries the same two plates. Every band starts with a row of p+ substrate ties under Metal1, joined at both array edges, and that Metal1 is vss. No dummy devices are drawn.
-
-signoff/impari_core.toml holds the drawn core to the kit's DRC deck and to LVS, extracts it (capacitance only) and runs the S11 row on it. In signoff/impari.toml the same extraction replaces the micromixer, quad and load schematics in every bench. The extracted wiring adds the capacitance below to the main nets (the sum of the wire capacitors on each net in build/extracted/core.spice), against the schematic's estimates where it had one.
-
-| Net | Extracted (fF) | Schematic estimate (fF) |
+| Net | Earlier layout | This layout |
 |---|---|---|
-| rf_in | 10.7 | 20 |
-| x (RF input node behind the DC block) | 43.8 | 10 |
-| tail_p, tail_n | 17.1, 20.5 | 15, 15 |
-| mid_p, mid_n | 14.5, 14.6 | none |
-| out_p, out_n | 18.2, 20.0 | 15, 15 |
-| lo_i_p, lo_i_n, lo_q_p, lo_q_n | 9.9, 8.3, 10.4, 8.6 | none |
+| rf_in | 10.7 | 10.7 |
+| x (RF input node behind the DC block) | 43.8 | 41.6 |
+| tail_p, tail_n | 17.1, 20.5 | 21.6, 22.3 |
+| mid_p, mid_n | 14.5, 14.6 | 21.6, 21.8 |
+| out_p, out_n | 18.2, 20.0 | 39.1, 39.0 |
+| lo_i_p, lo_i_n | 9.9, 8.3 | 18.7, 18.9 |
+| lo_q_p, lo_q_n | 10.4, 8.6 | 18.5, 18.7 |
+| vb_cb | 32.8 | 29.8 |
 
 ## Testbenches
 
@@ -136,30 +167,59 @@ Every bench feeds the RF from a 50 Ohm generator with the off-chip shunt inducto
 
 | Bench | Method | Figures |
 |---|---|---|
-| mixer | transient, RF and LO on | cg_db, vce_max_v, vce_min_v, lo_min_mv, power_mw |
-| leakage | transient, RF tone off | p2lo_dbm, and the 5.2 GHz amplitude at both tails and the RF input node in the log |
+| mixer | transient, RF and LO on | cg_db, if_offset_mv and its magnitude, vce_max_v, vce_min_v, lo_min_mv, supply_ma, power_mw, and the DC voltages iref_v, if_cm_v and vcm_ref_v |
+| fundamental | transient, 5.22 GHz and 2.63 GHz at -40 dBm each | cg_db, fundamental_cg_db (2.63 GHz to 30 MHz), rejection_db |
+| leakage | transient, RF tone off | p2lo_dbm and plo_dbm into the generator, lo2_if_dbm and lo_if_dbm into the IF load, and the 5.2 GHz amplitude at both tails and the RF input node in the log |
 | supply | .ac, ripple on vdd, LO held | psrr_1mhz_db, psrr_20mhz_db |
 | match | .ac, 5.0 to 5.4 GHz in 10 MHz steps, LO held | s11_max_db |
 | cmfb | .ac loop gain by Tian's method at the PMOS gate line, both IF loads | phase_margin_deg (the lower), phase_margin_cmload_deg |
-| cmfb_step | transient, 10 mV step on vcm_ref, both IF loads | step and overshoot of the output common mode, a cross-check with no row, so a whole run skips it (run it with `signoff sim signoff/impari.toml cmfb_step --corner typical`; 0.01% and 0.03% overshoot at typical) |
+| cmfb_step | transient, 10 mV step on vcm_ref, both IF loads | step and overshoot of the output common mode, a cross-check with no row, so a whole run skips it (`signoff sim signoff/impari.toml cmfb_step --corner typical`) |
 | noise | .noise with the LO frozen, plus one transient for the gain | nf_dsb_db |
 | powerup | transient from 0 V, vdd and iref ramped over 100 ns, LO held | powerup_vcm_error_mv, the IF common mode against vcm_ref after 1 us |
-| model, iip2 | commands that fit the model from block runs and run it (see Model above) | cg_error_db, iip3_dbm, iip2_dbm and every fitted parameter |
+| model, model_check, iip2 | commands that fit the model from block runs and run it (see Model) | cg_error_db and iip3_dbm, iip3_error_db and load_10k_error_db, iip2_dbm, each with every fitted parameter |
 
-The LO is held in one switching state by turning its generator off and injecting 50 uA into each base line through its 3 kOhm bias resistor, which puts 300 mV across each quad. Conversion gain is the transducer gain, the IF power in the 2 kOhm load over the power available from the RF generator, which in voltages is 20 log(V_if / V_emf) - 10 dB. The Vce figures cover every npn13G2 of impari, found by flattening the run's own netlist, and the log names the extreme device and gives the range of every device group.
+The LO is held in one switching state by turning its generator off and injecting 50 uA into each base line through its 3 kOhm bias resistor, which puts 300 mV across each quad. Conversion gain is the transducer gain, the IF power in the 2 kOhm load over the power available from the RF generator, which in voltages is 20 log(V_if / V_emf) - 10 dB. The fundamental bench reads the same gain for the 2.63 GHz tone into 30 MHz, so its rejection is the wanted gain minus that one. The Vce figures cover every npn13G2 of impari, found by flattening the run's own netlist, and the log names the extreme device and gives the range of every device group. The noise figure is an estimate from .noise with the LO frozen at several phases, and doc/verification.md gives its derivation.
 
-With the extracted core, `signoff sim signoff/impari.toml mixer --corner typical` ran its two transients (3.3 V and 3.45 V, 60,000 steps each, one thread each, side by side) in 50 s of wall time and 96 s of user time together, extraction included. The whole CI run of the results above took 8.5 minutes of wall time on 8 cores (58 minutes of user time): 315 s in the spec check of signoff/impari.toml and 178 s in its three fault reruns, and 11 s for signoff/impari_core.toml.
+## Model
 
-### Noise estimate
+model/impari.va is a Verilog-A model of the whole mixer with the pins of the impari subcircuit, compiled by OpenVAF (`make model` writes build/model/impari.osdi). It forms the I phase u_i from the LO voltage and the Q phase u_q from its time derivative, and each quad switches as g(a_sw u), a tanh sharpened by a knee, so the stacked quads give s = g(a_sw u_i) g(a_sw u_q). A degenerated pair stays linear further than tanh and then bends more sharply, which is what the knee follows. The open-circuit IF voltage is 2 g_c (s / s1) y(v) + a2 v^2 + v_off with y = v + a3 v^3, where v is the RF pin voltage behind a 100 MHz DC block, as the chip's own DC block does, so DC at the pin leaves the gain alone. s1 is the 2LO fundamental of s at the fitted LO amplitude, so g_c alone sets the gain at 0 dBm of LO and a weaker LO lowers it as the quads' own switching does. The IF voltage passes the IF pole f_if and leaves as a Norton source into r_out in parallel with c_out, and the common-mode legs follow the mean of both pins, so they carry no differential current. The RF pin is a parallel R and C that also draws g_leak u_i u_q for the 2LO leakage, and the LO pins are the polyphase filter's series R and C. OpenVAF is continuous-time only, so nothing in the model uses events or delays.
 
-ngspice has no periodic noise analysis and its devices are silent in transient, so the noise bench estimates the double-sideband noise figure from .noise runs with the LO frozen. A transient with both tones on gives the voltage conversion gain G_v = |V_if(20 MHz)| / |V_emf(5.22 GHz)| and the LO amplitude A at each quad's bases. The LO is then frozen with DC currents injected into the base nets. For the RF stage, .noise runs at 5.22 GHz at the core's differential output with both quads at A/sqrt(2), the fully switched 45 degree point. The micromixer's noise current and the signal share one path into the switches, so F_rf = (source + micromixer + shunt-inductor loss) / source. For the IF side, .noise runs at 20 MHz at if_p - if_n with the LO frozen at 32 phases of one LO period, and the output density of every device outside the RF stage is averaged over the phases, because for white sources the time-averaged noise of a switched circuit equals the mean of its frozen-phase densities. The figure is F_dsb = F_rf + N_if / (2 G_v^2 4kT 50 Ohm), where the 2 counts both sidebands. Noise folded from the third harmonic of the 2LO switching is not counted (a hand bound puts it under 0.3 dB at typical).
+The model bench (benches/model.py, decks in benches/model/) fits every parameter at its own corner and seed from transistor runs of the blocks, never from a whole-mixer run. It writes a probed copy of the core with the micromixer and top-quad collectors on ports of their own, and runs its decks three at a time through the corner's header and netlist, in its own run folder only. Every file it writes names it as the generator.
 
-## Design notes
+| Block run | Gives |
+|---|---|
+| blocks_ac, .ac with the LO held | micromixer gm into the quad tails (5.22 GHz), r_in and c_in, the generator's impedance, r_lo and c_lo (2.6 GHz), and from 1 to 100 MHz the IF transimpedance, the output impedance (r_out and c_out), the common-to-differential transfer and f_if |
+| switching, transient with the real LO and 20 uA of 5.22 GHz current injected into each tail | switching gain of the stacked quads, LO amplitude a_lo, g_leak from the 2LO at the RF pin, v_off, v_cm and i_dd |
+| switching_half, the same at -6.02 dBm of LO | the switching gain at half the LO amplitude, which sets the knee |
+| core_two_tone, the core with the real LO, 5.23 and 5.24 GHz at -35 dBm, read at the quad collectors | the core's a3 and its differential and common-mode IM2 at 10 MHz |
+| if_two_tone, 40 uA per tone at 20 and 21 MHz into the quad collectors, LO held, 1 us window | the IF chain's a3 and IM2 |
 
-The micromixer sets its input resistance with 56 Ohm of rppd degeneration on each half (four unit transistors of 223 Ohm each), and its bias comes from a replica stack in the bias cell, so its current does not depend on the supply. Both micromixer outputs are common-base (Q11 and the cascode Q12 over the mirror Q2), which keeps the rectified LO on the quad tails away from the RF input node. The tap resistors above the replica set the quads' headroom (dVa 0.46 V, dVb 0.52 V), and every npn13G2 whose collector faces a vdd-referenced node has a series rppd drop. The design review of the plan and what covers each of its cases is in doc/design_review.rst, and the failures met while designing are in doc/failures.md.
+a_sw is solved so that the quad product's fundamental is twice the measured switching gain. g_c is the product of the micromixer gm, the switching gain, the transimpedance and the factor that refers the loaded IF voltage to the open-circuit source, divided by the model's own IF response at 20 MHz. a3 is the phasor sum of the core's a3 and the IF chain's, referred to the pin, and a2 adds the three IM2 paths in magnitude. v_off leaves out the part of the offset that the model makes itself by mixing its own 2LO leakage down (about a tenth of it).
+
+Three whole-mixer runs are only compared with. The model bench runs the transistor mixer under the mixer bench's conditions and the model beside it for model.cg_error_db, and the model with two tones 1 MHz apart at -35 dBm on a 1 us window for model.iip3_dbm. The model_check bench (`benches/model.py --check`) fits its own model and runs the same 1 us two-tone on transistors for model_check.iip3_error_db, and both into 10 kOhm and 1 pF for load_10k_error_db. The iip2 bench fits under each of 8 mismatch samples and runs the model with two tones 10 MHz apart.
+
+Fitted values from the CI run of the results above:
+
+| Parameter | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| micromixer gm (mS) | 15.22 | 16.06 | 14.69 |
+| switching gain at 0 dBm of LO, and at half the LO amplitude | 0.511, 0.277 | 0.532, 0.305 | 0.492, 0.254 |
+| a_sw, knee, s1 | 2.47, 1.27, 1.022 | 2.58, 1.42, 1.064 | 2.35, 1.20, 0.984 |
+| transimpedance into 2k and 1 pF (Ohm) | 2516 | 2558 | 2470 |
+| r_out (kOhm), c_out (fF) | 15.4, 482 | 16.8, 520 | 13.9, 445 |
+| f_if (MHz) | 101.8 | 88.2 | 116.7 |
+| g_c (V/V, open circuit) | 182.7 | 222.8 | 150.8 |
+| a3 (1/V2), from the core's 21.1 and the IF chain's 7.8 at typical | -28.2 | -31.0 | -25.4 |
+| model conversion gain against transistors (dB) | 10.961 / 11.005 | 11.714 / 11.759 | 10.321 / 10.363 |
+| model IIP3 against transistors, 1 us two-tone (dBm) | -4.39 / -4.36 | -4.57 / -4.59 | -4.12 / -4.15 |
+| IF amplitude into 10 kOhm and 1 pF, model against transistors (mV) | 172.0 / 171.4 | 187.1 / 186.2 | 159.8 / 159.4 |
+
+From -9 to +6 dBm of LO the model follows the transistors within 0.24 dB (the datasheet's LO-power curve, `make datasheet`, lo_power run). The model bench takes about 90 s per corner with three decks at a time, and model_check about 6 minutes per corner, most of it the 1 us transistor run.
 
 ## Known limits
 
-The core's extraction is capacitance only, so its wires carry no resistance, and the blocks around it are schematics with estimated wire loads. In the extracted netlist the four parallel Q12 units and every resistor and capacitor have Magic's own names (X20 and so on), because the match cannot tell them apart; the Vce tables list them so. The bias block takes its current from the bench and has no start-up circuit of its own; the powerup bench shows the IF common mode settling within 1 mV of vcm_ref at every corner. The noise figure counts the fundamental sidebands of the 2LO switching only. The kit's VBIC model prints one "temperature limiting function received NaN" notice while ngspice finds the operating point of the whole mixer, from a first Newton attempt that pulls the Q11 units' thermal nodes to 15 K, and gmin stepping then converges to the same operating point (doc/failures.md).
+The core's extraction is capacitance only, so its wires carry no resistance, and the blocks around it are schematics with estimated wire loads. In the extracted netlist the four parallel Q12 units and every resistor and capacitor have Magic's own names (X20 and so on), because the match cannot tell them apart, and the Vce tables list them so. The mixer and leakage benches read inner nets by their extracted names (the Vce probe list and the RF input node), so they stop when run with `--schematic`; the fundamental and match benches run on both.
 
-The drawn core has a systematic IF offset with the LO running, -22.6 mV across the 2 kOhm load at typical against 0.14 mV with the schematic core and 2.3 mV with the LO held. About half of it comes from unequal LO coupling onto the quad tails and the mid nets (lo_i_p to tail_p 3.35 fF against lo_i_n to tail_n 1.50 fF, lo_q_p to mid_p 3.55 fF against lo_q_n to mid_n 1.83 fF), because deleting the LO coupling capacitors from a copy of the extraction left -10.6 mV. The rest has not been traced. The specification holds no offset row, so the figure is reported in the datasheet.
+The bias block takes its current from the bench and has no start-up circuit of its own, and the powerup bench shows the IF common mode settling within 1 mV of vcm_ref at every corner. There is no power-down. The noise figure counts the fundamental sidebands of the 2LO switching only. The kit's VBIC model prints one "temperature limiting function received NaN" notice while ngspice finds the operating point of the whole mixer, from a first Newton attempt that pulls the Q11 units' thermal nodes to 15 K, and gmin stepping then converges (doc/failures.md).
+
+The tails still differ by 0.83 fF in their coupling to c2, from inside the units, because Q12's emitter is c2 while Q11's are the e11 nets. The model's offset is a constant, so it does not follow the LO level or vanish with the LO off, and its a2 takes the three IM2 paths in their worst phase.

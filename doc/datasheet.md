@@ -1,17 +1,35 @@
 # Impari datasheet
 
-Impari is a sub-harmonic downconversion mixer for a 5 GHz WLAN receiver on IHP SG13G2. It takes an RF signal from 5.0 to 5.4 GHz and an LO at half the RF frequency minus half the IF (2.6 GHz for 5.22 GHz), and gives a 20 MHz differential IF. A micromixer input stage feeds two stacked npn13G2 switching quads, which an on-chip RC polyphase filter drives in quadrature, so the RF current is multiplied by a square wave at twice the LO frequency. The LO itself runs at half the RF frequency, and its second harmonic reaches the RF port at under -69 dBm. The IF stays fully differential through a DC-coupled IF amplifier with PMOS loads and common-mode feedback, so ripple on the supply arrives as common mode and is rejected.
+Impari is a sub-harmonic downconversion mixer for a 5 GHz WLAN receiver on IHP SG13G2. It takes an RF signal from 5.0 to 5.4 GHz and an LO at half the RF frequency minus half the IF (2.6 GHz for 5.22 GHz), and gives a 20 MHz differential IF. A micromixer input stage feeds two stacked npn13G2 switching quads, which an on-chip RC polyphase filter drives in quadrature, so the RF current is multiplied by a square wave at twice the LO frequency. The LO's second harmonic lies only 20 MHz from the RF, and it is kept off the RF port by balance and by the common-base micromixer outputs, so it reaches the pin at -71 dBm or less. The IF stays fully differential through a DC-coupled IF amplifier with PMOS loads and common-mode feedback, so ripple on the supply arrives as common mode and is rejected.
 
 ## Pins
 
-| Pin | Direction | Description |
-|---|---|---|
-| rf | input | RF input, single-ended, 5.0 to 5.4 GHz. An external shunt inductor of 6 nH to ground at the pin completes the 50 Ohm match. The pin is DC-blocked on chip. |
-| lo_p, lo_n | input | LO, differential, 2.6 GHz at 0 dBm from a 50 Ohm source through a balun to 100 Ohm. The pins must have a DC return to ground, which the balun provides. |
-| if_p, if_n | output | IF, differential, 20 MHz, for a receiver input of 2 kOhm in parallel with 1 pF. The common mode sits at vcm_ref, about 2.48 V at 3.3 V. |
-| iref | input | Reference current, 100 uA sunk from vdd into this pin. |
-| vdd | supply | 3.15 to 3.45 V. |
-| vss | supply | Ground and substrate. |
+| Pin | Direction | Description | DC voltage at 3.3 V, typical |
+|---|---|---|---|
+| rf | input | RF input, single-ended, 5.0 to 5.4 GHz. An external shunt inductor of 6 nH to ground at the pin completes the 50 Ohm match. The pin is DC-blocked on chip. | 0 V (the inductor) |
+| lo_p, lo_n | input | LO, differential, 2.6 GHz at 0 dBm from a 50 Ohm source through a balun to 100 Ohm. The pins must have a DC return to ground, which the balun provides. | 0 V (the balun) |
+| if_p, if_n | output | IF, differential, 20 MHz, for a receiver input of 2 kOhm in parallel with 1 pF. The common mode follows vcm_ref, an internal reference 8.5 kOhm times 100 uA under vdd. | 2.485 V (vcm_ref 2.484 V) |
+| iref | input | Reference current, 100 uA sunk from vdd into this pin. | 1.176 V |
+| vdd | supply | 3.15 to 3.45 V. | |
+| vss | supply | Ground and substrate. | |
+
+The DC voltages come from the mixer bench of the CI run of 2026-12-23 (iref_v, if_cm_v and vcm_ref_v). At slow_cold (3.15 V) the IF common mode is 2.262 V and iref 1.282 V, and at fast_hot (3.45 V) 2.697 V and 1.079 V.
+
+## Typical application
+
+```
+                 6 nH (Q 10)
+    RF 50 Ohm ---+------------------ rf            if_p ----+---------+
+                 |                                           |         |
+                ===                                        2 kOhm    1 pF   receiver input
+                 |                                           |         |
+    LO 50 Ohm --[ balun 1:2, 100 Ohm ]--- lo_p      if_n ----+---------+
+                     |  (DC return)  +--- lo_n
+                    gnd                                vdd -- 3.3 V
+                                            iref <-- 100 uA from vdd
+```
+
+The balun and the shunt inductor are off chip. The inductor's loss at 5.2 GHz is part of the match, and the benches model it as a series resistance of w L / 10.
 
 ## Operating conditions
 
@@ -23,79 +41,102 @@ Impari is a sub-harmonic downconversion mixer for a 5 GHz WLAN receiver on IHP S
 | LO power | 0 dBm at 2.6 GHz, from -5 to +2 dBm |
 | RF power | -40 dBm for the small-signal figures below |
 | IF load | 2 kOhm in parallel with 1 pF, differential |
+| Supply current | 3.72 mA at 3.3 V (3.78 mA at slow_cold, 3.71 mA at fast_hot), iref included |
 | Supply power | 12.3 mW at 3.3 V |
 
-The LO at 0 dBm gives about 223 mV of differential peak at each quad's bases. The quads' headroom was designed for 200 to 250 mV there and holds to about 280 mV, which is +2 dBm at the LO port, so a stronger LO should be attenuated. Below about -5 dBm the LO at the bases falls under 120 mV. At -3 dBm the conversion gain is 1.8 dB lower (see the curve below).
+The mixer has no power-down input. It draws its supply current whenever vdd and iref are present, and it stops only when iref is removed. The LO at 0 dBm gives about 219 mV of differential peak at each quad's bases. The quads' headroom was designed for 200 to 250 mV there and holds to about 280 mV, which is +2 dBm at the LO port, so a stronger LO should be attenuated. Below about -5 dBm the LO at the bases falls under 120 mV. At -3 dBm the conversion gain is 1.9 dB lower (see the curve below). The supply currents come from the mixer bench of the CI run (supply_ma).
+
+## Port impedances
+
+| Port | Impedance at its frequency | Source |
+|---|---|---|
+| rf, at the pin without the shunt inductor, 5.22 GHz | 69.0 Ohm in parallel with 179 fF (65.1 Ohm and 178 fF at slow_cold, 72.1 Ohm and 182 fF at fast_hot) | model bench, blocks_ac run (r_in, c_in) |
+| lo_p to lo_n, 2.6 GHz | 34.8 Ohm in series with 1.78 pF, which is 34.8 - j34.3 Ohm | model bench, blocks_ac run (r_lo, c_lo) |
+| if_p to if_n, 20 MHz | 15.4 kOhm in parallel with 482 fF (16.8 kOhm and 520 fF at slow_cold, 13.9 kOhm and 445 fF at fast_hot) | model bench, blocks_ac run (r_out, c_out) |
+
+With the 6 nH shunt inductor the RF port's S11 is -16.8 dB or better over the band at typical (table below). The LO input is not matched to 100 Ohm, which costs drive but no figure, and the balun sees it as a capacitive load. The IF output is a high impedance next to the 2 kOhm load, so the gain falls as the load resistance falls.
 
 ## Results
 
-The figures come from the CI run of 2026-12-23 (`signoff run signoff/impari.toml` on a clean clone). The source column says where each figure comes from. An extracted figure simulates the drawn core (micromixer, both quads and the load) from its layout, capacitance only, with the polyphase filter, the IF amplifier and the bias as schematics with estimated wire loads. A model figure comes from the Verilog-A model fitted at that corner from block runs of the same netlists. Mismatch figures are the worst of the fixed-seed samples.
+The figures come from the CI run of 2026-12-23 (`.ci/run` on a clean clone of commit 466abc8, whose `signoff run signoff/impari.toml` makes every bench named below). The source column says where each figure comes from. An extracted figure simulates the drawn core (micromixer, both quads and the load) from its layout, capacitance only, with the polyphase filter, the IF amplifier and the bias as schematics with estimated wire loads. A model figure comes from the Verilog-A model fitted at that corner from block runs of the same netlists. Mismatch figures are the worst of the fixed-seed samples.
 
 | Figure | Limit | typical | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| Conversion gain (dB) | at least 8 | 11.10 | 11.84 | 10.47 | extracted |
-| 2LO leakage at the RF port, RF off (dBm) | at most -55 | -69.02 | | | extracted, 16 samples |
-| Supply rejection at 1 MHz (dB) | at least 34 | 59.64 | 48.14 | 50.89 | extracted, 12 samples |
-| Supply rejection at 20 MHz (dB) | at least 34 | 58.98 | 56.92 | 59.88 | extracted, 12 samples |
-| S11, worst from 5.0 to 5.4 GHz (dB) | at most -10 | -16.71 | -18.50 | -15.54 | extracted |
-| Highest Vce of any npn13G2 at 3.45 V (V) | at most 1.5 | 1.195 | 1.113 | 1.387 | extracted |
-| Lowest Vce of any npn13G2 (V) | at least 0.3 | 0.403 | 0.433 | 0.371 | extracted |
-| LO at the quad bases (mV peak) | at least 120 | 223.2 | 221.9 | 225.1 | extracted |
-| CMFB phase margin (deg) | at least 55 | 75.9 | 79.1 | 71.9 | extracted |
-| IF common mode 1 us after power-up, against vcm_ref (mV) | at most 5 | 0.91 | 0.94 | 0.64 | extracted |
-| Supply power at 3.3 V (mW) | at most 30 | 12.29 | | | extracted |
-| DSB noise figure, an estimate from .noise (dB) | at most 20 | 13.03 | 12.99 | 13.19 | extracted |
-| IIP3, two tones 1 MHz apart (dBm) | at least -12 | -4.14 | -4.15 | -3.69 | model |
-| IIP3, two tones 10 MHz apart at -40 dBm (dBm) | | -4.51 | -4.61 | -4.02 | extracted |
-| Model against transistor conversion gain (dB) | at most 1 | 0.034 | 0.035 | 0.032 | model and extracted |
-| IIP2 (dBm) | at least 20 | 25.92 | | | model, 8 samples |
-| IF DC offset across the 2k load (mV) | | -56.3 to +15.0 | | | extracted, 8 samples |
-| Core area (um2) | | 15,398 | | | layout |
+| Conversion gain (dB) | at least 8 | 11.00 | 11.76 | 10.36 | extracted, mixer |
+| 2LO leakage at the RF port, RF off (dBm) | at most -55 | -71.19 | | | extracted, leakage, 16 samples |
+| Supply rejection at 1 MHz (dB) | at least 34 | 60.50 | 47.51 | 51.11 | extracted, supply, 12 samples |
+| Supply rejection at 20 MHz (dB) | at least 34 | 53.36 | 52.14 | 55.21 | extracted, supply, 12 samples |
+| S11, worst from 5.0 to 5.4 GHz (dB) | at most -10 | -16.76 | -18.58 | -15.59 | extracted, match |
+| Highest Vce of any npn13G2 at 3.45 V (V) | at most 1.5 | 1.194 | 1.095 | 1.387 | extracted, mixer |
+| Lowest Vce of any npn13G2 (V) | at least 0.3 | 0.405 | 0.439 | 0.373 | extracted, mixer |
+| LO at the quad bases (mV peak) | at least 120 | 219.4 | 218.4 | 221.1 | extracted, mixer |
+| CMFB phase margin (deg) | at least 55 | 75.9 | 79.1 | 71.9 | extracted, cmfb |
+| IF common mode 1 us after power-up, against vcm_ref (mV) | at most 5 | 0.91 | 0.94 | 0.64 | extracted, powerup |
+| IF offset with the LO running, magnitude (mV) | at most 5 | 0.64 | 0.59 | 0.52 | extracted, mixer |
+| Rejection of a 2.63 GHz tone mixed by the LO fundamental (dB) | at least 60 | 68.2 | 67.5 | 69.1 | extracted, fundamental |
+| Supply power at 3.3 V (mW) | at most 30 | 12.29 | | | extracted, mixer |
+| DSB noise figure, an estimate from .noise (dB) | at most 20 | 13.13 | 13.07 | 13.29 | extracted, noise |
+| IIP3, two tones 1 MHz apart (dBm) | at least -12 | -4.39 | -4.57 | -4.12 | model |
+| IIP3, two tones 1 MHz apart, 1 us run (dBm) | | -4.36 | -4.59 | -4.15 | extracted, model_check |
+| Model against transistor conversion gain (dB) | at most 1 | 0.044 | 0.044 | 0.043 | model and extracted |
+| IIP2 (dBm) | at least 20 | 15.45, unmet | | | model, iip2, 8 samples |
+| Core area (um2) | | 17,376 | | | layout |
 
-The transistor IIP3 is the worse of the two IM3 sides. That is the lower one at 20 MHz, where the IF response is about 1 dB above the mean of the 30 and 40 MHz fundamentals, so the figure reads about 0.5 dB low. The model is memoryless and reads 0.3 to 0.5 dB higher. The IIP2 spread over the 8 samples runs from 25.9 to 44.3 dBm. Above about 40 dBm the transistor figure is set by the simulator's accuracy more than by the circuit. The IF offset is mostly systematic, -22.6 mV without mismatch, and about half of it comes from unequal LO coupling in the drawn core. The specification holds no row on it.
+The IIP2 row is a stretch goal. The model takes its second-order term from block runs under each mismatch sample and adds the three IM2 paths in their worst phase, so 15.4 dBm (the range over the 8 samples is 15.4 to 28.0 dBm) is a bound rather than an estimate. The IF offset without mismatch is under 0.7 mV at every corner. Under mismatch the switching runs of the iip2 bench's 8 samples (LO running, RF off) show offsets from -58 to +40 mV across the 2 kOhm load, so a receiver should expect tens of millivolts of DC at the IF and remove it.
 
-The figures hold at the crossings of the corners too, slow transistors with bcs passives and fast ones with wcs passives at both supply ends, with the Vce window at 0.347 to 1.409 V (recorded in doc/crossings.md).
+| Leakage, RF tone off, worst of 16 samples at typical | Figure | Source |
+|---|---|---|
+| LO (2.6 GHz) into the RF generator | -90.4 dBm | extracted, leakage (plo_dbm) |
+| 2LO (5.2 GHz) into the RF generator | -71.2 dBm | extracted, leakage (p2lo_dbm) |
+| LO (2.6 GHz) into the 2 kOhm IF load | -90.6 dBm | extracted, leakage (lo_if_dbm) |
+| 2LO (5.2 GHz) into the 2 kOhm IF load | -101.0 dBm | extracted, leakage (lo2_if_dbm) |
+
+The mixer, fundamental, match, supply and cmfb benches were also run at the crossings of the corners, slow transistors with bcs passives and fast ones with wcs passives, and fast and hot at 3.15 V. Their rows held there, with the Vce window at 0.349 to 1.404 V and at least 66.5 dB of fundamental rejection (doc/crossings.md).
 
 ## Limits of operation
 
 | Parameter | Range | What limits it |
 |---|---|---|
-| Supply | 3.15 to 3.45 V | The highest Vce of any npn13G2 is 1.409 V at 3.45 V and -40 C (IF level-shift sink), against 1.5 V. |
-| Temperature | -40 to 85 C | The lowest Vce is 0.347 V at -40 C with bcs passives (a bottom-quad unit), against 0.3 V. |
+| Supply | 3.15 to 3.45 V | The highest Vce of any npn13G2 is 1.404 V at 3.45 V and -40 C with bcs passives (IF level-shift sink), against 1.5 V. |
+| Temperature | -40 to 85 C | The lowest Vce is 0.349 V at -40 C with bcs passives (a bottom-quad unit), against 0.3 V. |
 | LO at the quad bases | 120 to 280 mV peak | Below 120 mV the switching is soft and the gain falls. Above 280 mV the bottom quad's Vce nears its floor. |
-| Input power | up to about -20 dBm per tone | IIP3 is about -4 dBm, so a cubic law puts the input 1 dB compression point near -14 dBm. Compression itself was not simulated. |
+| Input power | up to -15 dBm | The input 1 dB compression point is -15.1 dBm at typical (output -5.1 dBm into 2 kOhm), from a one-tone transistor sweep (the compression curve below). |
 
 ## Curves
 
-All curves are at the typical corner (tt, 3.3 V, 27 C) and come from one run of `make datasheet` on 2026-12-23, which simulates the extracted core with the other blocks as schematics. It took 4.7 minutes of wall time on four threads, and no run failed. Each plot names its run folders at its foot.
+All curves are at the typical corner (tt, 3.3 V, 27 C) and come from one run of `make datasheet` on 2026-12-23, which simulates the extracted core with the other blocks as schematics. It took 9.2 minutes of wall time on three threads, and no run failed. The IF response was drawn again from a rerun of its bench (`signoff sim datasheet/impari_datasheet.toml if_response`, then `python3 datasheet/plot.py if_response`) after its channel band was added. Each plot names its run folders at its foot.
 
 ![Conversion gain against LO power](datasheet/lo_power.png)
 
-The conversion gain rises by 9.9 dB from -9 to 0 dBm of LO and by another 1.3 dB up to +6 dBm, where the switching is nearly hard. The grey line is the LO peak at the quad bases, which leaves the designed window above +2 dBm.
+The conversion gain rises by 10.1 dB from -9 to 0 dBm of LO and by another 1.3 dB up to +6 dBm, where the switching is nearly hard. The line is the model, fitted from the block runs at 0 dBm, run at each LO level, and it stays within 0.24 dB of the transistors. The dashed line is the LO peak at the quad bases, which leaves the designed window above +2 dBm.
 
 ![Conversion gain and S11 over the band](datasheet/rf_sweep.png)
 
-With the LO at (RF - 20 MHz) / 2, the conversion gain stays within 0.1 dB of 11.1 dB from 5.0 to 5.4 GHz. S11 is -16.7 dB and flat across the band, because the input's susceptance hardly moves there and the shunt inductor cancels most of it.
+With the LO at (RF - 20 MHz) / 2, the conversion gain stays within 0.06 dB of 11.01 dB from 5.0 to 5.4 GHz. S11 is -16.8 dB and flat across the band, because the input's susceptance hardly moves there and the shunt inductor cancels most of it.
 
 ![IF response](datasheet/if_response.png)
 
-The IF response is that of the load and the IF amplifier into 2 kOhm and 1 pF, from a differential test current at the quads' collectors with the LO held, normalised to 20 MHz. It is 3 dB down at 56 MHz.
+The IF response is that of the load and the IF amplifier into 2 kOhm and 1 pF, from a differential test current at the quads' collectors with the LO held, normalised to 20 MHz. Across a 20 MHz channel centred on the IF (10 to 30 MHz) it runs from +0.40 to -0.52 dB, and it is 3 dB down at 55.8 MHz.
+
+![Gain compression](datasheet/compression.png)
+
+One tone at 5.22 GHz on transistors, from -40 to -5 dBm. The gain is 1 dB down at -15.1 dBm of input, where the output is -5.1 dBm into 2 kOhm.
 
 ![Two-tone output and IM3](datasheet/linearity.png)
 
-The lines are the model, fitted at this corner, with two tones 1 MHz apart. The model is a pure cubic, so its curve stops at -20 dBm, where its output would start to fold over. The points are the transistors with two tones 10 MHz apart at -45, -40 and -35 dBm. Their IIP3 figures agree within 0.53 dB, and their output sits about 1 dB under the model's line because their IF tones lie at 30 and 40 MHz, where the IF response is 0.7 and 1.5 dB down.
+The lines are the model, fitted at this corner, with two tones 1 MHz apart. The model is a pure cubic, so its curve stops at -20 dBm, where its output would start to fold over. The points are the transistors with two tones 10 MHz apart at -45, -40 and -35 dBm. Their IIP3 figures (-4.51, -4.57 and -4.58 dBm) agree within 0.07 dB, and their output sits about 1 dB under the model's line because their IF tones lie at 30 and 40 MHz, where the IF response is down.
 
 ![Core layout](core_layout.png)
 
-The core is 148 by 104 um. Its matched groups are common-centroid rows (Q1 and Q2 as ABBAABBA, Q11 and Q12 as CDDCCDDC) and the two quads are 2 by 2 groups with crossed collectors.
+The core is 128 by 136 um. Its matched groups are common-centroid rows (Q1 and Q2 as ABBAABBA, Q11 and Q12 as CDDCCDDC) and the two quads are 2 by 2 groups with crossed collectors. Every differential pair is routed with the same spans as its partner and shielded by vss on both sides.
 
 ## Model
 
 model/impari.va models the whole mixer with the same pins, for system simulation. `make model` compiles it with OpenVAF into build/model/impari.osdi, which ngspice loads with `osdi build/model/impari.osdi` in its .spiceinit. An instance is written as
 
 ```
-.model mixer impari_model g_c=111.2 a3=-26.3 k_sw=18.6 s1=1.267 a_lo=0.314 r_in=69.1 c_in=181f r_out=8.23k v_cm=2.48 ...
+.model mixer impari_model a_lo=0.314 a_sw=2.47 knee=1.27 s1=1.022 g_c=182.7 a3=-28.2 f_if=101.8meg r_out=15.4k c_out=482f r_in=69.0 c_in=179f r_lo=34.8 c_lo=1.78p v_cm=2.48 ...
 nmixer rf lo_p lo_n if_p if_n iref vdd vss mixer
 ```
 
-and the model bench writes a complete card for each corner into its run folder (model_card.spice). The values above are those of the typical corner. The model holds the conversion gain at 20 MHz, the input and LO port impedances, the IF output resistance and common mode, the third- and second-order terms, the offset and the 2LO leakage at the RF pin. It has no IF bandwidth, no compression beyond the cubic and no noise, so it is meant for input powers up to about -20 dBm per tone and IF frequencies near 20 MHz.
+and the model bench writes a complete card for each corner into its run folder (model_card.spice). The values above are those of the typical corner in the CI run. The model holds the conversion gain and its dependence on LO power, the input and LO port impedances, the IF output impedance, pole and common mode, the third- and second-order terms, the offset and the 2LO leakage at the RF pin. It has no compression beyond the cubic and no noise, its offset does not follow the LO, and its second-order term is a worst-phase bound, so it is meant for input powers up to about -20 dBm per tone and IF frequencies up to about 60 MHz.

@@ -88,7 +88,7 @@ Shielded 0.5 um tracks added enough capacitance to take 0.17 dB off the conversi
 
 ## Model too soft at low LO power
 
-The model's switching function tanh(k u_i u_q), with k from V_T, moved only 3.0 dB from 0 to -9 dBm of LO where the transistors moved 9.9 dB. A product of each quad's own tanh, fitted at 0 dBm, still read 1.43 dB high at -9 dBm, because a degenerated pair stays linear further than tanh and then bends more sharply. A knee fitted from a second switching run at half the LO amplitude brings the model within 0.22 dB from -9 to +6 dBm.
+The model's switching function tanh(k u_i u_q), with k from V_T, moved only 3.0 dB from 0 to -9 dBm of LO where the transistors moved 9.9 dB. A product of each quad's own tanh, fitted at 0 dBm, still read 1.43 dB high at -9 dBm, because a degenerated pair stays linear further than tanh and then bends more sharply. A knee fitted from a second switching run at half the LO amplitude brings the model within 0.24 dB from -9 to +6 dBm (datasheet lo_power run).
 
 ## IF pole fitted on the wrong transfer
 
