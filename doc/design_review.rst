@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a failing case of the plan or of the built design, worked by hand from the kit's model parameters or shown by a run, before any circuit was entered (rows 1 to 12) or after a landing (rows 13 to 24). Rows 14 and 15 needed no change and say why. Every other row changed the design or its benches. The last column names the run that covers the case.
+Each row is a failing case of the design, worked by hand from the kit's model parameters or shown by a run, before any circuit was entered (rows 1 to 12) or after a landing (rows 13 to 24). Rows 14 and 15 needed no change and say why. Every other row changed the design or its benches. The last column names the run that covers the case.
 
 Figures are from the schematic (xschem leaf cells with estimated wire loads) unless the row says otherwise. Where a row names the extracted core, the core comes from its layout and the blocks around it stay schematic.
 
@@ -22,12 +22,12 @@ Figures are from the schematic (xschem leaf cells with estimated wire loads) unl
    * - 2
      - Vce over 1.5 V on npn13G2 whose collectors face vdd-referenced nodes (the sink feeding the PMOS mirror diode, the vcm_ref sink, the CMFB tail, the level-shift sinks).
      - serious
-     - Series rppd drops above every such collector: 10 kOhm on the PMOS-diode sink, 12.5 kOhm on the vcm_ref sink, 21 kOhm on each level-shift sink. The CMFB tail sits under 0.39 V of pair emitter resistance plus 0.26 V of its own degeneration, 0.65 V of drop in all, rather than the planned 0.55 V of tail degeneration alone, because vb_n is too low for that.
+     - Series rppd drops above every such collector: 10 kOhm on the PMOS-diode sink, 12.5 kOhm on the vcm_ref sink, 21 kOhm on each level-shift sink. The CMFB tail sits under 0.39 V of pair emitter resistance plus 0.26 V of its own degeneration, 0.65 V of drop in all, rather than the 0.55 V of tail degeneration alone that was first budgeted, because vb_n is too low for that.
      - Mixer bench at 3.45 V at all three corners, Vce over all 42 npn13G2 of impari found from the netlist, extreme device printed: 1.194 V at typical and 1.387 V at fast_hot (both the CMFB tail xdut.xif.xqat), 1.095 V at slow_cold (the IF pair unit xdut.xif.xq2_n), in the CI run of 2026-12-23.
    * - 3
      - Vce floor at fast_hot for the bottom quad, Q11 and Q12, with tap drops 9% low at bcs and the tails riding up with the LO.
      - serious
-     - dVb 0.52 V, dVa raised to 0.46 V (the plan's 0.42 V left Q11 and Q12 at 0.348 V in a core run at fast_hot), LO held near 225 mV at the bases.
+     - dVb 0.52 V, dVa raised to 0.46 V (the first 0.42 V left Q11 and Q12 at 0.348 V in a core run at fast_hot), LO held near 225 mV at the bases.
      - Mixer bench at fast_hot with the per-group Vce table in its log (CI run of 2026-12-23). Lowest per group: bottom quad 0.373 V, Q11 and Q12 0.375 V, CMFB error pair 0.615 V, everything else above 0.72 V.
    * - 4
      - Dummy npn13G2 units in the layout extract as devices that sit outside the Vce window or fail LVS.
@@ -62,10 +62,10 @@ Figures are from the schematic (xschem leaf cells with estimated wire loads) unl
    * - 10
      - The IF pair had only 0.52 V of Vce at fast_hot, and IIP3 fits could read a clipped or unsettled run.
      - moderate
-     - A level shift (5.1 kOhm rppd and a 50 uA sink) sits before the IF bases, for 0.83 to 1.12 V of pair Vce. The IF tail spreads 0.71 V over the corners (0.60 to 1.31 V), which cannot fit the planned 0.7 to 1.35 V window, so it is centred between the hard limits instead. a3 is fitted at -40 dBm per tone after 40 ns of settling.
+     - A level shift (5.1 kOhm rppd and a 50 uA sink) sits before the IF bases, for 0.83 to 1.12 V of pair Vce. The IF tail spreads 0.71 V over the corners (0.60 to 1.31 V), which cannot fit the 0.7 to 1.35 V window first budgeted, so it is centred between the hard limits instead. a3 is fitted at -40 dBm per tone after 40 ns of settling.
      - Mixer bench Vce table. The datasheet's linearity run (`make datasheet`, typical) puts two tones on the transistors at -45, -40 and -35 dBm per tone: IIP3 -4.51, -4.57 and -4.58 dBm, within 0.07 dB. The model_check bench compares the model's IIP3 with a 1 us transistor two-tone at every corner (row model_iip3_error).
    * - 11
-     - The polyphase filter's input is not 100 Ohm, so the planned 100 Ohm sections overdrive the quads.
+     - The polyphase filter's input is not 100 Ohm, so 100 Ohm sections, as first sized, overdrive the quads.
      - moderate
      - 75 Ohm sections, 224 to 228 mV at the quad bases at every corner.
      - lo_min_mv of the mixer bench at every corner.

@@ -4,7 +4,7 @@ Each entry is a failure met while designing, with its cause and the fix that wen
 
 ## LO too large at the quad bases
 
-With the planned 100 Ohm polyphase sections the LO at the quad bases came out at 269 mV differential peak at typical, above the 200 to 250 mV window that protects the bottom quad's Vce. The filter's real input impedance is about 35 - j34 Ohm, so more of the generator's power reaches the bases than the plan assumed. The sections were cut to 75 Ohm with the capacitors scaled to keep the poles at 2.2 and 3.1 GHz, which gives 224 to 228 mV at all three corners.
+With the first 100 Ohm polyphase sections the LO at the quad bases came out at 269 mV differential peak at typical, above the 200 to 250 mV window that protects the bottom quad's Vce. The filter's real input impedance is about 35 - j34 Ohm, so more of the generator's power reaches the bases than the first sizing assumed. The sections were cut to 75 Ohm with the capacitors scaled to keep the poles at 2.2 and 3.1 GHz, which gives 224 to 228 mV at all three corners.
 
 ## Reference diode over 1.5 V with a beta helper
 
