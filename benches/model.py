@@ -112,13 +112,17 @@ def read(folder, raw, plotname):
     return rawfile.read_one(path, plotname)
 
 
-def at(plot, vector, frequency):
-    """Value of an .ac vector at one of its frequency points."""
-    frequencies = plot["frequency"].real
+def value_at(frequencies, values, frequency):
+    """Value of an .ac sweep at one of its frequency points."""
     index = int(abs(frequencies - frequency).argmin())
     if abs(frequencies[index] - frequency) > 1e-6 * frequency:
         raise BenchError(f"{frequency:.6g} Hz is not a point of the .ac run")
-    return complex(plot[vector][index])
+    return complex(values[index])
+
+
+def at(plot, vector, frequency):
+    """Value of an .ac vector at one of its frequency points."""
+    return value_at(plot["frequency"].real, plot[vector], frequency)
 
 
 def phasor(plot, values, frequency, start=START, stop=STOP):
@@ -170,10 +174,7 @@ def fit_blocks(folder):
     open_common = modelfit.open_circuit(common, measured, frequencies)
 
     def point(values, frequency):
-        index = int(abs(frequencies - frequency).argmin())
-        if abs(frequencies[index] - frequency) > 1e-6 * frequency:
-            raise BenchError(f"{frequency:.6g} Hz is not a point of the IF sweep")
-        return complex(values[index])
+        return value_at(frequencies, values, frequency)
 
     fit["transimpedance"] = abs(point(loaded, modelfit.IF))
     fit["r_out"], fit["c_out"] = modelfit.output_network(point(measured, modelfit.IF), modelfit.IF)
