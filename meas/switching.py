@@ -47,6 +47,4 @@ def quad_product_fundamental(a, knee=1.0):
     knee = _check("knee", knee)
     if knee < 1.0:
         raise ValueError(f"knee must be at least 1, not {knee!r}")
-    if knee == 1.0:
-        return _second_harmonic(np.tanh(a * np.cos(_THETA)) * np.tanh(a * np.sin(_THETA)))
     return _second_harmonic(knee_tanh(a * np.cos(_THETA), knee) * knee_tanh(a * np.sin(_THETA), knee))
