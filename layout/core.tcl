@@ -45,7 +45,8 @@ set halo 8.0
 # rppd units; the generator adds a 0.43 um contact head at each end
 set re_w 2.0
 set re_l 1.45
-set rl_l 9.75
+set rl_w 1.0
+set rl_l 19.93
 set heads_l 0.86
 set head 0.19
 set resistor_clear 0.7
@@ -185,12 +186,13 @@ proc route_pair {plus minus bands} {
     foreach net [list $plus $minus] { widen riser_span $net {*}$ends }
 }
 
-# Riser slots outward from edge; a slot holds one net, a pair stem (its p net on
-# the left, n net on the right), several of them that never overlap in height, or
-# a vss shield from the first quad band's floor to its neighbours' top, so both
-# rows of a quad pass the same shields
+# Riser slots outward from edge, returning the outermost; a slot holds one net, a
+# pair stem (its p net on the left, n net on the right), several of them that
+# never overlap in height, or a vss shield from the first quad band's floor to
+# its neighbours' top, so both rows of a quad pass the same shields
 proc riser_slots {slots edge step suffix} {
     set k 0
+    set x $edge
     foreach entry $slots {
         incr k
         set x [expr {$edge + $step * $k}]
@@ -202,6 +204,7 @@ proc riser_slots {slots edge step suffix} {
         }
         foreach stem $entry { set ::riser_x($stem$suffix) $x }
     }
+    return $x
 }
 
 proc draw_trunks {} {
@@ -218,15 +221,15 @@ proc draw_riser {x y0 y1} {
     rect metal5 [expr {$x - $h}] [expr {$y0 - $h}] [expr {$x + $h}] [expr {$y1 + $h}]
 }
 
-# vss shields: each track spans its band and the array and is tied to the
-# substrate ladders at both array edges; each riser is tapped onto every shield
-# track it crosses
+# vss shields: each track spans its band and the outermost riser slots and is
+# tied to the substrate ladders at both array edges; each riser is tapped onto
+# every shield track it crosses
 proc draw_shields {} {
     set h [expr {$::trunk_w / 2}]
     set spans {}
     foreach shield $::shields {
         lassign $shield band y
-        set ends [list $::array_left $::array_right]
+        set ends [list $::riser_left $::riser_right]
         foreach key [array names ::trunk_span $band,*] { lappend ends {*}$::trunk_span($key) }
         set x0 [tcl::mathfunc::min {*}$ends]
         set x1 [tcl::mathfunc::max {*}$ends]
@@ -278,9 +281,9 @@ proc unit {name x y} {
 }
 
 # one rppd, centred on x with its bottom head at y; returns its two heads, lifted to Metal3
-proc resistor {name x y length} {
-    point [expr {$x - $::re_w / 2}] $y
-    magic::gencell sg13g2::rppd $name w $::re_w l $length bar 0 guard 0
+proc resistor {name x y width length} {
+    point [expr {$x - $width / 2}] $y
+    magic::gencell sg13g2::rppd $name w $width l $length bar 0 guard 0
     set top [expr {$y + $length + $::heads_l - $::head}]
     set bottom [expr {$y + $::head}]
     stack $x $bottom 2 3
@@ -328,19 +331,28 @@ set mixer_bottom ABBAABBA
 set mixer_top    CDDCCDDC
 set inner_labels {}
 
-# Quads, one row per tail: the row's units share its tail as emitters, the left
-# column takes lo_p and the right lo_n, and the letters give each unit's
-# collector, P for the quad's out_p. The collector cross lies on the diagonals.
-set quad_i {PN NP}
-set quad_q {PN NP}
-set quad_col [expr {$columns / 2 - 1}]
+# Quads, one row per tail, whose units share the tail as emitters. Each column
+# takes one LO net, lo_p under a P of quad_lo, and a row's letters give its
+# units' collectors, P for the quad's out_p. The two rows are complements, so
+# the collector cross lies in every column, and each pattern is common-centroid
+# and turns into its complement when mirrored about the axis.
+set quad_lo PNNPNPPN
+set quad_i {PNNPNPPN NPPNPNNP}
+set quad_q {PNNPNPPN NPPNPNNP}
 
-# Risers, by slot outward from each edge
+# Load resistors, P for out_p
+set load PNNPNPPN
+
+# Risers, by slot outward from each array edge: the micromixer's first, then the
+# quads' and the load's, which start at the same distance on both sides
+set mixer_left {x}
+set mixer_right {c2 vb_cb}
 set quad_slots {vss mid vss {tail out} vss {lo_i lo_q} vss}
-riser_slots $quad_slots [expr {[column_x $quad_col] - $pitch_x / 2}] -$slot _p
-riser_slots $quad_slots [expr {[column_x [expr {$quad_col + 1}]] + $pitch_x / 2}] $slot _n
-riser_slots {x} $array_left -$slot ""
-riser_slots {c2 vb_cb} $array_right $slot ""
+riser_slots $mixer_left $array_left -$slot ""
+riser_slots $mixer_right $array_right $slot ""
+set mixer_slots [expr {max([llength $mixer_left], [llength $mixer_right]) * $slot}]
+set riser_left  [riser_slots $quad_slots [expr {$array_left - $mixer_slots}] -$slot _p]
+set riser_right [riser_slots $quad_slots [expr {$array_right + $mixer_slots}] $slot _n]
 
 # Each band starts with a row of substrate ties
 set band_y 0.0
@@ -372,7 +384,7 @@ foreach letter [split $mixer_bottom ""] {
     set n [incr counts($device)]
     set x [column_x $col]
     set index [string range $device 1 end]_$n
-    set heads [resistor xmm_XRE$index $x $re_y $re_l]
+    set heads [resistor xmm_XRE$index $x $re_y $re_w $re_l]
     set emitter_head($col) [dict get $heads top]
     lappend inner_labels xmm_e$index {*}[dict get $heads top]
     rect metal1 [expr {$x - $re_w / 2 + 0.02}] [lindex $tie_rows end] \
@@ -405,7 +417,7 @@ foreach letter [split $mixer_top ""] {
     lassign [dict get $mixer_units $letter] device collector base emitter
     if {$emitter eq "re"} {
         set n [incr counts($device)]
-        set heads [resistor xmm_XRE11_$n [column_x $col] $re_y $re_l]
+        set heads [resistor xmm_XRE11_$n [column_x $col] $re_y $re_w $re_l]
         set emitter_head($col) [dict get $heads top]
         lappend inner_labels xmm_e11_$n {*}[dict get $heads top]
         join_trunk R1 x {*}[dict get $heads bottom]
@@ -435,23 +447,28 @@ foreach letter [split $mixer_top ""] {
 }
 foreach net {c2 vb_cb tail_p tail_n} { riser_tap M1 $net }
 
-# One quad: two rows, each on its own tail. Both rows carry the same tracks, so
-# each tail, LO and output net of the quad meets its partner's neighbours.
+# One quad: two rows, each on its own tail. Row b takes row a's tracks with each
+# pair's order swapped, so each net has its partner's neighbours over the quad.
+# A unit is switch 1 on lo_p and switch 2 on lo_n.
 proc quad {name pattern tail_p tail_n lo_p lo_n out_p out_n} {
-    set outputs [dict create P $out_p N $out_n]
-    foreach suffix {a b} tail [list $tail_p $tail_n] letters $pattern {
+    set nets [dict create P [list $lo_p $out_p 1] N [list $lo_n $out_n 2]]
+    set orders [list [list $lo_p $lo_n $out_p $out_n] [list $lo_n $lo_p $out_n $out_p]]
+    foreach suffix {a b} tail [list $tail_p $tail_n] letters $pattern order $orders {
         set band $name$suffix
-        set y [npn_band $band [list $tail vss $lo_p $lo_n vss $out_p $out_n vss]]
-        set col $::quad_col
-        foreach letter [split $letters ""] lo [list $lo_p $lo_n] {
-            set device x[string tolower $name]_XQ[string toupper $suffix][expr {$col - $::quad_col + 1}]
+        lassign $order lo_low lo_high out_low out_high
+        set y [npn_band $band [list $tail vss $lo_low $lo_high vss $out_low $out_high vss]]
+        set col 0
+        foreach lo_letter [split $::quad_lo ""] letter [split $letters ""] {
+            lassign [dict get $nets $lo_letter] lo - switch
+            set n [incr ::counts($name$suffix$switch)]
+            set device x[string tolower $name]_XQ[string toupper $suffix]${switch}_$n
             set pins [unit $device [column_x $col] $y]
             join_trunk $band $tail {*}[dict get $pins e]
             join_trunk $band $lo {*}[dict get $pins b]
-            join_trunk $band [dict get $outputs $letter] {*}[dict get $pins c]
+            join_trunk $band [lindex [dict get $nets $letter] 1] {*}[dict get $pins c]
             incr col
         }
-        foreach net [list $tail $lo_p $lo_n $out_p $out_n] { riser_tap $band $net }
+        foreach net [list $tail {*}$order] { riser_tap $band $net }
     }
 }
 
@@ -465,13 +482,17 @@ set base [band [expr {$rl_y_offset + $rl_l + $heads_l + $track + $gap_y}]]
 tracks L [expr {$base + $gap_y}] {vss out_p out_n vss}
 set rl_y [expr {$base + $rl_y_offset}]
 set track_y(L,vdd) [expr {$rl_y + $rl_l + $heads_l + $track}]
-foreach net {out_p out_n} col [list $quad_col [expr {$quad_col + 1}]] {
-    set heads [resistor xload_XRL_[string index $net end] [column_x $col] $rl_y $rl_l]
+set col 0
+foreach letter [split $load ""] {
+    set side [string tolower $letter]
+    set net out_$side
+    set heads [resistor xload_XRL_$side[incr counts(load,$side)] [column_x $col] $rl_y $rl_w $rl_l]
     join_trunk L $net {*}[dict get $heads bottom]
     join_trunk L vdd {*}[dict get $heads top]
-    riser_tap L $net
+    incr col
 }
-widen trunk_span L,vdd [expr {$axis - $pitch_x}] [expr {$axis + $pitch_x}]
+riser_tap L out_p
+riser_tap L out_n
 
 # IF capacitor: two plates mirrored about the axis, over the ends of the out
 # risers, each plate's top one output and its bottom the other. The top plate's
@@ -515,12 +536,12 @@ proc cap_pair {prefix x} {
     return $first
 }
 
-set cblk [cap_pair xmm_XCBLK [expr {$riser_x(x) - $slot - $full_side}]]
+set cblk [cap_pair xmm_XCBLK [expr {$riser_left - $slot - $full_side}]]
 lassign $cblk bx0 by0 bx1 by1
 set x_y $track_y(M0,x)
 rect metal5 $bx1 [expr {$x_y - $riser_w / 2}] $riser_x(x) [expr {$x_y + $riser_w / 2}]
 
-set ccb [cap_pair xmm_XCCB [expr {$riser_x(vb_cb) + $slot}]]
+set ccb [cap_pair xmm_XCCB [expr {$riser_right + $slot}]]
 lassign $ccb cx0 cy0 cx1 cy1
 set cb_y [expr {($cy0 + $cy1) / 2}]
 top_strap [expr {($cx0 + $cx1) / 2}] $cb_y $riser_x(vb_cb) $cb_y
