@@ -113,11 +113,11 @@ proc top_strap {x0 y0 x1 y1} {
 # ------------------------------------------------------------------
 
 # Every terminal is lifted to a short Metal3 stub and each net runs as a Metal4
-# track along its band. Nets that span bands climb Metal5 risers in slots: the
-# micromixer's beside the array, the quads' and the load's beside the quads,
-# p nets on the left and n nets on the right. vss tracks and vss risers between
-# the pairs are shields: a grounded wire between two nets takes their coupling,
-# and Magic extracts it that way too.
+# track along its band. Nets that span bands climb Metal5 risers in slots beside
+# the array, the micromixer's next to its edges and the quads' and the load's
+# outside them, p nets on the left and n nets on the right. vss tracks and vss
+# risers between the pairs are shields: a grounded wire between two nets takes
+# their coupling, and Magic extracts it that way too.
 
 array set track_y {}
 array set trunk_span {}
@@ -350,9 +350,9 @@ set mixer_right {c2 vb_cb}
 set quad_slots {vss mid vss {tail out} vss {lo_i lo_q} vss}
 riser_slots $mixer_left $array_left -$slot ""
 riser_slots $mixer_right $array_right $slot ""
-set mixer_slots [expr {max([llength $mixer_left], [llength $mixer_right]) * $slot}]
-set riser_left  [riser_slots $quad_slots [expr {$array_left - $mixer_slots}] -$slot _p]
-set riser_right [riser_slots $quad_slots [expr {$array_right + $mixer_slots}] $slot _n]
+set mixer_width [expr {max([llength $mixer_left], [llength $mixer_right]) * $slot}]
+set riser_left  [riser_slots $quad_slots [expr {$array_left - $mixer_width}] -$slot _p]
+set riser_right [riser_slots $quad_slots [expr {$array_right + $mixer_width}] $slot _n]
 
 # Each band starts with a row of substrate ties
 set band_y 0.0
@@ -451,21 +451,21 @@ foreach net {c2 vb_cb tail_p tail_n} { riser_tap M1 $net }
 # pair's order swapped, so each net has its partner's neighbours over the quad.
 # A unit is switch 1 on lo_p and switch 2 on lo_n.
 proc quad {name pattern tail_p tail_n lo_p lo_n out_p out_n} {
-    set nets [dict create P [list $lo_p $out_p 1] N [list $lo_n $out_n 2]]
+    set lo [dict create P $lo_p N $lo_n]
+    set out [dict create P $out_p N $out_n]
     set orders [list [list $lo_p $lo_n $out_p $out_n] [list $lo_n $lo_p $out_n $out_p]]
     foreach suffix {a b} tail [list $tail_p $tail_n] letters $pattern order $orders {
         set band $name$suffix
         lassign $order lo_low lo_high out_low out_high
         set y [npn_band $band [list $tail vss $lo_low $lo_high vss $out_low $out_high vss]]
         set col 0
-        foreach lo_letter [split $::quad_lo ""] letter [split $letters ""] {
-            lassign [dict get $nets $lo_letter] lo - switch
-            set n [incr ::counts($name$suffix$switch)]
-            set device x[string tolower $name]_XQ[string toupper $suffix]${switch}_$n
-            set pins [unit $device [column_x $col] $y]
+        foreach base [split $::quad_lo ""] collector [split $letters ""] {
+            set switch [dict get {P 1 N 2} $base]
+            set n [incr ::counts($band$switch)]
+            set pins [unit x[string tolower $name]_XQ[string toupper $suffix]${switch}_$n [column_x $col] $y]
             join_trunk $band $tail {*}[dict get $pins e]
-            join_trunk $band $lo {*}[dict get $pins b]
-            join_trunk $band [lindex [dict get $nets $letter] 1] {*}[dict get $pins c]
+            join_trunk $band [dict get $lo $base] {*}[dict get $pins b]
+            join_trunk $band [dict get $out $collector] {*}[dict get $pins c]
             incr col
         }
         foreach net [list $tail {*}$order] { riser_tap $band $net }
@@ -476,10 +476,11 @@ set shield_floor $band_y
 quad QI $quad_i tail_p tail_n lo_i_p lo_i_n mid_p mid_n
 quad QQ $quad_q mid_p mid_n lo_q_p lo_q_n out_p out_n
 
-# load resistors under the vdd track
+# Load resistors under the vdd track. The output tracks lie in the opposite order
+# to the IF capacitor band's, so each output has the longer drops in one band.
 set rl_y_offset [expr {$gap_y + 4.5 * $track}]
 set base [band [expr {$rl_y_offset + $rl_l + $heads_l + $track + $gap_y}]]
-tracks L [expr {$base + $gap_y}] {vss out_p out_n vss}
+tracks L [expr {$base + $gap_y}] {vss out_n out_p vss}
 set rl_y [expr {$base + $rl_y_offset}]
 set track_y(L,vdd) [expr {$rl_y + $rl_l + $heads_l + $track}]
 set col 0
