@@ -12,5 +12,7 @@ view.set_config("text-visible", "true")
 # plain fills keep the PNG small
 view.set_config("no-stipple", "true")
 view.zoom_fit()
-view.save_image(dst, 760, 800)
+core = view.active_cellview().layout().top_cell().dbbox()
+height = 800
+view.save_image(dst, round(height * core.width() / core.height()), height)
 print(f"picture: {dst}")
