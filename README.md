@@ -43,7 +43,7 @@ The figures below come from one CI run (`.ci/run`, which makes one `signoff run`
 | IIP3 on the model, two tones 1 MHz apart (dBm) | at least -12 | -4.39 | -4.57 | -4.12 | model fitted on the extracted core |
 | Model against transistor gain (dB) | at most 1 | 0.044 | 0.044 | 0.043 | model and extracted core |
 | IIP2 on the model (dBm) | at least 20 (stretch) | 15.45, unmet | | | model, 8 samples |
-| Core area (um2) | reported only | 17,376 | | | layout |
+| Core area (um2) | reported only | 23,057 | | | layout |
 
 The project holds five rows of its own at every corner, beside the specification's.
 
@@ -93,11 +93,13 @@ The RF pin enters through a 2 pF MIM DC block to the emitter node x of the commo
 
 ### Quads
 
-Each quad is two emitter-coupled pairs with crossed collectors, one unit per switch. Quad I sits on the micromixer's tails and is driven by the polyphase filter's I outputs, and quad Q sits on quad I's collectors (mid_p, mid_n) and is driven by the Q outputs, so the output current is the RF current times sgn(cos) sgn(sin) of the LO, a square wave at 5.2 GHz. The LO at the bases is 219 to 221 mV differential peak, inside the 200 to 250 mV window that keeps the bottom quad's Vce above 0.3 V at fast_hot, since the tails ride up with the rectified LO.
+Each quad is two emitter-coupled pairs with crossed collectors, four units per switch. Quad I sits on the micromixer's tails and is driven by the polyphase filter's I outputs, and quad Q sits on quad I's collectors (mid_p, mid_n) and is driven by the Q outputs, so the output current is the RF current times sgn(cos) sgn(sin) of the LO, a square wave at 5.2 GHz. The LO at the bases is about 206 mV differential peak at typical, inside the 200 to 250 mV window that keeps the bottom quad's Vce above 0.3 V at fast_hot, since the tails ride up with the rectified LO.
+
+The switches' mismatch sets three figures that no row without samples sees. A pair whose units differ by d in Vbe, driven by an LO of amplitude A, switches with a square wave whose mean is about (2 / pi) d / A. In the top quad the difference of the two pairs' means turns the DC on mid_p and mid_n into IF offset and the micromixer's second-order current into IM2. In either quad the pairs' mean error lets the other quad mix an RF tone near the LO frequency straight to the IF. With one unit per switch d was about 3.7 mV (sigma), which gave IIP2 down to 18.1 dBm, LO-fundamental rejection down to 25.1 dB and IF offsets up to 59 mV over 8 samples. Four units per switch halve d. The cost is four times the base capacitance on each LO line (the LO fell from 219 to 206 mV) and a quarter of the current density per unit, which moves the quads' Vbe by V_T ln 4 and takes about 36 mV from the Vce of Q11, Q12 and the top quad.
 
 ### Load
 
-Two 1.3 kOhm rppd loads to vdd drop 0.65 V at 0.5 mA and set the top quad's headroom. Two 12.87 um MIM plates across the outputs, one each way round, give 0.52 pF and an IF pole near 120 MHz, and each output sees one top plate and one bottom plate.
+Each 1.3 kOhm load to vdd is four 5.2 kOhm rppd units of 1 by 19.93 um, and it drops 0.65 V at 0.5 mA, which sets the top quad's headroom. With four quad units per switch the loads' own mismatch had become the core's main offset term (one 2 by 9.75 um resistor a side spreads 0.45%, or about 3 mV at the core's outputs), and four units a side of four times the area bring it to 0.17% a side. Two 12.87 um MIM plates across the outputs, one each way round, give 0.52 pF and an IF pole near 120 MHz, and each output sees one top plate and one bottom plate.
 
 ### Polyphase filter
 
@@ -115,9 +117,9 @@ iref feeds a diode-connected unit over 3 kOhm through a 1 kOhm rppd, and a degen
 
 ![Core layout](doc/core_layout.png)
 
-The core is drawn by layout/core.tcl in Magic from the kit's one-unit npn13G2 cell (read from sg13g2_pr.gds as read-only) and Magic's rppd and cap_cmim generators. `make layout` runs it into build/layout/core.gds, and layout/extblock.py then copies the rppd bodies to the EXTBlock layer, which Magic does not write and the kit's LVS needs. The core is 128 by 136 um (17,376 um2). `make picture` redraws the picture above from the GDS with layout/picture.py.
+The core is drawn by layout/core.tcl in Magic from the kit's one-unit npn13G2 cell (read from sg13g2_pr.gds as read-only) and Magic's rppd and cap_cmim generators. `make layout` runs it into build/layout/core.gds, and layout/extblock.py then copies the rppd bodies to the EXTBlock layer, which Magic does not write and the kit's LVS needs. The core is 158.0 by 145.9 um (23,057 um2). `make picture` redraws the picture above from the GDS with layout/picture.py.
 
-The units sit on a grid derived from the kit cell (6.7 by 7.11 um) with 1.3 um between columns, an 8.0 um column pitch. Each band is tall enough that the next band's tracks lie at least 8 um above its own, which is the distance over which Magic extracts coupling between facing edges. The bands follow the stack from vss at the bottom to vdd at the top.
+The units sit on a grid derived from the kit cell (6.7 by 7.11 um) with 1.3 um between columns, an 8.0 um column pitch. The transistor bands are tall enough that the next band's tracks lie at least 8 um above their own, which is the distance over which Magic extracts coupling between facing edges. The load band's bottom vss track sits only about 2.7 um above the top quad row's top vss track, so those two shields face each other. The bands follow the stack from vss at the bottom to vdd at the top.
 
 | Band | Contents | Pattern per row | Tracks, bottom up |
 |---|---|---|---|
@@ -125,41 +127,41 @@ The units sit on a grid derived from the kit cell (6.7 by 7.11 um) with 1.3 um b
 | M0 | Q1 (A) and Q2 (B) | ABBAABBA | x, c2 |
 | R1 | emitter resistors of Q11, each under its unit | | x |
 | M1 | Q11 (C) and Q12 (D) | CDDCCDDC | c2, vb_cb, vss, tail_p, tail_n, vss |
-| QI | bottom quad, rows a and b | PN, NP | tail, vss, lo_p, lo_n, vss, out_p, out_n, vss |
-| QQ | top quad, rows a and b | PN, NP | as QI |
-| L | load resistors under the vdd track | | vss, out_p, out_n, vss, then vdd |
-| CF | IF filter capacitor, two plates mirrored about the axis | | |
+| QI | bottom quad, rows a and b, LO per column PNNPNPPN | PNNPNPPN, NPPNPNNP | a: tail_p, vss, lo_p, lo_n, vss, out_p, out_n, vss; b: tail_n, vss, lo_n, lo_p, vss, out_n, out_p, vss |
+| QQ | top quad, rows a and b | PNNPNPPN, NPPNPNNP | as QI |
+| L | four 1 by 19.93 um load units a side under the vdd track | PNNPNPPN | vss, out_n, out_p, vss, then vdd |
+| CF | IF filter capacitor, two plates mirrored about the axis | | vss, out_p, out_n, vss |
 
-In a quad the letters give each unit's collector, out_p (P) or out_n (N) of that quad. Row a runs on tail_p and row b on tail_n, the left column takes lo_p and the right one lo_n. Each switching pair has its two units side by side in one row, so a gradient across the array shifts both pairs' switching instants the same way, and the collector cross lies on the diagonals. The planted layout fault types the second row of quad Q as PN, and LVS refuses it.
+In a quad the letters give each unit's collector, out_p (P) or out_n (N) of that quad. Row a runs on tail_p and row b on tail_n, and each column takes one LO net from its own string (lo_p under a P). The two rows are complements, so the collector cross lies in every column. Each pattern has its P and N units on the same centroid, and mirrored about the axis it turns into its complement, so lo_p and lo_n (and the two outputs) are mirror images of each other. Each switching pair keeps all eight units in one row, so a gradient across the array moves both of its switches alike. The load row uses the same pattern. The planted layout fault types the second row of quad Q with the first row's pattern, and LVS refuses it.
 
-Every device terminal is lifted to a short Metal3 stub, each net runs as a Metal4 track along its band, and nets that span bands climb Metal5 risers in slots, the p nets on the left and the n nets on the right. The micromixer's risers stand beside the array, and the quads' and the load's stand beside the quads. The script routes every differential pair with one procedure, route_pair, which gives both partners the union of their spans, track by track over a group of bands (a quad's two rows) and riser by riser, so each net passes the same risers, stubs and ends as its partner. A vss track lies on both sides of every pair's two tracks, and vss risers stand between the riser slots from the first quad band up, so a grounded wire takes the coupling that would otherwise fall on one partner only. In the Q11 and Q12 band c2 and vb_cb run under the tails, behind a vss shield, so every tail stub crosses both equally. The IF capacitor is two plates, out_p on top of one and out_n on top of the other. The 2 pF DC block on the left (rf_in on TopMetal1) and the 2 pF vb_cb decoupling on the right are each two 25.8 um plates, because Magic's generator stops at 30 um, and the schematic carries the same plates. Every band starts with a row of p+ substrate ties under Metal1, joined by ladders at both array edges that also tie every shield, and that Metal1 is vss. No dummy devices are drawn.
+Every device terminal is lifted to a short Metal3 stub, each net runs as a Metal4 track along its band, and nets that span bands climb Metal5 risers in slots, the p nets on the left and the n nets on the right. The micromixer's risers stand next to the array's edges, and the quads' and the load's outside them, starting at the same distance on both sides. The script routes every differential pair with one procedure, route_pair, which gives both partners the union of their spans, track by track over a group of bands (a quad's two rows) and riser by riser, so each net passes the same risers, stubs and ends as its partner. Row b of each quad takes row a's tracks with each pair's order swapped, and the load band's outputs lie in the opposite order to the IF capacitor band's, so each net has its partner's neighbours. A vss track lies on both sides of every pair's two tracks, and vss risers stand between the riser slots from the first quad band up, so a grounded wire takes the coupling that would otherwise fall on one partner only. The shield tracks reach the outermost riser slots, which ties the outer vss risers. In the Q11 and Q12 band c2 and vb_cb run under the tails, behind a vss shield, so every tail stub crosses both equally. The IF capacitor is two plates, out_p on top of one and out_n on top of the other. The 2 pF DC block on the left (rf_in on TopMetal1) and the 2 pF vb_cb decoupling on the right are each two 25.8 um plates, because Magic's generator stops at 30 um, and the schematic carries the same plates. Every band starts with a row of p+ substrate ties under Metal1, joined by ladders at both array edges that also tie every shield, and that Metal1 is vss. No dummy devices are drawn.
 
 signoff/impari_core.toml holds the drawn core to the kit's DRC deck and to LVS, extracts it (capacitance only) and runs the S11 row on it. In signoff/impari.toml the same extraction replaces the micromixer, quad and load schematics in every bench.
 
 ### Coupling between the partners of each pair
 
-`python3 -m meas.coupling build/extracted/core.spice` lists, for each differential pair, the third nets whose coupling to the two partners differs most. The table gives its largest entries for the earlier layout (commit e2eb2cf, whose core had one trunk order in both quad rows and one IF capacitor plate) and for this one. For the earlier layout the same command reads the extraction that `make all` writes in a checkout of that commit. A difference is C to the p net minus C to the n net.
+`python3 -m meas.coupling build/extracted/core.spice` lists, for each differential pair, the third nets whose coupling to the two partners differs most. The table gives its largest entries for the first layout (commit e2eb2cf, whose core had one trunk order in both quad rows and one IF capacitor plate), for the redrawn core with one unit per switch (commit 8db1575) and for this one. For an earlier layout the same command reads the extraction that `make all` writes in a checkout of that commit. A difference is C to the p net minus C to the n net.
 
-| Pair | Earlier layout, largest differences (fF) | This layout, largest differences (fF) |
-|---|---|---|
-| tail_p, tail_n | vb_cb -4.99 (1.00 against 5.98), lo_i_p +3.12, lo_i_n -1.13 | c2 -0.83 (0.20 against 1.03), vss -0.27, each Q11 emitter net +0.15 |
-| mid_p, mid_n | lo_q_p +3.32, lo_i_p +2.69, lo_i_n -2.47 | vss -0.13, every LO net within 0.011 |
-| out_p, out_n | lo_q_p +2.84, lo_q_n -2.60, vss -1.32 | each load resistor body 0.15 to its own output, vss +0.12 |
-| lo_i_p, lo_i_n | tail_p +2.98, mid_p +2.68, mid_n -2.48 | vss -0.13, mid and tail within 0.02 |
-| lo_q_p, lo_q_n | mid_p +3.32, out_p +2.83, out_n -2.61 | vss -0.12, mid and out within 0.014 |
+| Pair | First layout (fF) | One unit per switch (fF) | Four units per switch, this layout (fF) |
+|---|---|---|---|
+| tail_p, tail_n | vb_cb -4.99 (1.00 against 5.98), lo_i_p +3.12, lo_i_n -1.13 | c2 -0.83 (0.20 against 1.03), vss -0.27, each Q11 emitter net +0.15 | c2 -0.83 (0.20 against 1.03), vss -0.21, each Q11 emitter net +0.145, mid_p and mid_n about -0.10 |
+| mid_p, mid_n | lo_q_p +3.32, lo_i_p +2.69, lo_i_n -2.47 | vss -0.13, every LO net within 0.011 | vss +0.06, lo_i_p -0.026, lo_i_n -0.024 |
+| out_p, out_n | lo_q_p +2.84, lo_q_n -2.60, vss -1.32 | each load resistor body 0.15 to its own output, vss +0.12 | each load unit's body 0.08 to its own output, vss -0.04, lo_q_p -0.026, lo_q_n -0.025 |
+| lo_i_p, lo_i_n | tail_p +2.98, mid_p +2.68, mid_n -2.48 | vss -0.13, mid and tail within 0.02 | rf_in +0.029, vb_cb -0.029, tails within 0.008 |
+| lo_q_p, lo_q_n | mid_p +3.32, out_p +2.83, out_n -2.61 | vss -0.12, mid and out within 0.014 | mid within 0.008, vss -0.004, out within 0.002 |
 
-The remaining tail difference lies in the circuit itself. Q12's emitter is c2 while Q11's emitters are the four e11 nets, so inside the units tail_n couples to c2 (1.03 fF) where tail_p couples to the e11 nets (0.58 fF together). The shields add wire capacitance. The sum of the wire capacitors on each main net is below, in fF.
+The remaining tail difference lies in the circuit itself. Q12's emitter is c2 while Q11's emitters are the four e11 nets, so inside the units tail_n couples to c2 (1.03 fF) where tail_p couples to the e11 nets (0.58 fF together). The first draw of this layout put out_p on the lower track of both the load band and the IF capacitor band, which gave out_p 0.55 fF more to vss than out_n, and the load band's order was then reversed (doc/failures.md). The sum of the wire capacitors on each main net is below, in fF. Four times the units and the risers at the array's edges roughly double it on the quad nets.
 
-| Net | Earlier layout | This layout |
-|---|---|---|
-| rf_in | 10.7 | 10.7 |
-| x (RF input node behind the DC block) | 43.8 | 41.6 |
-| tail_p, tail_n | 17.1, 20.5 | 21.6, 22.3 |
-| mid_p, mid_n | 14.5, 14.6 | 21.6, 21.8 |
-| out_p, out_n | 18.2, 20.0 | 39.1, 39.0 |
-| lo_i_p, lo_i_n | 9.9, 8.3 | 18.7, 18.9 |
-| lo_q_p, lo_q_n | 10.4, 8.6 | 18.5, 18.7 |
-| vb_cb | 32.8 | 29.8 |
+| Net | First layout | One unit per switch | This layout |
+|---|---|---|---|
+| rf_in | 10.7 | 10.7 | 10.8 |
+| x (RF input node behind the DC block) | 43.8 | 41.6 | 42.8 |
+| tail_p, tail_n | 17.1, 20.5 | 21.6, 22.3 | 38.4, 39.1 |
+| mid_p, mid_n | 14.5, 14.6 | 21.6, 21.8 | 57.9, 57.9 |
+| out_p, out_n | 18.2, 20.0 | 39.1, 39.0 | 83.5, 83.6 |
+| lo_i_p, lo_i_n | 9.9, 8.3 | 18.7, 18.9 | 42.9, 42.9 |
+| lo_q_p, lo_q_n | 10.4, 8.6 | 18.5, 18.7 | 42.7, 42.7 |
+| vb_cb | 32.8 | 29.8 | 31.0 |
 
 ## Testbenches
 
@@ -218,7 +220,7 @@ From -9 to +6 dBm of LO the model follows the transistors within 0.24 dB (the da
 
 ## Known limits
 
-The core's extraction is capacitance only, so its wires carry no resistance, and the blocks around it are schematics with estimated wire loads. In the extracted netlist the four parallel Q12 units and every resistor and capacitor have Magic's own names (X20 and so on), because the match cannot tell them apart, and the Vce tables list them so. The mixer and leakage benches read inner nets by their extracted names (the Vce probe list and the RF input node), so they stop when run with `--schematic`; the fundamental and match benches run on both.
+The core's extraction is capacitance only, so its wires carry no resistance, and the blocks around it are schematics with estimated wire loads. In the extracted netlist the four parallel Q12 units, the 32 quad units and every resistor and capacitor have Magic's own names (X26 and so on), because the match cannot tell parallel units apart, and the Vce tables list them so. The mixer and leakage benches read inner nets by their extracted names (the Vce probe list and the RF input node), so they stop when run with `--schematic`; the fundamental and match benches run on both.
 
 The bias block takes its current from the bench and has no start-up circuit of its own, and the powerup bench shows the IF common mode settling within 1 mV of vcm_ref at every corner. There is no power-down. The noise figure counts the fundamental sidebands of the 2LO switching only. The kit's VBIC model prints one "temperature limiting function received NaN" notice while ngspice finds the operating point of the whole mixer, from a first Newton attempt that pulls the Q11 units' thermal nodes to 15 K, and gmin stepping then converges (doc/failures.md).
 

@@ -109,3 +109,15 @@ The planted fault that divided the switching function by its fundamental twice m
 ## Install line stopped on a managed Python
 
 `python3 -m pip install` in the README and in .ci/run stopped with externally-managed-environment on a Debian system Python (PEP 668). make now builds a virtual environment in .venv from requirements.txt and puts it first on PATH for make and the post scripts, and .ci/run installs python3-venv where it is missing.
+
+## Quad mismatch unjudged
+
+No row read the quads' mismatch, and with one unit per switch the mismatch bench's 8 samples at typical gave IIP2 down to 18.1 dBm, LO-fundamental rejection down to 25.1 dB and IF offsets up to 59 mV on the extracted core (build/runs/base_mismatch, commit 8db1575). The quads now have four units per switch, and the mismatch bench holds all three over 8 samples.
+
+## Loads set the core's offset once the quads were fixed
+
+With four units per switch the core's offset fell from 15 to 6.8 mV (sigma, 8 samples, schematic core), and most of what was left came from the two 2 by 9.75 um load resistors, which spread 0.45% each. Four 1 by 19.93 um units a side took the core's offset to 2.2 mV.
+
+## Output pair unequal in the first four-unit draw
+
+out_p lay on the lower track of both the load band and the IF capacitor band, so it had the longer drops in both and 0.55 fF more to vss than out_n. The load band's output tracks now lie in the opposite order, which leaves 0.04 fF.
