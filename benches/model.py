@@ -164,12 +164,14 @@ def fit_blocks(folder):
     fit["r_lo"], fit["c_lo"] = modelfit.series_rc(at(read(folder, "blocks_lo.raw", "ac"), "lo_v", modelfit.LO),
                                                   modelfit.LO)
 
-    # load and IF amplifier, per ampere of differential (or summed common-mode) current at the quads
+    # load and IF amplifier, per ampere of differential (or summed common-mode) current at the quads.
+    # blocks_ac draws its test currents out of out_p, while the quad probes and the chain's test
+    # currents are positive into out_p, so both transfers change sign here to keep the IM2 phases.
     transfer = read(folder, "blocks_if.raw", "ac")
     measured = -read(folder, "blocks_out.raw", "ac")["out_v"]
-    common = read(folder, "blocks_cm.raw", "ac")["cm_v"] / 2.0
+    common = -read(folder, "blocks_cm.raw", "ac")["cm_v"] / 2.0
     frequencies = transfer["frequency"].real
-    loaded = transfer["if_v"] / 2.0
+    loaded = -transfer["if_v"] / 2.0
     open_transfer = modelfit.open_circuit(loaded, measured, frequencies)
     open_common = modelfit.open_circuit(common, measured, frequencies)
 
@@ -186,7 +188,7 @@ def fit_blocks(folder):
     def response(frequency):
         """Model's open-circuit IF over its source v_oc, both poles."""
         pole = 1.0 / (1.0 + 1j * frequency / fit["f_if"])
-        return abs(pole * modelfit.output_response(fit["r_out"], fit["c_out"], frequency))
+        return pole * modelfit.output_response(fit["r_out"], fit["c_out"], frequency)
 
     fit["open_factor"] = abs(point(open_transfer, modelfit.IF)) / fit["transimpedance"]
 
@@ -199,7 +201,7 @@ def fit_blocks(folder):
     fit["a_sw"], fit["knee"], fit["s1"] = modelfit.switching_shape(
         fit["switching_gain"], fit["half_gain"], fit["half_ratio"])
     fit["g_c"] = modelfit.conversion_gain(fit["gm"], fit["switching_gain"], fit["transimpedance"],
-                                          fit["open_factor"] / response(modelfit.IF))
+                                          fit["open_factor"] / abs(response(modelfit.IF)))
 
     # 2LO leakage, offset, IF common mode and supply current with the LO running and the RF off
     window = dict(start=START, stop=SWITCHING_STOP)
@@ -216,11 +218,12 @@ def fit_blocks(folder):
     # micromixer into the switching quads, at the core's outputs
     core = read(folder, "core_two_tone.raw", "tran")
     output = core["i(vquad_p)"] - core["i(vquad_n)"]
-    pins = [abs(phasor(core, core["v(rf)"], frequency)) for frequency in modelfit.TWO_TONE_RF]
+    pins = [phasor(core, core["v(rf)"], frequency) for frequency in modelfit.TWO_TONE_RF]
+    pin_peak = 0.5 * sum(abs(value) for value in pins)
     fundamentals = [phasor(core, output, frequency) for frequency in modelfit.TWO_TONE_IF]
     front = modelfit.cubic_coefficient(fundamentals, [phasor(core, output, frequency)
-                                                      for frequency in modelfit.TWO_TONE_IM3], 0.5 * sum(pins))
-    fit["core_gm"] = 0.5 * sum(abs(value) for value in fundamentals) / (0.5 * sum(pins))
+                                                      for frequency in modelfit.TWO_TONE_IM3], pin_peak)
+    fit["core_gm"] = 0.5 * sum(abs(value) for value in fundamentals) / pin_peak
     core_dm = modelfit.square_coefficient(phasor(core, output, modelfit.TWO_TONE_IM2), pins)
     core_cm = modelfit.square_coefficient(
         phasor(core, core["i(vquad_p)"] + core["i(vquad_n)"], modelfit.TWO_TONE_IM2), pins)
@@ -229,22 +232,36 @@ def fit_blocks(folder):
     chain = read(folder, "if_two_tone.raw", "tran")
     window = dict(start=CHAIN_START, stop=CHAIN_STOP)
     output = differential(chain, "if_p", "if_n")
-    currents = [abs(phasor(chain, chain[f"i(@itest{tone}_p[current])"] - chain[f"i(@itest{tone}_n[current])"],
-                           frequency, **window)) for tone, frequency in zip((1, 2), modelfit.CHAIN_IF)]
+    currents = [phasor(chain, chain[f"i(@itest{tone}_p[current])"] - chain[f"i(@itest{tone}_n[current])"],
+                       frequency, **window) for tone, frequency in zip((1, 2), modelfit.CHAIN_IF)]
+    current_peak = 0.5 * sum(abs(value) for value in currents)
     back = modelfit.cubic_coefficient([phasor(chain, output, frequency, **window) for frequency in modelfit.CHAIN_IF],
                                       [phasor(chain, output, frequency, **window)
-                                       for frequency in modelfit.CHAIN_IM3], 0.5 * sum(currents))
+                                       for frequency in modelfit.CHAIN_IM3], current_peak)
     chain_square = modelfit.square_coefficient(phasor(chain, output, modelfit.CHAIN_IM2, **window), currents)
+    # the a2 paths need blocks_ac and the test currents in one sign, which the 20 MHz tone checks
+    modelfit.check_transfer("IF chain gain at 20 MHz",
+                            phasor(chain, output, modelfit.CHAIN_IF[0], **window) / currents[0],
+                            point(loaded, modelfit.CHAIN_IF[0]))
 
-    # a3 from both, a2 from every path of the f2 - f1 product to the IF pins
+    # a3 from both
     fit["a3_core"], fit["a3_chain"] = front, back * fit["core_gm"] ** 2
     fit["a3"] = modelfit.real_cubic(modelfit.cascade_cubic([(front, 1.0), (back, fit["core_gm"])]))
+
+    # a2 from every path of the f2 - f1 product to the IF pins, each a phasor per V2 conj(V1) at the RF pin
+    # referred to the model's IF source. The chain's own path gets there through the core's conversion at
+    # both tones, in which the LO phase cancels. Adding the paths as phasors makes a2 an estimate rather
+    # than the worst-phase bound.
     im2, low = modelfit.TWO_TONE_IM2, modelfit.CHAIN_IM2
-    fit["a2"] = modelfit.square_paths([
-        (core_dm, point(open_transfer, im2) / response(im2)),
-        (core_cm, point(open_common, im2) / response(im2)),
-        (chain_square, point(open_transfer, low) / point(loaded, low) / response(low), fit["core_gm"] ** 2),
-    ])
+    paths = {
+        "a2_core": (core_dm, point(open_transfer, im2) / response(im2)),
+        "a2_common": (core_cm, point(open_common, im2) / response(im2)),
+        "a2_chain": (chain_square, point(open_transfer, low) / point(loaded, low) / response(low),
+                     modelfit.tone_product(fundamentals) / modelfit.tone_product(pins)),
+    }
+    for name, path in paths.items():
+        fit[name] = modelfit.square_paths([path])
+    fit["a2"] = abs(modelfit.square_paths(list(paths.values())))
     return fit
 
 
@@ -269,7 +286,11 @@ def print_fit(fit):
         ("leak_dbm", fit["leak_dbm"]), ("core_gm_ms", 1e3 * fit["core_gm"]),
         ("a3_core_per_v2", abs(fit["a3_core"])), ("a3_core_deg", math.degrees(cmath.phase(fit["a3_core"]))),
         ("a3_chain_per_v2", abs(fit["a3_chain"])), ("a3_chain_deg", math.degrees(cmath.phase(fit["a3_chain"]))),
-        ("a3_per_v2", fit["a3"]), ("a2_per_v", fit["a2"]), ("offset_mv", 1e3 * fit["offset"]),
+        ("a3_per_v2", fit["a3"]),
+        ("a2_core_per_v", abs(fit["a2_core"])), ("a2_core_deg", math.degrees(cmath.phase(fit["a2_core"]))),
+        ("a2_common_per_v", abs(fit["a2_common"])), ("a2_common_deg", math.degrees(cmath.phase(fit["a2_common"]))),
+        ("a2_chain_per_v", abs(fit["a2_chain"])), ("a2_chain_deg", math.degrees(cmath.phase(fit["a2_chain"]))),
+        ("a2_per_v", fit["a2"]), ("offset_mv", 1e3 * fit["offset"]),
         ("self_mixing_mv", 1e3 * fit["self_mixing"]), ("v_off_mv", 1e3 * fit["v_off"]), ("v_cm_v", fit["v_cm"]), ("i_dd_ma", 1e3 * fit["i_dd"]),
     ]
     for name, value in figures:

@@ -87,6 +87,8 @@ def load_impedance(frequency, ohms=LOAD_OHMS, farads=LOAD_FARADS):
 
 
 def _finite(name, value):
+    if value is None:
+        raise FitError(f"{name} is missing")
     if not np.all(np.isfinite(np.asarray(value))):
         raise FitError(f"{name} is not finite ({value})")
     return value
@@ -227,22 +229,37 @@ def cascade_cubic(stages):
     return total
 
 
-def square_coefficient(im2, input_peaks):
-    """|X(f2 - f1)| / (p1 p2) of a two-tone run: the IM2 output per product of the input peaks."""
-    peak_1, peak_2 = (_nonzero("input peak", value) for value in input_peaks)
-    return abs(_finite("IM2 tone", im2)) / (peak_1 * peak_2)
+def check_transfer(name, measured, reference, tolerance=0.1):
+    """Raise unless a transfer measured in one run is within tolerance of the same transfer from another."""
+    error = abs(_finite(name, measured) / _nonzero(f"{name} reference", reference) - 1.0)
+    if error > tolerance:
+        raise FitError(f"{name} {measured:.4g} differs from {reference:.4g} by {100 * error:.1f}%")
+
+
+def tone_product(tones):
+    """X2 conj(X1) of the phasors at f1 and f2, which a square law a2 x^2 turns into a2 X2 conj(X1) at f2 - f1."""
+    tone_1, tone_2 = (complex(_nonzero("input peak", value)) for value in tones)
+    return tone_2 * tone_1.conjugate()
+
+
+def square_coefficient(im2, inputs):
+    """IM2 phasor at f2 - f1 over the tone product of the run's own inputs at f1 and f2.
+
+    This is a2 with its own phase, and the start phases of the run's tones drop out."""
+    return complex(_finite("IM2 tone", im2)) / tone_product(inputs)
 
 
 def square_paths(paths):
-    """a2 as the sum of the magnitudes of its paths, each a product of factors.
-
-    The paths come from separate block runs whose phases cannot be lined up, so they are added
-    in the worse phase."""
-    total = 0.0
+    """a2 as the phasor sum of its paths, each a product of complex factors."""
+    if not paths:
+        raise FitError("no a2 paths")
+    total = 0j
     for path in paths:
-        product = 1.0
+        if not path:
+            raise FitError("an a2 path without factors")
+        product = 1.0 + 0j
         for factor in path:
-            product *= abs(_finite("a2 path factor", factor))
+            product *= _finite("a2 path factor", factor)
         total += product
     return total
 

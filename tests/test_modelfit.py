@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from meas import modelfit, rawfile, switching
+from meas import modelfit, rawfile, switching, tones
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "fit"
@@ -259,16 +259,87 @@ def test_cascade_cubic_refers_each_stage_to_the_input():
 def test_square_coefficient():
     # a2 v1 v2 at f2 - f1 from tones of 10 and 20 mV
     assert modelfit.square_coefficient(2.0 * 0.01 * 0.02, (0.01, 0.02)) == pytest.approx(2.0)
-    assert modelfit.square_coefficient(-4.0 * 0.01 * 0.02, (0.02, 0.01)) == pytest.approx(4.0)
+    assert modelfit.square_coefficient(-4.0 * 0.01 * 0.02, (0.02, 0.01)) == pytest.approx(-4.0)
     with pytest.raises(modelfit.FitError, match="input peak"):
         modelfit.square_coefficient(1e-6, (0.0, 0.01))
 
 
-def test_square_paths_add_in_the_worse_phase():
-    assert modelfit.square_paths([(2.0, 3.0), (-1.0, 4.0)]) == pytest.approx(10.0)
-    assert modelfit.square_paths([(2.0, 3.0), (-1.0, 4.0j, 2.0)]) == pytest.approx(14.0)
-    with pytest.raises(modelfit.FitError):
-        modelfit.square_paths([(2.0, float("nan"))])
+@pytest.mark.parametrize("a2, delay", [(2.0, 0.0), (-3.0, 0.0), (2.0, 5e-9)])
+def test_square_coefficient_of_a_square_law(a2, delay):
+    # a2 x^2 of tones at 30 and 40 MHz with start phases of their own, delayed, read back at 10 MHz
+    def tones_at(time):
+        return 0.01 * np.cos(2 * np.pi * 30e6 * time + 0.4) + 0.02 * np.cos(2 * np.pi * 40e6 * time - 1.1)
+
+    time = np.linspace(0.0, 125e-9, 125001)
+    start, stop = 20e-9, 120e-9
+    inputs = [tones.phasor(time, tones_at(time), frequency, start, stop) for frequency in (30e6, 40e6)]
+    im2 = tones.phasor(time, a2 * tones_at(time - delay) ** 2, 10e6, start, stop)
+    expected = a2 * cmath.exp(-2j * math.pi * 10e6 * delay)
+    assert modelfit.square_coefficient(im2, inputs) == pytest.approx(expected, rel=1e-4)
+
+
+def test_square_paths_add_as_phasors():
+    assert modelfit.square_paths([(2.0, 3.0), (1.0, 4.0)]) == pytest.approx(10.0)
+    assert modelfit.square_paths([(2.0, 3.0), (-1.0, 4.0)]) == pytest.approx(2.0)
+    assert abs(modelfit.square_paths([(2.0, 3.0), (-1.5, 4.0)])) < 1e-12
+    assert modelfit.square_paths([(2.0, 3.0j), (-1.0, 4.0j, 2.0)]) == pytest.approx(-2.0j)
+    assert modelfit.square_paths([(2.0, 3.0), (-1.0, 4.0j, 2.0)]) == pytest.approx(6.0 - 8.0j)
+
+
+@pytest.mark.parametrize("paths, match", [
+    ([(2.0, float("nan"))], "not finite"),
+    ([(2.0, complex(0.0, float("inf")))], "not finite"),
+    ([(2.0, None)], "missing"),
+    ([(2.0, 3.0), ()], "without factors"),
+    ([], "no a2 paths"),
+])
+def test_square_paths_refuse_a_missing_or_broken_factor(paths, match):
+    with pytest.raises(modelfit.FitError, match=match):
+        modelfit.square_paths(paths)
+
+
+def test_square_coefficient_refuses_a_broken_tone():
+    with pytest.raises(modelfit.FitError, match="IM2 tone"):
+        modelfit.square_coefficient(float("nan"), (0.01, 0.02))
+    with pytest.raises(modelfit.FitError, match="input peak"):
+        modelfit.square_coefficient(1e-6, (0.01, None))
+
+
+@pytest.mark.parametrize("chain_sign, total", [(1.0, 5.0), (-1.0, 1.0)])
+def test_square_paths_through_the_core(chain_sign, total):
+    # The core's IM2 carried by an inverting chain gives 3 per V2 conj(V1), and the chain's own IM2
+    # is set to 2 through the core's conversion, in phase or in antiphase. The runs differ in their
+    # tone phases, and the core run has its LO at 0.7 rad.
+    pins = [0.01 * cmath.exp(0.4j), 0.012 * cmath.exp(-1.1j)]
+    gains = [4e-3 * cmath.exp(0.3j), 3.5e-3 * cmath.exp(1.2j)]
+    fundamentals = [gain * pin * cmath.exp(-1.4j) for gain, pin in zip(gains, pins)]
+    transfer = -2000.0 * cmath.exp(-0.2j)
+    core = 1.5e-3 * cmath.exp(0.5j)
+    chain = chain_sign * 2.0 * (core * transfer / abs(core * transfer)) / (gains[1] * gains[0].conjugate())
+
+    currents = [20e-6 * cmath.exp(0.9j), 20e-6 * cmath.exp(-0.2j)]
+    core_im2 = core * pins[1] * pins[0].conjugate()
+    chain_im2 = chain * currents[1] * currents[0].conjugate()
+    a2 = modelfit.square_paths([
+        (modelfit.square_coefficient(core_im2, pins), transfer),
+        (modelfit.square_coefficient(chain_im2, currents),
+         modelfit.tone_product(fundamentals) / modelfit.tone_product(pins)),
+    ])
+    assert abs(a2) == pytest.approx(total, rel=1e-9)
+
+
+def test_check_transfer_catches_the_wrong_sign():
+    modelfit.check_transfer("gain", -2200 + 1200j, -2190 + 1210j)
+    with pytest.raises(modelfit.FitError, match="differs"):
+        modelfit.check_transfer("gain", -2200 + 1200j, 2200 - 1200j)
+    with pytest.raises(modelfit.FitError, match="differs"):
+        modelfit.check_transfer("gain", 1.2, 1.0)
+    with pytest.raises(modelfit.FitError, match="differs"):
+        modelfit.check_transfer("gain", 1.0, 1.2)
+    with pytest.raises(modelfit.FitError, match="not finite"):
+        modelfit.check_transfer("gain", float("nan"), 1.0)
+    with pytest.raises(modelfit.FitError, match="zero"):
+        modelfit.check_transfer("gain", 1.0, 0.0)
 
 
 def test_leakage_current():
