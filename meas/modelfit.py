@@ -11,7 +11,7 @@ from meas import switching, tones
 RF, RF_LEAK, LO, IF = 5.22e9, 5.2e9, 2.6e9, 20e6
 LOAD_OHMS, LOAD_FARADS = 2000.0, 1e-12
 SQUARE_WAVE = 4.0 / math.pi
-KNEE_MAX = 4.0
+KNEE_MIN, KNEE_MAX = 0.5, 4.0
 
 # the core's two-tone run and the model's IIP2 run: IF tones at 30 and 40 MHz, IM3 at 20 and 50, IM2 at 10
 TWO_TONE_RF = (5.23e9, 5.24e9)
@@ -190,12 +190,14 @@ def switching_shape(gain, half_gain, half_ratio):
         a = argument(knee)
         return switching.quad_product_fundamental(half_ratio * a, knee) / fundamental - target
 
-    # a tanh product that fits exactly leaves low at the solver's rounding, either side of zero
-    low, high = falls(1.0), falls(KNEE_MAX)
-    if low < -1e-9 or high > 0:
-        raise FitError(f"the gain at the lower LO ({target:.4f} of the fitted) is outside what knees 1 to "
+    # a tanh product that fits exactly leaves falls(1) at the solver's rounding, either side of zero
+    low, high = falls(KNEE_MIN), falls(KNEE_MAX)
+    if low < 0 or high > 0:
+        raise FitError(f"the gain at the lower LO ({target:.4f} of the fitted) is outside what knees {KNEE_MIN:g} to "
                        f"{KNEE_MAX:g} give ({low + target:.4f} to {high + target:.4f})")
-    knee = 1.0 if low <= 1e-9 else brentq(falls, 1.0, KNEE_MAX, xtol=1e-6)
+    if abs(falls(1.0)) <= 1e-9:
+        return argument(1.0), 1.0, fundamental
+    knee = brentq(falls, KNEE_MIN, KNEE_MAX, xtol=1e-6)
     return argument(knee), knee, fundamental
 
 

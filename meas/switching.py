@@ -31,7 +31,7 @@ def fundamental(k):
 
 
 def knee_tanh(x, knee=1.0):
-    """x (tanh(|x|^knee) / |x|^knee)^(1 / knee): tanh itself at knee 1, with a sharper bend above it.
+    """x (tanh(|x|^knee) / |x|^knee)^(1 / knee): tanh itself at knee 1, a sharper bend above it and a softer one below.
 
     Slope 1 at the origin and limits of +-1 for every knee, as the model's own function."""
     x = np.asarray(x, dtype=float)
@@ -45,6 +45,6 @@ def quad_product_fundamental(a, knee=1.0):
     """2LO fundamental amplitude of g(a cos theta) g(a sin theta) with g = knee_tanh, from a^2 / 2 (small a) to 4 / pi (large a)."""
     a = _check("a", a)
     knee = _check("knee", knee)
-    if knee < 1.0:
-        raise ValueError(f"knee must be at least 1, not {knee!r}")
+    if knee == 0.0:
+        raise ValueError("knee must be positive, not 0")
     return _second_harmonic(knee_tanh(a * np.cos(_THETA), knee) * knee_tanh(a * np.sin(_THETA), knee))

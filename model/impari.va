@@ -22,7 +22,7 @@ module impari_model(rf, lo_p, lo_n, if_p, if_n, iref, vdd, vss);
 
     // switching of each quad, s1 = quad_product_fundamental(a_sw, knee) from meas/switching.py
     parameter real a_sw = 2.5 from (0:inf);
-    parameter real knee = 1 from [1:inf);
+    parameter real knee = 1 from (0:inf);
     parameter real s1 = 1.0 from (0:inf);
 
     // RF port and the DC block ahead of the conversion
@@ -51,8 +51,9 @@ module impari_model(rf, lo_p, lo_n, if_p, if_n, iref, vdd, vss);
     real v_lo, u_i, u_q, s, v, y, v_oc, v_if_cm;
 
     // Each quad is a degenerated pair: its emitter and base resistance keep it linear
-    // further than tanh and then bend it more sharply. The knee sharpens tanh to match,
-    // fitted from the switching gain at half the LO. With tanh alone and a_sw from the
+    // further than tanh and then bend it more sharply, and four units a switch at a quarter
+    // of the current density bend it more softly. The knee (above 1 sharper, below 1 softer)
+    // is fitted from the switching gain at half the LO. With tanh alone and a_sw from the
     // gain at 0 dBm, the model read 1.4 dB high at -9 dBm of LO.
     analog function real knee_tanh;
         input x, p;

@@ -183,7 +183,7 @@ def test_conversion_gain_is_the_product():
         modelfit.conversion_gain(-0.02, 0.5, 2500.0, 4.0)
 
 
-@pytest.mark.parametrize("a_sw, knee", [(2.5, 1.3), (2.9, 1.0), (1.2, 2.0)])
+@pytest.mark.parametrize("a_sw, knee", [(2.5, 1.3), (2.9, 1.0), (1.2, 2.0), (2.5, 0.8), (3.5, 0.6)])
 def test_switching_shape_returns_its_own_shape(a_sw, knee):
     gain = 0.5 * switching.quad_product_fundamental(a_sw, knee)
     half = 0.5 * switching.quad_product_fundamental(0.5 * a_sw, knee)
@@ -199,6 +199,16 @@ def test_switching_shape_of_the_typical_quads():
     assert 2.3 < a_sw < 2.7
     assert 1.2 < knee < 1.4
     assert s1 == pytest.approx(1.033)
+
+
+def test_switching_shape_of_softer_quads():
+    # four units a switch lose less at half the LO than a tanh product, so the knee falls below 1
+    gain = 0.5 * switching.quad_product_fundamental(2.5, 1.0)
+    half = 0.5 * switching.quad_product_fundamental(1.25, 1.0)
+    _, knee, _ = modelfit.switching_shape(gain, 1.012 * half, 0.5)
+    assert 0.5 < knee < 1.0
+    _, knee, _ = modelfit.switching_shape(gain, 0.988 * half, 0.5)
+    assert 1.0 < knee < 1.5
 
 
 @pytest.mark.parametrize("gain, half, ratio, match", [

@@ -94,6 +94,17 @@ def test_knee_tanh_shape(knee):
     assert y[1] > np.tanh(0.2) and y[3] > np.tanh(3.0)
 
 
+@pytest.mark.parametrize("knee", [0.5, 0.8])
+def test_knee_below_one_is_softer(knee):
+    x = np.array([1e-4, 0.2, 1.0, 3.0, 50.0])
+    y = knee_tanh(x, knee)
+    assert y[0] == pytest.approx(1e-4, rel=1e-3)
+    assert np.all(np.diff(y) >= 0) and y[-1] == pytest.approx(1.0, abs=0.02)
+
+    # softer than tanh on both sides of the bend
+    assert y[1] < np.tanh(0.2) and y[2] < np.tanh(1.0) and y[3] < np.tanh(3.0)
+
+
 def test_knee_tends_to_a_clip():
     assert knee_tanh(np.array([0.5, 2.0]), 200.0) == pytest.approx([0.5, 1.0], abs=1e-3)
 
@@ -109,6 +120,8 @@ def test_quad_product_with_knee_limits():
     assert quad_product_fundamental(1e-3, 1.3) == pytest.approx(0.5e-6, rel=1e-6)
     assert quad_product_fundamental(1e4, 1.3) == pytest.approx(SQUARE, abs=1e-6)
     with pytest.raises(ValueError, match="knee"):
-        quad_product_fundamental(2.0, 0.8)
+        quad_product_fundamental(2.0, 0.0)
+    with pytest.raises(ValueError, match="knee"):
+        quad_product_fundamental(2.0, -0.8)
     with pytest.raises(ValueError):
         quad_product_fundamental(2.0, math.nan)
