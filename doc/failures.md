@@ -121,3 +121,7 @@ With four units per switch the core's offset fell from 15 to 6.8 mV (sigma, 8 sa
 ## Output pair unequal in the first four-unit draw
 
 out_p lay on the lower track of both the load band and the IF capacitor band, so it had the longer drops in both and 0.55 fF more to vss than out_n. The load band's output tracks now lie in the opposite order, which leaves 0.04 fF.
+
+## LO-fundamental rejection below 60 dB with four-unit quads
+
+The own row fundamental_rejection fell from 68.2 to 58.2 to 59.9 dB at the three corners with four units a switch, on the schematic core too (59.3 dB at typical), so it is not the layout. Each base line draws current at 2LO in common mode, and with four times the base capacitance that current grew by about 12 dB. The lumped lattice balun of the benches has an inductor to ground at one LO pin and a capacitor at the other, so at 2LO it turns that common-mode current into a differential 2LO voltage on the LO, and the switching loses its half-wave symmetry. With the balun replaced by a balanced drive of 50 Ohm per side (a diagnosis copy of the bench, not committed) the schematic gave 82.7 dB. The row stands in signoff/pending until the 2LO finds a common-mode path on chip.
