@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a failing case of the design, worked by hand from the kit's model parameters or shown by a run, before any circuit was entered (rows 1 to 12) or after a landing (rows 13 to 24). Rows 14 and 15 needed no change and say why. Every other row changed the design or its benches. The last column names the run that covers the case.
+Each row is a failing case of the design, worked by hand from the kit's model parameters or shown by a run, before any circuit was entered (rows 1 to 12), after a landing (rows 13 to 24), or in the review of the quads' matching (rows 25 to 29, found by arithmetic before the change) and while it landed (rows 30 and 31). Rows 14 and 15 needed no change and say why. Every other row changed the design or its benches. The last column names the run that covers the case.
 
 Figures are from the schematic (xschem leaf cells with estimated wire loads) unless the row says otherwise. Where a row names the extracted core, the core comes from its layout and the blocks around it stay schematic.
 
@@ -134,3 +134,38 @@ Figures are from the schematic (xschem leaf cells with estimated wire loads) unl
      - moderate
      - make builds .venv from requirements.txt and puts it first on PATH, and .ci/run installs python3-venv where it is missing.
      - The CI run of 2026-12-23, on a clean clone with an empty HOME and PATH=/usr/local/bin:/usr/bin:/bin, where python3 is the system's.
+   * - 25
+     - IF offset under mismatch. The IF chain's own offset (9 to 17 mV rms over the samples) is untouched by the quad levers, so with the top quad's share halved the worst of 8 samples still lands near 30 to 40 mV against the 40 mV row.
+     - serious
+     - Four units per switch in both quads and four load units a side cut the core's offset. The mismatch bench prints the offset at the core's outputs and the IF chain's own share beside the IF offset. The IF chain was not redesigned in this landing.
+     - Own row mismatch_if_offset, at most 40 mV over 8 samples at typical: 26.7 mV at worst, 15.8 mV rms, with 6.6 mV rms at the core's outputs and 19.4 mV rms from the IF chain (CI run of commit 241dc96).
+   * - 26
+     - LO-fundamental product. A duty error is a pulse at each crossing of its quad, where the other quad is flat, so the product is 2 m per quad, and n = 4 on the top quad alone gains only 2 dB.
+     - serious
+     - Four units per switch in both quads, with the base load carried into the LO budget (the LO fell from 219 to 206 mV).
+     - Own row mismatch_fundamental_rejection, at least 30 dB over 8 samples: 32.6 dB at worst, against 25.1 dB with one unit per switch (CI run of commit 241dc96, and build/runs/base_mismatch at commit 8db1575 for the earlier core).
+   * - 27
+     - Tone plan. Tones 20 MHz apart put IM2 at 20 MHz, where the wanted and the LO-fundamental products also land.
+     - serious
+     - Tones at 5.23 and 5.25 GHz (IF 30 and 50 MHz, IM2 at 20 MHz) and 2.64 GHz (IF 40 MHz), each on its own bin of the 100 ns window.
+     - tests/test_mismatch_post.py, which reads known tones at those frequencies both ways round.
+   * - 28
+     - Top-quad LO. Raising the LO lowers the top quad's Vce by half the increase at slow_cold, and the 280 mV ceiling leaves 2.1 dB.
+     - moderate
+     - The lever was not used. The LO stays near 206 mV.
+     - Row vce_min at every corner: 0.380 V at slow_cold, 0.375 V at fast_hot (CI run of commit 241dc96).
+   * - 29
+     - Micromixer common-mode current. A 6 dB cut of its IM2 needs 1.41 times the current, which costs the top quad's headroom or the gain.
+     - moderate
+     - The lever was not used, since four units per switch alone met IIP2.
+     - Own row mismatch_iip2, at least 20 dBm over 8 samples: 28.7 dBm at worst (CI run of commit 241dc96).
+   * - 30
+     - The model's knee could not fit the four-unit quads. They lose less gain at half the LO amplitude than a product of two tanh functions, and the knee was held at 1 or above, so every fit stopped.
+     - serious
+     - The knee may fall to 0.5, where it bends the switching more softly than tanh. The fit gives 0.62 to 0.77 at the three corners.
+     - tests/test_modelfit.py and tests/test_switching.py (knees below 1), rows iip3 and model_agreement at every corner: 0.047 to 0.055 dB (CI run of commit 241dc96).
+   * - 31
+     - Rejection of a 2.63 GHz tone without mismatch fell from 68.2 to 58.2 dB. The quads' base lines draw four times the 2LO current in common mode, and the benches' lattice balun turns it into a differential 2LO on the LO.
+     - moderate
+     - None yet. The own row fundamental_rejection stands in signoff/pending, and a common-mode path for the 2LO on chip is the next step. A balanced LO drive gives 82.7 dB on the same schematic.
+     - Own row fundamental_rejection at every corner: 58.87, 58.24 and 59.86 dB, unmet (CI run of commit 241dc96).

@@ -25,37 +25,51 @@ Impari is a 5.2 GHz sub-harmonic downconversion mixer for the direct-conversion 
 
 ## Results
 
-The figures below come from one CI run (`.ci/run`, which makes one `signoff run` of signoff/impari.toml and one of signoff/impari_core.toml) on a clean clone of commit 466abc8 on 2026-12-23, with an empty HOME and the system's externally managed Python. The core (micromixer, both quads and the load) is simulated as extracted from its layout, capacitance only, and the blocks around it (polyphase, ifamp, bias) as xschem netlists with estimated wire loads. signoff prints these rows as "met on the schematic" because those three blocks have no layout, which the specification does not ask for. Supply rejection and 2LO leakage are the worst of the fixed-seed mismatch samples (12 per corner and 16 at typical). The vce_max row is run at 3.45 V at every corner. The datasheet (doc/datasheet.md) gives the same results for a user of the IP, with its main curves, and doc/verification.md covers the planted faults, run times and the noise estimate.
+The figures below come from one CI run (`.ci/run`, which makes one `signoff run` of signoff/impari.toml and one of signoff/impari_core.toml) on a clean clone of commit 241dc96 on 2026-12-23, with an empty HOME and the system's externally managed Python. The core (micromixer, both quads and the load) is simulated as extracted from its layout, capacitance only, and the blocks around it (polyphase, ifamp, bias) as xschem netlists with estimated wire loads. signoff prints these rows as "met on the schematic" because those three blocks have no layout, which the specification does not ask for. Supply rejection, 2LO leakage and the mismatch rows are the worst of the fixed-seed mismatch samples (12 per corner, 16 and 8 at typical). The vce_max row is run at 3.45 V at every corner. The datasheet (doc/datasheet.md) gives the same results for a user of the IP, with its main curves, and doc/verification.md covers the planted faults, run times and the noise estimate.
 
 | Figure | Limit | typical | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| Conversion gain (dB) | at least 8 | 11.00 | 11.76 | 10.36 | extracted core |
-| 2LO leakage at the RF port, RF off (dBm) | at most -55 | -71.19 | | | extracted core, 16 samples |
-| Supply rejection at 1 MHz (dB) | at least 34 | 60.50 | 47.51 | 51.11 | extracted core, 12 samples |
-| Supply rejection at 20 MHz (dB) | at least 34 | 53.36 | 52.14 | 55.21 | extracted core, 12 samples |
-| S11, worst from 5.0 to 5.4 GHz (dB) | at most -10 | -16.76 | -18.58 | -15.59 | extracted core |
-| Highest Vce of any npn13G2 at 3.45 V (V) | at most 1.5 | 1.194 | 1.095 | 1.387 | extracted core |
-| Lowest Vce of any npn13G2 (V) | at least 0.3 | 0.405 | 0.439 | 0.373 | extracted core |
-| LO at the quad bases, smaller of the two (mV peak) | at least 120 | 219.4 | 218.4 | 221.1 | extracted core |
+| Conversion gain (dB) | at least 8 | 11.25 | 12.16 | 10.47 | extracted core |
+| 2LO leakage at the RF port, RF off (dBm) | at most -55 | -71.80 | | | extracted core, 16 samples |
+| Supply rejection at 1 MHz (dB) | at least 34 | 62.48 | 50.29 | 54.32 | extracted core, 12 samples |
+| Supply rejection at 20 MHz (dB) | at least 34 | 55.86 | 55.60 | 56.66 | extracted core, 12 samples |
+| S11, worst from 5.0 to 5.4 GHz (dB) | at most -10 | -16.74 | -18.53 | -15.57 | extracted core |
+| Highest Vce of any npn13G2 at 3.45 V (V) | at most 1.5 | 1.195 | 1.101 | 1.388 | extracted core |
+| Lowest Vce of any npn13G2 (V) | at least 0.3 | 0.406 | 0.380 | 0.375 | extracted core |
+| LO at the quad bases, smaller of the two (mV peak) | at least 120 | 205.8 | 204.6 | 207.7 | extracted core |
 | CMFB phase margin, lower of the two loads (deg) | at least 55 | 75.9 | 79.1 | 71.9 | extracted core |
 | Supply power at 3.3 V (mW) | at most 30 | 12.29 | | | extracted core |
-| DSB noise figure, an estimate from .noise (dB) | at most 20 (stretch) | 13.13 | 13.07 | 13.29 | extracted core |
-| IIP3 on the model, two tones 1 MHz apart (dBm) | at least -12 | -4.39 | -4.57 | -4.12 | model fitted on the extracted core |
-| Model against transistor gain (dB) | at most 1 | 0.044 | 0.044 | 0.043 | model and extracted core |
-| IIP2 on the model (dBm) | at least 20 (stretch) | 15.45, unmet | | | model, 8 samples |
+| DSB noise figure, an estimate from .noise (dB) | at most 20 (stretch) | 12.46 | 12.13 | 12.84 | extracted core |
+| IIP3 on the model, two tones 1 MHz apart (dBm) | at least -12 | -4.49 | -4.69 | -4.32 | model fitted on the extracted core |
+| Model against transistor gain (dB) | at most 1 | 0.052 | 0.047 | 0.055 | model and extracted core |
+| IIP2 on the model (dBm) | at least 20 (stretch) | 22.90 | | | model, 8 samples |
 | Core area (um2) | reported only | 23,057 | | | layout |
 
-The project holds five rows of its own at every corner, beside the specification's.
+The project holds rows of its own beside the specification's: five at every corner, and three on the switching quads' mismatch, read over 8 fixed-seed samples at typical.
 
 | Own row | Limit | typical | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
 | CMFB margin with 2 pF more from each IF pin to vss (deg) | at least 55 | 75.9 | 79.1 | 71.9 | extracted core |
 | IF common mode 1 us after power-up, against vcm_ref (mV) | at most 5 | 0.91 | 0.94 | 0.64 | extracted core |
-| IF offset with the LO running, magnitude (mV) | at most 5 | 0.64 | 0.59 | 0.52 | extracted core |
-| Rejection of a 2.63 GHz tone mixed by the LO fundamental (dB) | at least 60 | 68.2 | 67.5 | 69.1 | extracted core |
-| Model IIP3 against the transistors', 1 us two-tone (dB) | at most 1 | 0.036 | 0.025 | 0.038 | model and extracted core |
+| IF offset with the LO running, magnitude (mV) | at most 5 | 0.99 | 0.84 | 0.87 | extracted core |
+| Rejection of a 2.63 GHz tone mixed by the LO fundamental (dB) | at least 60 | 58.87, unmet | 58.24, unmet | 59.86, unmet | extracted core |
+| Model IIP3 against the transistors', 1 us two-tone (dB) | at most 1 | 0.223 | 0.068 | 0.402 | model and extracted core |
+| IIP2 on transistors, worst of 8 samples (dBm) | at least 20 | 28.74 | | | extracted core, 8 samples |
+| LO-fundamental rejection, worst of 8 samples (dB) | at least 30 | 32.62 | | | extracted core, 8 samples |
+| IF offset magnitude, worst of 8 samples (mV) | at most 40 | 26.73 | | | extracted core, 8 samples |
 
-The IIP2 stretch row is printed unmet. Its a2 now comes from block runs under each sample, and the three IM2 paths (the core's differential IM2, its common-mode IM2 through the IF amplifier's conversion, and the IF amplifier's own) are added in magnitude, which is their worst phase, so the figure is a bound rather than an estimate. Over the 8 samples it runs from 15.4 to 28.0 dBm. The earlier fit, which took a2 from a whole-mixer two-tone run, gave 25.9 dBm at worst (CI run of commit 334d4f7). A stretch row gates nothing, and the miss is listed in signoff/pending.
+The run ends in SIGNOFF OPEN, because the own row on the 2.63 GHz tone is missed at every corner and stands in signoff/pending. It held at 68.2 dB with one unit per switch. With four units the quads' base lines draw four times the 2LO current in common mode, and the benches' lumped lattice balun, which has an inductor to ground at one LO pin and a capacitor at the other, turns it into a differential 2LO on the LO, so the switching is no longer symmetric over the two half-cycles. A diagnosis copy of the bench with a balanced 50 Ohm per side drive gave 82.7 dB on the same schematic, and doc/failures.md has the details.
+
+The mismatch rows come from the mismatch bench, one transient with 5.23 and 5.25 GHz at -30 dBm (IF 30 and 50 MHz, IM2 at 20 MHz) and 2.64 GHz at -30 dBm (40 MHz through the LO fundamental). Over the same 8 samples the extracted core with one unit per switch (commit 8db1575) gave IIP2 from 18.1 dBm, rejection from 25.1 dB and offsets up to 59.1 mV. The bench also splits the IF offset. The core's outputs carry 6.6 mV rms and the IF amplifier multiplies them by -1.87, and the IF chain's own share, the rest, is 19.4 mV rms. The IF chain is now the larger term, and its redesign is the next lever on the offset.
+
+The IIP2 stretch row is met. Its a2 comes from block runs under each sample, and the three IM2 paths (the core's differential IM2, its common-mode IM2 through the IF amplifier's conversion, and the IF amplifier's own) are now added as phasors, each referred to the product of its own input tones, where they used to be added in magnitude. Over the 8 samples the model reads 22.9 to 36.7 dBm and the transistors 28.7 to 39.5 dBm, with the model 1.2 to 12.3 dB below the transistors in every sample, so the model's figure is a cautious estimate.
+
+| Sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
+|---|---|---|---|---|---|---|---|---|
+| IIP2 on transistors (dBm) | 34.43 | 38.10 | 28.74 | 39.53 | 37.83 | 30.31 | 35.39 | 37.58 |
+| IIP2 on the model (dBm) | 28.83 | 30.09 | 22.90 | 36.69 | 25.48 | 26.68 | 31.55 | 36.36 |
+
+The IF amplifier's IM2 path is taken with the LO held, where the IF chain's offset under mismatch is larger than with the LO running, and that inflates the model's a2 in some samples.
 
 ## Getting started
 
@@ -178,6 +192,7 @@ Every bench feeds the RF from a 50 Ohm generator with the off-chip shunt inducto
 | cmfb_step | transient, 10 mV step on vcm_ref, both IF loads | step and overshoot of the output common mode, a cross-check with no row, so a whole run skips it (`signoff sim signoff/impari.toml cmfb_step --corner typical`) |
 | noise | .noise with the LO frozen, plus one transient for the gain | nf_dsb_db |
 | powerup | transient from 0 V, vdd and iref ramped over 100 ns, LO held | powerup_vcm_error_mv, the IF common mode against vcm_ref after 1 us |
+| mismatch | transient, 5.23 and 5.25 GHz and 2.64 GHz at -30 dBm each, 8 mismatch samples | iip2_dbm, rejection_db (the two wanted gains' mean over the 2.64 GHz tone's gain into 40 MHz), if_offset_mv and its magnitude, core_offset_mv, chain_gain and chain_offset_mv, lo_i_mv and lo_q_mv |
 | model, model_check, iip2 | commands that fit the model from block runs and run it (see Model) | cg_error_db and iip3_dbm, iip3_error_db and load_10k_error_db, iip2_dbm, each with every fitted parameter |
 
 The LO is held in one switching state by turning its generator off and injecting 50 uA into each base line through its 3 kOhm bias resistor, which puts 300 mV across each quad. Conversion gain is the transducer gain, the IF power in the 2 kOhm load over the power available from the RF generator, which in voltages is 20 log(V_if / V_emf) - 10 dB. The fundamental bench reads the same gain for the 2.63 GHz tone into 30 MHz, so its rejection is the wanted gain minus that one. The Vce figures cover every npn13G2 of impari, found by flattening the run's own netlist, and the log names the extreme device and gives the range of every device group. The noise figure is an estimate from .noise with the LO frozen at several phases, and doc/verification.md gives its derivation.
@@ -196,7 +211,7 @@ The model bench (benches/model.py, decks in benches/model/) fits every parameter
 | core_two_tone, the core with the real LO, 5.23 and 5.24 GHz at -35 dBm, read at the quad collectors | the core's a3 and its differential and common-mode IM2 at 10 MHz |
 | if_two_tone, 40 uA per tone at 20 and 21 MHz into the quad collectors, LO held, 1 us window | the IF chain's a3 and IM2 |
 
-a_sw is solved so that the quad product's fundamental is twice the measured switching gain. g_c is the product of the micromixer gm, the switching gain, the transimpedance and the factor that refers the loaded IF voltage to the open-circuit source, divided by the model's own IF response at 20 MHz. a3 is the phasor sum of the core's a3 and the IF chain's, referred to the pin, and a2 adds the three IM2 paths in magnitude. v_off leaves out the part of the offset that the model makes itself by mixing its own 2LO leakage down (about a tenth of it).
+a_sw is solved so that the quad product's fundamental is twice the measured switching gain. g_c is the product of the micromixer gm, the switching gain, the transimpedance and the factor that refers the loaded IF voltage to the open-circuit source, divided by the model's own IF response at 20 MHz. a3 is the phasor sum of the core's a3 and the IF chain's, referred to the pin, and a2 adds the three IM2 paths as phasors. Each path's IM2 is divided by the product of its own input tones (the f2 tone times the conjugate of the f1 tone), which takes out the tones' start phases and the LO phase, and blocks_ac's transfers change sign on reading because its test current leaves out_p where the other runs' currents enter it. A check on every fit compares the IF chain's 20 MHz gain from the two-tone run with blocks_ac's and fails the fit if they differ by more than 10%. v_off leaves out the part of the offset that the model makes itself by mixing its own 2LO leakage down (about a tenth of it).
 
 Three whole-mixer runs are only compared with. The model bench runs the transistor mixer under the mixer bench's conditions and the model beside it for model.cg_error_db, and the model with two tones 1 MHz apart at -35 dBm on a 1 us window for model.iip3_dbm. The model_check bench (`benches/model.py --check`) fits its own model and runs the same 1 us two-tone on transistors for model_check.iip3_error_db, and both into 10 kOhm and 1 pF for load_10k_error_db. The iip2 bench fits under each of 8 mismatch samples and runs the model with two tones 10 MHz apart.
 
@@ -204,19 +219,22 @@ Fitted values from the CI run of the results above:
 
 | Parameter | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| micromixer gm (mS) | 15.22 | 16.06 | 14.69 |
-| switching gain at 0 dBm of LO, and at half the LO amplitude | 0.511, 0.277 | 0.532, 0.305 | 0.492, 0.254 |
-| a_sw, knee, s1 | 2.47, 1.27, 1.022 | 2.58, 1.42, 1.064 | 2.35, 1.20, 0.984 |
-| transimpedance into 2k and 1 pF (Ohm) | 2516 | 2558 | 2470 |
+| micromixer gm (mS) | 15.22 | 16.07 | 14.69 |
+| switching gain at 0 dBm of LO, and at half the LO amplitude | 0.525, 0.349 | 0.557, 0.417 | 0.498, 0.301 |
+| a_sw, knee, s1 | 4.14, 0.70, 1.049 | 5.94, 0.62, 1.115 | 3.30, 0.77, 0.996 |
+| transimpedance into 2k and 1 pF (Ohm) | 2515 | 2555 | 2469 |
 | r_out (kOhm), c_out (fF) | 15.4, 482 | 16.8, 520 | 13.9, 445 |
-| f_if (MHz) | 101.8 | 88.2 | 116.7 |
-| g_c (V/V, open circuit) | 182.7 | 222.8 | 150.8 |
-| a3 (1/V2), from the core's 21.1 and the IF chain's 7.8 at typical | -28.2 | -31.0 | -25.4 |
-| model conversion gain against transistors (dB) | 10.961 / 11.005 | 11.714 / 11.759 | 10.321 / 10.363 |
-| model IIP3 against transistors, 1 us two-tone (dBm) | -4.39 / -4.36 | -4.57 / -4.59 | -4.12 / -4.15 |
-| IF amplitude into 10 kOhm and 1 pF, model against transistors (mV) | 172.0 / 171.4 | 187.1 / 186.2 | 159.8 / 159.4 |
+| f_if (MHz) | 95.7 | 82.9 | 109.9 |
+| g_c (V/V, open circuit) | 188.1 | 234.0 | 152.7 |
+| a3 (1/V2), from the core's 21.6 and the IF chain's 8.1 at typical | -28.8 | -31.9 | -26.6 |
+| a2 (1/V), from the core's 1.61, its common mode's 0.09 and the IF chain's 0.54 at typical | 2.12 | 2.90 | 1.97 |
+| model conversion gain against transistors (dB) | 11.194 / 11.246 | 12.115 / 12.162 | 10.418 / 10.474 |
+| model IIP3 against transistors, 1 us two-tone (dBm) | -4.49 / -4.26 | -4.69 / -4.76 | -4.32 / -3.92 |
+| IF amplitude into 10 kOhm and 1 pF, model against transistors (mV) | 176.7 / 176.0 | 195.9 / 194.9 | 161.6 / 161.4 |
 
-From -9 to +6 dBm of LO the model follows the transistors within 0.24 dB (the datasheet's LO-power curve, `make datasheet`, lo_power run). The model bench takes about 90 s per corner with three decks at a time, and model_check about 6 minutes per corner, most of it the 1 us transistor run.
+The four-unit quads run at a quarter of the current density and lose less gain at half the LO amplitude than a product of two tanh functions does, so the fitted knee is below 1 (0.62 to 0.77), which bends the model's switching more softly than tanh. With one unit per switch it was 1.2 to 1.4.
+
+With one unit per switch the model followed the transistors within 0.24 dB from -9 to +6 dBm of LO (the datasheet's LO-power curve, `make datasheet`, lo_power run). That curve has not been drawn again for the four-unit quads. The model bench takes about 90 s per corner with three decks at a time, and model_check about 6 minutes per corner, most of it the 1 us transistor run.
 
 ## Known limits
 
@@ -224,4 +242,4 @@ The core's extraction is capacitance only, so its wires carry no resistance, and
 
 The bias block takes its current from the bench and has no start-up circuit of its own, and the powerup bench shows the IF common mode settling within 1 mV of vcm_ref at every corner. There is no power-down. The noise figure counts the fundamental sidebands of the 2LO switching only. The kit's VBIC model prints one "temperature limiting function received NaN" notice while ngspice finds the operating point of the whole mixer, from a first Newton attempt that pulls the Q11 units' thermal nodes to 15 K, and gmin stepping then converges (doc/failures.md).
 
-The tails still differ by 0.83 fF in their coupling to c2, from inside the units, because Q12's emitter is c2 while Q11's are the e11 nets. The model's offset is a constant, so it does not follow the LO level or vanish with the LO off, and its a2 takes the three IM2 paths in their worst phase.
+The tails still differ by 0.83 fF in their coupling to c2, from inside the units, because Q12's emitter is c2 while Q11's are the e11 nets. The model's offset is a constant, so it does not follow the LO level or vanish with the LO off, and its a2 reads 1 to 12 dB high against the transistors over the 8 samples (the IIP2 table above), mostly from the IF chain's path, which is taken with the LO held.

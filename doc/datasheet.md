@@ -1,6 +1,6 @@
 # Impari datasheet
 
-Impari is a sub-harmonic downconversion mixer for a 5 GHz WLAN receiver on IHP SG13G2. It takes an RF signal from 5.0 to 5.4 GHz and an LO at half the RF frequency minus half the IF (2.6 GHz for 5.22 GHz), and gives a 20 MHz differential IF. A micromixer input stage feeds two stacked npn13G2 switching quads, which an on-chip RC polyphase filter drives in quadrature, so the RF current is multiplied by a square wave at twice the LO frequency. The LO's second harmonic lies only 20 MHz from the RF, and it is kept off the RF port by balance and by the common-base micromixer outputs, so it reaches the pin at -71 dBm or less. The IF stays fully differential through a DC-coupled IF amplifier with PMOS loads and common-mode feedback, so ripple on the supply arrives as common mode and is rejected.
+Impari is a sub-harmonic downconversion mixer for a 5 GHz WLAN receiver on IHP SG13G2. It takes an RF signal from 5.0 to 5.4 GHz and an LO at half the RF frequency minus half the IF (2.6 GHz for 5.22 GHz), and gives a 20 MHz differential IF. A micromixer input stage feeds two stacked npn13G2 switching quads, which an on-chip RC polyphase filter drives in quadrature, so the RF current is multiplied by a square wave at twice the LO frequency. The LO's second harmonic lies only 20 MHz from the RF, and it is kept off the RF port by balance and by the common-base micromixer outputs, so it reaches the pin at -71.8 dBm or less. The IF stays fully differential through a DC-coupled IF amplifier with PMOS loads and common-mode feedback, so ripple on the supply arrives as common mode and is rejected.
 
 ## Pins
 
@@ -13,7 +13,7 @@ Impari is a sub-harmonic downconversion mixer for a 5 GHz WLAN receiver on IHP S
 | vdd | supply | 3.15 to 3.45 V. | |
 | vss | supply | Ground and substrate. | |
 
-The DC voltages come from the mixer bench of the CI run of 2026-12-23 (iref_v, if_cm_v and vcm_ref_v). At slow_cold (3.15 V) the IF common mode is 2.262 V and iref 1.282 V, and at fast_hot (3.45 V) 2.697 V and 1.079 V.
+The DC voltages come from the mixer bench of the CI run of 2026-12-23 at commit 241dc96 (iref_v, if_cm_v and vcm_ref_v). At slow_cold (3.15 V) the IF common mode is 2.262 V and iref 1.282 V, and at fast_hot (3.45 V) 2.697 V and 1.079 V.
 
 ## Typical application
 
@@ -41,55 +41,58 @@ The balun and the shunt inductor are off chip. The inductor's loss at 5.2 GHz is
 | LO power | 0 dBm at 2.6 GHz, from -5 to +2 dBm |
 | RF power | -40 dBm for the small-signal figures below |
 | IF load | 2 kOhm in parallel with 1 pF, differential |
-| Supply current | 3.72 mA at 3.3 V (3.78 mA at slow_cold, 3.71 mA at fast_hot), iref included |
+| Supply current | 3.73 mA at 3.3 V (3.79 mA at slow_cold, 3.71 mA at fast_hot), iref included |
 | Supply power | 12.3 mW at 3.3 V |
 
-The mixer has no power-down input. It draws its supply current whenever vdd and iref are present, and it stops only when iref is removed. The LO at 0 dBm gives about 219 mV of differential peak at each quad's bases. The quads' headroom was designed for 200 to 250 mV there and holds to about 280 mV, which is +2 dBm at the LO port, so a stronger LO should be attenuated. Below about -5 dBm the LO at the bases falls under 120 mV. At -3 dBm the conversion gain is 1.9 dB lower (see the curve below). The supply currents come from the mixer bench of the CI run (supply_ma).
+The mixer has no power-down input. It draws its supply current whenever vdd and iref are present, and it stops only when iref is removed. The LO at 0 dBm gives about 206 mV of differential peak at each quad's bases. The quads' headroom was designed for 200 to 250 mV there and holds to about 280 mV, which is +2 dBm at the LO port, so a stronger LO should be attenuated. Below about -5 dBm the LO at the bases falls under 120 mV. At -3 dBm the conversion gain is 1.9 dB lower (see the curve below). The supply currents come from the mixer bench of the CI run (supply_ma).
 
 ## Port impedances
 
 | Port | Impedance at its frequency | Source |
 |---|---|---|
-| rf, at the pin without the shunt inductor, 5.22 GHz | 69.0 Ohm in parallel with 179 fF (65.1 Ohm and 178 fF at slow_cold, 72.1 Ohm and 182 fF at fast_hot) | model bench, blocks_ac run (r_in, c_in) |
+| rf, at the pin without the shunt inductor, 5.22 GHz | 69.0 Ohm in parallel with 180 fF (65.1 Ohm and 180 fF at slow_cold, 72.1 Ohm and 183 fF at fast_hot) | model bench, blocks_ac run (r_in, c_in) |
 | lo_p to lo_n, 2.6 GHz | 34.8 Ohm in series with 1.78 pF, which is 34.8 - j34.3 Ohm | model bench, blocks_ac run (r_lo, c_lo) |
 | if_p to if_n, 20 MHz | 15.4 kOhm in parallel with 482 fF (16.8 kOhm and 520 fF at slow_cold, 13.9 kOhm and 445 fF at fast_hot) | model bench, blocks_ac run (r_out, c_out) |
 
-With the 6 nH shunt inductor the RF port's S11 is -16.8 dB or better over the band at typical (table below). The LO input is not matched to 100 Ohm, which costs drive but no figure, and the balun sees it as a capacitive load. The IF output is a high impedance next to the 2 kOhm load, so the gain falls as the load resistance falls.
+With the 6 nH shunt inductor the RF port's S11 is -16.7 dB or better over the band at typical (table below). The LO input is not matched to 100 Ohm, which costs drive but no figure, and the balun sees it as a capacitive load. The IF output is a high impedance next to the 2 kOhm load, so the gain falls as the load resistance falls.
 
 ## Results
 
-The figures come from the CI run of 2026-12-23 (`.ci/run` on a clean clone of commit 466abc8, whose `signoff run signoff/impari.toml` makes every bench named below). The source column says where each figure comes from. An extracted figure simulates the drawn core (micromixer, both quads and the load) from its layout, capacitance only, with the polyphase filter, the IF amplifier and the bias as schematics with estimated wire loads. A model figure comes from the Verilog-A model fitted at that corner from block runs of the same netlists. Mismatch figures are the worst of the fixed-seed samples.
+The figures come from the CI run of 2026-12-23 (`.ci/run` on a clean clone of commit 241dc96, whose `signoff run signoff/impari.toml` makes every bench named below). The source column says where each figure comes from. An extracted figure simulates the drawn core (micromixer, both quads and the load) from its layout, capacitance only, with the polyphase filter, the IF amplifier and the bias as schematics with estimated wire loads. A model figure comes from the Verilog-A model fitted at that corner from block runs of the same netlists. Mismatch figures are the worst of the fixed-seed samples.
 
 | Figure | Limit | typical | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| Conversion gain (dB) | at least 8 | 11.00 | 11.76 | 10.36 | extracted, mixer |
-| 2LO leakage at the RF port, RF off (dBm) | at most -55 | -71.19 | | | extracted, leakage, 16 samples |
-| Supply rejection at 1 MHz (dB) | at least 34 | 60.50 | 47.51 | 51.11 | extracted, supply, 12 samples |
-| Supply rejection at 20 MHz (dB) | at least 34 | 53.36 | 52.14 | 55.21 | extracted, supply, 12 samples |
-| S11, worst from 5.0 to 5.4 GHz (dB) | at most -10 | -16.76 | -18.58 | -15.59 | extracted, match |
-| Highest Vce of any npn13G2 at 3.45 V (V) | at most 1.5 | 1.194 | 1.095 | 1.387 | extracted, mixer |
-| Lowest Vce of any npn13G2 (V) | at least 0.3 | 0.405 | 0.439 | 0.373 | extracted, mixer |
-| LO at the quad bases (mV peak) | at least 120 | 219.4 | 218.4 | 221.1 | extracted, mixer |
+| Conversion gain (dB) | at least 8 | 11.25 | 12.16 | 10.47 | extracted, mixer |
+| 2LO leakage at the RF port, RF off (dBm) | at most -55 | -71.80 | | | extracted, leakage, 16 samples |
+| Supply rejection at 1 MHz (dB) | at least 34 | 62.48 | 50.29 | 54.32 | extracted, supply, 12 samples |
+| Supply rejection at 20 MHz (dB) | at least 34 | 55.86 | 55.60 | 56.66 | extracted, supply, 12 samples |
+| S11, worst from 5.0 to 5.4 GHz (dB) | at most -10 | -16.74 | -18.53 | -15.57 | extracted, match |
+| Highest Vce of any npn13G2 at 3.45 V (V) | at most 1.5 | 1.195 | 1.101 | 1.388 | extracted, mixer |
+| Lowest Vce of any npn13G2 (V) | at least 0.3 | 0.406 | 0.380 | 0.375 | extracted, mixer |
+| LO at the quad bases (mV peak) | at least 120 | 205.8 | 204.6 | 207.7 | extracted, mixer |
 | CMFB phase margin (deg) | at least 55 | 75.9 | 79.1 | 71.9 | extracted, cmfb |
 | IF common mode 1 us after power-up, against vcm_ref (mV) | at most 5 | 0.91 | 0.94 | 0.64 | extracted, powerup |
-| IF offset with the LO running, magnitude (mV) | at most 5 | 0.64 | 0.59 | 0.52 | extracted, mixer |
-| Rejection of a 2.63 GHz tone mixed by the LO fundamental (dB) | at least 60 | 68.2 | 67.5 | 69.1 | extracted, fundamental |
+| IF offset with the LO running, no mismatch, magnitude (mV) | at most 5 | 0.99 | 0.84 | 0.87 | extracted, mixer |
+| IF offset with the LO running, worst of 8 mismatch samples (mV) | at most 40 | 26.7 | | | extracted, mismatch |
+| Rejection of a 2.63 GHz tone mixed by the LO fundamental, no mismatch (dB) | at least 60 | 58.9, unmet | 58.2, unmet | 59.9, unmet | extracted, fundamental |
+| Rejection of a 2.64 GHz tone mixed by the LO fundamental, worst of 8 mismatch samples (dB) | at least 30 | 32.6 | | | extracted, mismatch |
 | Supply power at 3.3 V (mW) | at most 30 | 12.29 | | | extracted, mixer |
-| DSB noise figure, an estimate from .noise (dB) | at most 20 | 13.13 | 13.07 | 13.29 | extracted, noise |
-| IIP3, two tones 1 MHz apart (dBm) | at least -12 | -4.39 | -4.57 | -4.12 | model |
-| IIP3, two tones 1 MHz apart, 1 us run (dBm) | | -4.36 | -4.59 | -4.15 | extracted, model_check |
-| Model against transistor conversion gain (dB) | at most 1 | 0.044 | 0.044 | 0.043 | model and extracted |
-| IIP2 (dBm) | at least 20 | 15.45, unmet | | | model, iip2, 8 samples |
-| Core area (um2) | | 17,376 | | | layout |
+| DSB noise figure, an estimate from .noise (dB) | at most 20 | 12.46 | 12.13 | 12.84 | extracted, noise |
+| IIP3, two tones 1 MHz apart (dBm) | at least -12 | -4.49 | -4.69 | -4.32 | model |
+| IIP3, two tones 1 MHz apart, 1 us run (dBm) | | -4.26 | -4.76 | -3.92 | extracted, model_check |
+| Model against transistor conversion gain (dB) | at most 1 | 0.052 | 0.047 | 0.055 | model and extracted |
+| IIP2, worst of 8 mismatch samples (dBm) | at least 20 | 28.7 | | | extracted, mismatch |
+| IIP2 on the model, worst of 8 mismatch samples (dBm) | at least 20 | 22.9 | | | model, iip2 |
+| Core area (um2) | | 23,057 | | | layout |
 
-The IIP2 row is a stretch goal. The model takes its second-order term from block runs under each mismatch sample and adds the three IM2 paths in their worst phase, so 15.4 dBm (the range over the 8 samples is 15.4 to 28.0 dBm) is a bound rather than an estimate. The IF offset without mismatch is under 0.7 mV at every corner. Under mismatch the switching runs of the iip2 bench's 8 samples (LO running, RF off) show offsets from -58 to +40 mV across the 2 kOhm load, so a receiver should expect tens of millivolts of DC at the IF and remove it.
+The two IIP2 rows are read over the same 8 samples, the first on transistors (tones at 5.23 and 5.25 GHz at -30 dBm) and the second on the model fitted under each sample, which reads 1.2 to 12.3 dB below the transistors in every sample. The IF offset without mismatch is under 1 mV at every corner. Under mismatch it runs up to 26.7 mV across the 2 kOhm load over the 8 samples (15.8 mV rms), so a receiver should expect tens of millivolts of DC at the IF and remove it. The rejection of a tone near the LO frequency is set by mismatch (32.6 dB at worst). Without mismatch it reads 58 to 60 dB with the benches' lumped lattice balun, which turns the quads' common-mode 2LO base current into a differential 2LO on the LO, and 82.7 dB with a balanced LO drive (typical, schematic core), so a balun with a good common-mode termination at 5.2 GHz is recommended.
 
 | Leakage, RF tone off, worst of 16 samples at typical | Figure | Source |
 |---|---|---|
-| LO (2.6 GHz) into the RF generator | -90.4 dBm | extracted, leakage (plo_dbm) |
-| 2LO (5.2 GHz) into the RF generator | -71.2 dBm | extracted, leakage (p2lo_dbm) |
-| LO (2.6 GHz) into the 2 kOhm IF load | -90.6 dBm | extracted, leakage (lo_if_dbm) |
-| 2LO (5.2 GHz) into the 2 kOhm IF load | -101.0 dBm | extracted, leakage (lo2_if_dbm) |
+| LO (2.6 GHz) into the RF generator | -100.9 dBm | extracted, leakage (plo_dbm) |
+| 2LO (5.2 GHz) into the RF generator | -71.8 dBm | extracted, leakage (p2lo_dbm) |
+| LO (2.6 GHz) into the 2 kOhm IF load | -95.9 dBm | extracted, leakage (lo_if_dbm) |
+| 2LO (5.2 GHz) into the 2 kOhm IF load | -106.7 dBm | extracted, leakage (lo2_if_dbm) |
 
 The mixer, fundamental, match, supply and cmfb benches were also run at the crossings of the corners, slow transistors with bcs passives and fast ones with wcs passives, and fast and hot at 3.15 V. Their rows held there, with the Vce window at 0.349 to 1.404 V and at least 66.5 dB of fundamental rejection (doc/crossings.md).
 
@@ -128,15 +131,15 @@ The lines are the model, fitted at this corner, with two tones 1 MHz apart. The 
 
 ![Core layout](core_layout.png)
 
-The core is 128 by 136 um. Its matched groups are common-centroid rows (Q1 and Q2 as ABBAABBA, Q11 and Q12 as CDDCCDDC) and the two quads are 2 by 2 groups with crossed collectors. Every differential pair is routed with the same spans as its partner and shielded by vss on both sides.
+The core is 158.0 by 145.9 um. Its matched groups are common-centroid rows (Q1 and Q2 as ABBAABBA, Q11 and Q12 as CDDCCDDC), and each quad is two rows of eight units, four per switch, typed PNNPNPPN and NPPNPNNP by collector, so each switching pair is common-centroid and the collector cross lies in every column. The load is four units a side in one row of the same pattern. Every differential pair is routed with the same spans as its partner and shielded by vss on both sides.
 
 ## Model
 
 model/impari.va models the whole mixer with the same pins, for system simulation. `make model` compiles it with OpenVAF into build/model/impari.osdi, which ngspice loads with `osdi build/model/impari.osdi` in its .spiceinit. An instance is written as
 
 ```
-.model mixer impari_model a_lo=0.314 a_sw=2.47 knee=1.27 s1=1.022 g_c=182.7 a3=-28.2 f_if=101.8meg r_out=15.4k c_out=482f r_in=69.0 c_in=179f r_lo=34.8 c_lo=1.78p v_cm=2.48 ...
+.model mixer impari_model a_lo=0.314 a_sw=4.14 knee=0.70 s1=1.049 g_c=188.1 a2=2.12 a3=-28.8 f_if=95.7meg r_out=15.4k c_out=482f r_in=69.0 c_in=180f r_lo=34.8 c_lo=1.78p v_cm=2.48 ...
 nmixer rf lo_p lo_n if_p if_n iref vdd vss mixer
 ```
 
-and the model bench writes a complete card for each corner into its run folder (model_card.spice). The values above are those of the typical corner in the CI run. The model holds the conversion gain and its dependence on LO power, the input and LO port impedances, the IF output impedance, pole and common mode, the third- and second-order terms, the offset and the 2LO leakage at the RF pin. It has no compression beyond the cubic and no noise, its offset does not follow the LO, and its second-order term is a worst-phase bound, so it is meant for input powers up to about -20 dBm per tone and IF frequencies up to about 60 MHz.
+and the model bench writes a complete card for each corner into its run folder (model_card.spice). The values above are those of the typical corner in the CI run. The model holds the conversion gain and its dependence on LO power, the input and LO port impedances, the IF output impedance, pole and common mode, the third- and second-order terms, the offset and the 2LO leakage at the RF pin. It has no compression beyond the cubic and no noise, its offset does not follow the LO, and its second-order term sits 1 to 12 dB above the transistors' under the mismatch samples, so it is meant for input powers up to about -20 dBm per tone and IF frequencies up to about 60 MHz.
