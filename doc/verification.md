@@ -4,20 +4,20 @@ CI (`.ci/run`) builds everything from source in a clean clone, runs the Python t
 
 ## Planted faults
 
-Each fault is a patch in tests/faults/ that signoff applies to a copy of the tree, rebuilds and runs against the row it must fail, at every corner. A fault counts as caught only when the row prints a figure outside its limit. The figures are from the CI run of 2026-12-23.
+Each fault is a patch in tests/faults/ that signoff applies to a copy of the tree, rebuilds and runs against the row it must fail, at every corner. A fault counts as caught only when the row prints a figure outside its limit. The figures are from the CI run of commit 241dc96 on 2026-12-23.
 
 | Fault | Slip | Caught by | Figures under the fault |
 |---|---|---|---|
 | cmfb_compensation | the CMFB Miller capacitors typed at a tenth of their width | cmfb_phase_margin | 20.1 to 27.9 deg at the three corners |
-| ifamp_degeneration | the IF amplifier's emitter resistors and tail degeneration cut to a tenth of their length (558 to 87.4 Ohm and 180 to 49.5 Ohm, since the rppd end resistance stays) | iip3 on the model | -13.97 to -12.93 dBm at the three corners |
-| model_normalisation | the model's LO normalised twice | model_agreement | 1.59 to 2.12 dB at the three corners |
-| layout_collector_cross | quad Q's second row typed PN in the layout script | LVS of the core | devices wired differently, xqq/XQB1 and xqq/XQB2 |
+| ifamp_degeneration | the IF amplifier's emitter resistors and tail degeneration cut to a tenth of their length (558 to 87.4 Ohm and 180 to 49.5 Ohm, since the rppd end resistance stays) | iip3 on the model | -14.09 to -13.27 dBm at the three corners |
+| model_normalisation | the model's LO normalised twice | model_agreement | 1.24 to 2.01 dB at the three corners |
+| layout_collector_cross | quad Q's second row typed with the first row's pattern (PNNPNPPN) in the layout script | LVS of the core | devices wired differently, row b's units on out_p with lo_q_p and out_n with lo_q_n |
 
 The rppd values of the ifamp_degeneration patch come from an operating point of the kit's rppd (typical, 27 C, w 2 um) at the patched lengths.
 
 ## Run times
 
-The CI run of the README's results (commit 466abc8) took 17.7 minutes of wall time on 8 cores (96 minutes of user time), with an empty HOME and the system's Python. The spec check of signoff/impari.toml took 756 s, its three fault reruns 257 s, and signoff/impari_core.toml 12 s, and the rest is the build, the virtual environment and 266 Python tests. The model_check bench is the longest single run, a 1 us two-tone transistor transient of about 6 minutes per corner on one thread. The model bench takes about 90 s per corner with three decks at a time, and the faults that rerun it stay short because the 1 us run lives in model_check.
+The CI run of the README's results (commit 241dc96) took 44 minutes of wall time on 8 cores, with an empty HOME and the system's Python, over the 30 minutes that CI aims at. Another signoff run of the project (a fault check in a second checkout) shared the machine for most of it, so the figure is high, but the extracted core's 48 quad and micromixer units and their wire capacitors also make every transient slower. The spec check of signoff/impari.toml took 2022 s (756 s for the one-unit quads at commit 466abc8), its three fault reruns 526 s, and signoff/impari_core.toml 18 s. The model_check bench is the longest single run, a 1 us two-tone transistor transient per corner on one thread. The mismatch bench adds 8 transients of the whole mixer at typical.
 
 ## Extracted core against the schematic
 
