@@ -21,13 +21,15 @@ The CI run of the README's results (commit 241dc96) took 44 minutes of wall time
 
 ## Extracted core against the schematic
 
-Two benches also run with the schematic core (`signoff sim signoff/impari.toml BENCH --corner typical --schematic`), which gives the cost of the drawn wiring at typical.
+Two benches also run with the schematic core (`signoff sim signoff/impari.toml BENCH --corner typical --schematic`), which gives the cost of the drawn wiring at typical. The four-unit figures come from runs of commit e7a3140 (build/runs/fund_sch, fund_ext and match_sch), and the extracted S11 from the CI run.
 
-| Figure | Schematic core | Extracted core |
-|---|---|---|
-| Conversion gain (fundamental bench, dB) | 11.27 | 11.00 |
-| Rejection of the 2.63 GHz tone (dB) | 70.2 | 68.2 |
-| S11, worst from 5.0 to 5.4 GHz (dB) | -17.81 | -16.76 |
+| Figure | Schematic core, one unit per switch | Extracted core, one unit per switch | Schematic core, four units | Extracted core, four units |
+|---|---|---|---|---|
+| Conversion gain (fundamental bench, dB) | 11.27 | 11.00 | 11.81 | 11.24 |
+| Rejection of the 2.63 GHz tone (dB) | 70.2 | 68.2 | 59.3 | 58.9 |
+| S11, worst from 5.0 to 5.4 GHz (dB) | -17.81 | -16.76 | -17.83 | -16.74 |
+
+The drawn wiring now costs 0.57 dB of gain, against 0.27 dB before, because the quad nets carry about twice the wire capacitance. The rejection of the 2.63 GHz tone hardly moves with the wiring, which places its loss in the circuit and its LO drive rather than in the layout (doc/failures.md).
 
 The mixer and leakage benches read inner nets by their extracted names, so they run on the extracted core only.
 
