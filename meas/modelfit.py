@@ -238,9 +238,9 @@ def check_transfer(name, measured, reference, tolerance=0.1):
         raise FitError(f"{name} {measured:.4g} differs from {reference:.4g} by {100 * error:.1f}%")
 
 
-def tone_product(tones):
+def tone_product(phasors):
     """X2 conj(X1) of the phasors at f1 and f2, which a square law a2 x^2 turns into a2 X2 conj(X1) at f2 - f1."""
-    tone_1, tone_2 = (complex(_nonzero("input peak", value)) for value in tones)
+    tone_1, tone_2 = (complex(_nonzero("input peak", value)) for value in phasors)
     return tone_2 * tone_1.conjugate()
 
 
