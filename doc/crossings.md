@@ -27,33 +27,33 @@ The vce_max row is stated at 3.45 V. Crossing 2 is already at 3.45 V, so its vce
 
 ## Results
 
-These are the figures of the run started on Wed Dec 23 12:05:23 UTC 2026 (`date`) with `make crossings`, signoff 1.6c, at commit a4c8970, with the core drawn by the current layout/core.tcl. Signoff extracted the core from build/layout/core.gds for the run, and bias, polyphase and ifamp were simulated from their xschem netlists, as in signoff/impari.toml. The run ended with SIGNOFF PASS (lock passed, spec 11 of 11 items passed). The make command took 94 s of wall time for 16 ngspice runs (four of the mixer bench and three each of fundamental, match, supply and cmfb). The leakage, cmfb_step and noise benches are listed in the configuration but judge no row there, so they did not run.
+These are the figures of the run started on Wed Dec 23 23:02:59 UTC 2026 (`date`) with `make crossings`, signoff 1.6c, at commit 490590e, with the four-unit quads drawn by the current layout/core.tcl. Signoff extracted the core from build/layout/core.gds for the run, and bias, polyphase and ifamp were simulated from their xschem netlists, as in signoff/impari.toml. The run ended with SIGNOFF FAIL (lock passed, spec 10 of 11 items passed), because the own row fundamental_rejection missed 60 dB at crossings 1 and 3, as it does at the locked corners (it stands in signoff/pending, doc/failures.md). The make command took 189 s of wall time for 16 ngspice runs, while another run shared the machine. The leakage, cmfb_step and noise benches are listed in the configuration but judge no row there, so they did not run.
 
-Every row was met at every crossing. The Vce window comes closest to its limits at crossing 1, where the lowest Vce is 49 mV above 0.3 V and, at 3.45 V, the highest is 96 mV below 1.5 V.
+Every other row was met at every crossing. The Vce window comes closest to its limits at crossing 1, where the lowest Vce is 50 mV above 0.3 V and, at 3.45 V, the highest is 95 mV below 1.5 V.
 
 | Row | Limit | Crossing 1 | Crossing 1 at 3.45 V | Crossing 2 | Crossing 3 |
 |---|---|---|---|---|---|
-| conversion_gain (dB) | at least 8 | 11.833 | | 10.322 | 10.338 |
-| s11 (dB, at 5.0 GHz) | at most -10 | -18.804 | | -14.898 | -15.505 |
-| psrr_1mhz (dB) | at least 34 | 78.97 | | 85.25 | 84.77 |
-| psrr_20mhz (dB) | at least 34 | 70.15 | | 70.86 | 70.13 |
-| vce_max (V) | at most 1.5 | | 1.4038 | 1.1034 | |
-| vce_min (V) | at least 0.3 | 0.3490 | | 0.4585 | 0.3688 |
-| lo_drive (mV) | at least 120 | 220.77 | | 219.02 | 221.14 |
+| conversion_gain (dB) | at least 8 | 12.205 | | 10.468 | 10.443 |
+| s11 (dB) | at most -10 | -18.729 | | -14.893 | -15.484 |
+| psrr_1mhz (dB) | at least 34 | 79.02 | | 85.32 | 84.83 |
+| psrr_20mhz (dB) | at least 34 | 69.65 | | 71.13 | 69.82 |
+| vce_max (V) | at most 1.5 | | 1.4049 | 1.1037 | |
+| vce_min (V) | at least 0.3 | 0.3499 | | 0.4712 | 0.3714 |
+| lo_drive (mV) | at least 120 | 205.69 | | 206.68 | 207.68 |
 | cmfb_phase_margin (deg) | at least 55 | 73.95 | | 77.56 | 71.80 |
 | cmfb_margin_cm_load (deg) | at least 55 | 73.95 | | 77.56 | 71.80 |
-| if_offset (mV, magnitude) | at most 5 | 0.581 | | 0.516 | 0.526 |
-| fundamental_rejection (dB) | at least 60 | 66.47 | | 70.69 | 68.67 |
+| if_offset (mV, magnitude) | at most 5 | 0.882 | | 0.802 | 0.876 |
+| fundamental_rejection (dB) | at least 60 | 57.34, unmet | | 60.56 | 59.84, unmet |
 
-The 3.45 V copy of crossing 1 judges only vce_max. Its mixer run also printed a lowest Vce of 0.3527 V, a conversion gain of 11.847 dB, an LO peak of 220.78 mV and 12.86 mW of supply power. In the cmfb bench the common-mode load case sets both phase margin rows at every crossing. With the differential load alone the margin was 83.51, 84.62 and 82.64 deg at crossings 1, 2 and 3.
+The 3.45 V copy of crossing 1 judges only vce_max. Its mixer run also printed a lowest Vce of 0.3531 V, a conversion gain of 12.223 dB, an LO peak of 205.71 mV and 12.87 mW of supply power. With one unit per switch (commit a4c8970) every row held at every crossing, with 66.5 dB or more on fundamental_rejection.
 
 ### Extreme Vce devices
 
 | Corner | Lowest Vce | Device | Highest Vce | Device |
 |---|---|---|---|---|
-| slow_cold_bcs_passives | 0.3490 V | xdut.xcore.xqi_xqb2 | 1.1085 V | xdut.xif.xqs_p |
-| slow_cold_bcs_passives_3v45 | 0.3527 V | xdut.xcore.xqi_xqb2 | 1.4038 V | xdut.xif.xqs_p |
-| fast_hot_wcs_passives | 0.4585 V | xdut.xcore.x26 | 1.1034 V | xdut.xbias.xqm |
-| fast_hot_3v15 | 0.3688 V | xdut.xcore.xqi_xqb2 | 1.0942 V | xdut.xif.xqat |
+| slow_cold_bcs_passives | 0.3499 V | xdut.xcore.x61 | 1.1096 V | xdut.xif.xqs_p |
+| slow_cold_bcs_passives_3v45 | 0.3531 V | xdut.xcore.x61 | 1.4049 V | xdut.xif.xqs_p |
+| fast_hot_wcs_passives | 0.4712 V | xdut.xcore.x61 | 1.1037 V | xdut.xbias.xqm |
+| fast_hot_3v15 | 0.3714 V | xdut.xcore.x61 | 1.0951 V | xdut.xif.xqat |
 
-The device names are those of the extracted core and the xschem netlists. xqi_xqb2 is a unit of the bottom (I) quad, and xqs_p is the positive input level-shift sink of the IF amplifier. x26 is one of the four parallel Q12 units of the micromixer, which Magic extracts without their schematic names. xqm is the bias mirror output and xqat is the CMFB error amplifier's tail.
+The device names are those of the extracted core and the xschem netlists. Magic extracts the parallel quad units without their schematic names, and x61 is a unit of the bottom (I) quad's switch QB2 (collector mid_p, base lo_i_n, emitter tail_n). xqs_p is the positive input level-shift sink of the IF amplifier, xqm the bias mirror output and xqat the CMFB error amplifier's tail.

@@ -94,14 +94,14 @@ The two IIP2 rows are read over the same 8 samples, the first on transistors (to
 | LO (2.6 GHz) into the 2 kOhm IF load | -95.9 dBm | extracted, leakage (lo_if_dbm) |
 | 2LO (5.2 GHz) into the 2 kOhm IF load | -106.7 dBm | extracted, leakage (lo2_if_dbm) |
 
-The mixer, fundamental, match, supply and cmfb benches were also run at the crossings of the corners, slow transistors with bcs passives and fast ones with wcs passives, and fast and hot at 3.15 V. Their rows held there, with the Vce window at 0.349 to 1.404 V and at least 66.5 dB of fundamental rejection (doc/crossings.md).
+The mixer, fundamental, match, supply and cmfb benches were also run at the crossings of the corners, slow transistors with bcs passives and fast ones with wcs passives, and fast and hot at 3.15 V. Their rows held there, with the Vce window at 0.350 to 1.405 V, except the rejection of the 2.63 GHz tone without mismatch, which read 57.3 to 60.6 dB (doc/crossings.md).
 
 ## Limits of operation
 
 | Parameter | Range | What limits it |
 |---|---|---|
-| Supply | 3.15 to 3.45 V | The highest Vce of any npn13G2 is 1.404 V at 3.45 V and -40 C with bcs passives (IF level-shift sink), against 1.5 V. |
-| Temperature | -40 to 85 C | The lowest Vce is 0.349 V at -40 C with bcs passives (a bottom-quad unit), against 0.3 V. |
+| Supply | 3.15 to 3.45 V | The highest Vce of any npn13G2 is 1.405 V at 3.45 V and -40 C with bcs passives (IF level-shift sink), against 1.5 V. |
+| Temperature | -40 to 85 C | The lowest Vce is 0.350 V at -40 C with bcs passives (a bottom-quad unit), against 0.3 V. |
 | LO at the quad bases | 120 to 280 mV peak | Below 120 mV the switching is soft and the gain falls. Above 280 mV the bottom quad's Vce nears its floor. |
 | Input power | up to -15 dBm | The input 1 dB compression point is -15.1 dBm at typical (output -5.1 dBm into 2 kOhm), from a one-tone transistor sweep (the compression curve below). |
 
