@@ -82,7 +82,7 @@ make test
 
 `make venv` builds a virtual environment in .venv with the packages of requirements.txt, so a system Python that is externally managed (PEP 668) is never touched. The Makefile puts .venv/bin first on PATH for everything it starts, the post scripts that signoff runs as `python3` among them. For a bench run by hand, put it there yourself (`export PATH=$PWD/.venv/bin:$PATH`) and then use `signoff sim signoff/impari.toml BENCH --corner typical`.
 
-`make all` netlists the leaf cells into build/xschem, draws the core into build/layout/core.gds, compiles the model, extracts the core with `signoff extract` into build/extracted/core.spice, and writes the Vce probe list from that netlist. `make run` simulates the whole mixer at the typical corner and prints its figures. `make test` runs the Python tests and `signoff run` on each configuration in signoff/. CI (`.ci/run`) does the same from a clean tree, after installing python3-venv where it is missing. `make datasheet` draws the datasheet's curves into doc/datasheet/ (about 9 minutes, outside CI), and `make crossings` runs the corner crossings (about 2 minutes, outside CI). `make clean` removes build/ and .venv.
+`make all` netlists the leaf cells into build/xschem, draws the core into build/layout/core.gds, compiles the model, extracts the core with `signoff extract` into build/extracted/core.spice, and writes the Vce probe list from that netlist. `make run` simulates the whole mixer at the typical corner and prints its figures. `make test` runs the Python tests and `signoff run` on each configuration in signoff/. CI (`.ci/run`) does the same from a clean tree, after installing python3-venv where it is missing. `make datasheet` draws the datasheet's curves into doc/datasheet/ (about 15 minutes, outside CI), and `make crossings` runs the corner crossings (about 3 minutes, outside CI). `make clean` removes build/ and .venv.
 
 | Folder | Contents |
 |---|---|
@@ -234,7 +234,7 @@ Fitted values from the CI run of the results above:
 
 The four-unit quads run at a quarter of the current density and lose less gain at half the LO amplitude than a product of two tanh functions does, so the fitted knee is below 1 (0.62 to 0.77), which bends the model's switching more softly than tanh. With one unit per switch it was 1.2 to 1.4.
 
-With one unit per switch the model followed the transistors within 0.24 dB from -9 to +6 dBm of LO (the datasheet's LO-power curve, `make datasheet`, lo_power run). That curve has not been drawn again for the four-unit quads. The model bench takes about 90 s per corner with three decks at a time, and model_check about 6 minutes per corner, most of it the 1 us transistor run.
+From -9 to +6 dBm of LO the model follows the transistors within 0.49 dB (the datasheet's LO-power curve, `make datasheet` at commit 490590e, lo_power run), against 0.24 dB with one unit per switch. The model bench takes about 90 s per corner with three decks at a time, and model_check about 6 minutes per corner, most of it the 1 us transistor run.
 
 ## Known limits
 
