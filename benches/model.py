@@ -261,7 +261,7 @@ def fit_blocks(folder):
     }
     for name, path in paths.items():
         fit[name] = modelfit.square_paths([path])
-    fit["a2"] = abs(modelfit.square_paths(list(paths.values())))
+    fit["a2"] = abs(sum(fit[name] for name in paths))
     return fit
 
 
