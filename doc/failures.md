@@ -125,3 +125,11 @@ out_p lay on the lower track of both the load band and the IF capacitor band, so
 ## LO-fundamental rejection below 60 dB with four-unit quads
 
 The own row fundamental_rejection fell from 68.2 to 58.2 to 59.9 dB at the three corners with four units a switch, on the schematic core too (59.3 dB at typical), so it is not the layout. Each base line draws current at 2LO in common mode, and with four times the base capacitance that current grew by about 12 dB. The lumped lattice balun of the benches has an inductor to ground at one LO pin and a capacitor at the other, so at 2LO it turns that common-mode current into a differential 2LO voltage on the LO, and the switching loses its half-wave symmetry. With the balun replaced by a balanced drive of 50 Ohm per side (a diagnosis copy of the bench, not committed) the schematic gave 82.7 dB. The row stands in signoff/pending until the 2LO finds a common-mode path on chip.
+
+## Model knee could not fit the four-unit quads
+
+With four units a switch the quads lose less gain at half the LO amplitude than a product of two tanh functions (0.683 of the fitted gain against 0.675), and the knee was held at 1 or above, so every model and iip2 fit stopped. The knee may now fall to 0.5, which bends the switching more softly than tanh, and the fit gives 0.62 to 0.77 at the three corners.
+
+## IM2 paths with opposite signs
+
+blocks_ac draws its test current out of out_p, while the core's probes and the IF chain's test currents are positive into out_p, so once a2 added its paths as phasors the IF chain's path came in with the wrong sign. Both transfers now change sign on reading, and every fit checks the IF chain's 20 MHz gain from the two-tone run against blocks_ac's within 10%.
