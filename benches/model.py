@@ -7,9 +7,11 @@ and into a second load, runs too long for the model bench."""
 import argparse
 import cmath
 import concurrent.futures
+import hashlib
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -23,6 +25,7 @@ from mixer_post import conversion_gain_db  # noqa: E402
 
 TEMPLATES = ROOT / "benches" / "model"
 OSDI = ROOT / "build" / "model" / "impari.osdi"
+RUN_STORE = ROOT / "build" / "model_runs"
 START, STOP = 20e-9, 120e-9
 SWITCHING_STOP = 70e-9
 CHAIN_START, CHAIN_STOP = 100e-9, 1.1e-6
@@ -48,16 +51,20 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
+def kit_models():
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    models = sorted(kit.glob("*.osdi"))
+    if not models:
+        raise BenchError(f"no compiled kit models in {kit}")
+    return models
+
+
 def write_spiceinit(folder):
     # a command bench brings its own simulator set-up: one thread, the kit's compact models and ours
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    kit_models = sorted(kit.glob("*.osdi"))
-    if not kit_models:
-        raise BenchError(f"no compiled kit models in {kit}")
     if not OSDI.is_file():
         raise BenchError(f"{OSDI} is missing; make builds it")
     lines = ["* written by benches/model.py", "set num_threads=1", "set ng_nomodcheck", "set norefvalue"]
-    lines += [f"osdi '{path}'" for path in kit_models + [OSDI]]
+    lines += [f"osdi '{path}'" for path in kit_models() + [OSDI]]
     lines.append(f"setcs sourcepath = ( $sourcepath '{ROOT}' )")
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
@@ -94,15 +101,68 @@ def simulate(folder, name):
 
 def run_decks(folder, names, workers=WORKERS):
     """Decks already in folder, side by side, workers at a time."""
+    if not names:
+        return
     with concurrent.futures.ThreadPoolExecutor(max_workers=min(workers, len(names))) as pool:
         for future in [pool.submit(simulate, folder, name) for name in names]:
             future.result()
 
 
-def run_all(folder, names, env):
+def run_all(folder, names, env, reuse=()):
+    """Write and run the decks; those in reuse are read from the run store when an equal run is there."""
     for name in names:
         write_deck(folder, name, env)
-    run_decks(folder, names)
+    fresh = [name for name in names if not (name in reuse and fetch_run(folder, name, env))]
+    run_decks(folder, fresh)
+    for name in fresh:
+        if name in reuse:
+            store_run(folder, name, env)
+
+
+def raw_names(name):
+    names = re.findall(r"^\s*write\s+(\S+\.raw)", (TEMPLATES / f"{name}.sp").read_text(), re.M)
+    if not names:
+        raise BenchError(f"benches/model/{name}.sp writes no raw file")
+    return names
+
+
+def run_key(folder, name, env):
+    """Hash of all that a transistor run reads: its template, the corner's header and netlist, the probed core,
+    the benches' source files and the kit's compiled models (by name and size)."""
+    template = (TEMPLATES / f"{name}.sp").read_text()
+    if "impari_fit" in template:
+        raise BenchError(f"{name} runs the model, which the run store never holds")
+    digest = hashlib.sha256(template.encode())
+    sources = [Path(env["SIGNOFF_HEADER"]), Path(env["SIGNOFF_NETLIST"]), folder / "core_probe.spice"]
+    sources += sorted((ROOT / "benches").glob("*.spice")) + sorted(TEMPLATES.glob("*.spice"))
+    for path in sources:
+        # comment lines name the bench that wrote a file, which an equal run may not share
+        text = "\n".join(line for line in path.read_text().splitlines() if not line.lstrip().startswith("*"))
+        digest.update(f"{path.name}\0{text}\0".encode())
+    for path in kit_models():
+        digest.update(f"{path.name} {path.stat().st_size}\n".encode())
+    return digest.hexdigest()[:24]
+
+
+def fetch_run(folder, name, env):
+    stored = RUN_STORE / run_key(folder, name, env)
+    if not all((stored / raw).is_file() for raw in raw_names(name)):
+        return False
+    for raw in raw_names(name):
+        shutil.copyfile(stored / raw, folder / raw)
+    (folder / f"{name}.log").write_text(f"* {name}.sp not simulated: its raw files are an equal run's, from {stored}\n")
+    print(f"# {name}: reused from the run store, key {stored.name}")
+    return True
+
+
+def store_run(folder, name, env):
+    stored = RUN_STORE / run_key(folder, name, env)
+    stored.mkdir(parents=True, exist_ok=True)
+    for raw in raw_names(name):
+        # a bench beside this one may be storing the same run, so each file lands whole or not at all
+        partial = stored / f".{raw}.{os.getpid()}"
+        shutil.copyfile(folder / raw, partial)
+        os.replace(partial, stored / raw)
 
 
 def read(folder, raw, plotname):
@@ -314,7 +374,7 @@ def if_amplitude(folder, raw):
 
 
 def model_bench(folder, env, vdd):
-    run_all(folder, ["core_two_tone", "mixer", *FIT_DECKS[1:]], env)
+    run_all(folder, ["core_two_tone", "mixer", *FIT_DECKS[1:]], env, reuse=["mixer", *FIT_DECKS])
     fit = fit_blocks(folder)
     write_card(folder, fit)
     print_fit(fit)
@@ -347,7 +407,7 @@ def iip2_bench(folder, env):
 
 def check_bench(folder, env):
     # the 1 us transistor run takes most of the time, so it starts first
-    run_all(folder, ["iip3_mixer", "core_two_tone", "mixer_10k", *FIT_DECKS[1:]], env)
+    run_all(folder, ["iip3_mixer", "core_two_tone", "mixer_10k", *FIT_DECKS[1:]], env, reuse=FIT_DECKS)
     fit = fit_blocks(folder)
     write_card(folder, fit)
     print_fit(fit)
