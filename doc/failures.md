@@ -133,3 +133,7 @@ With four units a switch the quads lose less gain at half the LO amplitude than 
 ## IM2 paths with opposite signs
 
 blocks_ac draws its test current out of out_p, while the core's probes and the IF chain's test currents are positive into out_p, so once a2 added its paths as phasors the IF chain's path came in with the wrong sign. Both transfers now change sign on reading, and every fit checks the IF chain's 20 MHz gain from the two-tone run against blocks_ac's within 10%.
+
+## LO shunts for the quads' 2LO common mode
+
+The LO-fundamental rejection of the four-unit quads was recovered in the polyphase cell with a 0.8 pF MIM capacitor from each LO pin to vss. The shunts give the base lines' 2LO common-mode current a path to vss next to the balun, so far less of it turns into a differential 2LO. They also load the LO, and a 1 pF pair alone took it from 206 to 176 mV at typical on the extracted core. The sections went from 75 to 100 Ohm to bring it back, with their capacitors cut to 723 and 513 fF so the poles stay at 2.2 and 3.1 GHz. On the extracted core the rejection is now 70.4, 72.3 and 70.6 dB at typical, slow_cold and fast_hot, the LO at the bases 209, 205 and 214 mV, and the conversion gain at most 0.1 dB above the 75 Ohm filter's.
