@@ -137,3 +137,7 @@ blocks_ac draws its test current out of out_p, while the core's probes and the I
 ## LO shunts for the quads' 2LO common mode
 
 The LO-fundamental rejection of the four-unit quads was recovered in the polyphase cell with a 0.8 pF MIM capacitor from each LO pin to vss. The shunts give the base lines' 2LO common-mode current a path to vss next to the balun, so far less of it turns into a differential 2LO. They also load the LO, and a 1 pF pair alone took it from 206 to 176 mV at typical on the extracted core. The sections went from 75 to 100 Ohm to bring it back, with their capacitors cut to 723 and 513 fF so the poles stay at 2.2 and 3.1 GHz. On the extracted core the rejection is now 70.4, 72.3 and 70.6 dB at typical, slow_cold and fast_hot, the LO at the bases 209, 205 and 214 mV, and the conversion gain at most 0.1 dB above the 75 Ohm filter's.
+
+## KLU solver
+
+KLU was tried as ngspice's matrix solver for CI time. A mixer run came out about 15% faster with the same figures, but ngspice refuses noise analysis under KLU, and one supply run (fast_hot, sample 2) lost its operating point with "timestep too small", which Sparse solves. Every configuration stays on Sparse.
