@@ -141,3 +141,7 @@ The LO-fundamental rejection of the four-unit quads was recovered in the polypha
 ## KLU solver
 
 KLU was tried as ngspice's matrix solver for CI time. A mixer run came out about 15% faster with the same figures, but ngspice refuses noise analysis under KLU, and one supply run (fast_hot, sample 2) lost its operating point with "timestep too small", which Sparse solves. Every configuration stays on Sparse.
+
+## IF amplifier offset on new draws
+
+Two LO shunt capacitors in the polyphase cell shifted the fixed-seed mismatch draws of every device netlisted after them, and on the new draws sample 3 read 56.2 mV of IF offset at the pins against the 40 mV row, 42.5 mV of it the IF amplifier's own. The same draws with the shunts ideal gave 26.8 mV, so the amplifier's own spread (19.4 mV rms before) had been carrying the row. The IF amplifier now sets its level shift with resistors alone, runs sixteen pair units a side into one tail node with 1 um loads, and its own offset spread fell to 1.9 mV rms. The worst sample reads 19.0 mV.
