@@ -1,7 +1,7 @@
 """Model bench: fit the Verilog-A mixer from block runs at this corner and seed, then run it against the transistors.
 
 With --iip2 it fits the same way and prints the model's IIP2 and the IF offset of this mismatch sample.
-With --check it fits the same way and sets the model beside the transistors with two tones 1 MHz apart
+With --check it fits the same way and sets the model beside the transistors with two tones 4 MHz apart
 and into a second load, runs too long for the model bench."""
 
 import argparse
@@ -30,6 +30,7 @@ START, STOP = 20e-9, 120e-9
 SWITCHING_STOP = 70e-9
 CHAIN_START, CHAIN_STOP = 100e-9, 1.1e-6
 IIP3_START, IIP3_STOP = 20e-9, 1.02e-6
+CHECK_START, CHECK_STOP = 20e-9, 270e-9
 TWO_TONE_START, TWO_TONE_STOP = 40e-9, 140e-9
 IF_FIT_TOP = 40e6
 R_CM = 10e3
@@ -406,20 +407,20 @@ def iip2_bench(folder, env):
 
 
 def check_bench(folder, env):
-    # the 1 us transistor run takes most of the time, so it starts first
+    # the two-tone transistor run takes most of the time, so it starts first
     run_all(folder, ["iip3_mixer", "core_two_tone", "mixer_10k", *FIT_DECKS[1:]], env, reuse=FIT_DECKS)
     fit = fit_blocks(folder)
     write_card(folder, fit)
     print_fit(fit)
 
-    run_all(folder, ["model_iip3", "model_mixer_10k"], env)
+    run_all(folder, ["model_iip3_check", "model_mixer_10k"], env)
     iip3 = {}
-    for name in ("iip3_mixer", "model_iip3"):
-        iip3[name] = two_tone_point(read(folder, f"{name}.raw", "tran"), modelfit.IIP3_RF[0], modelfit.IIP3_IF,
-                                    modelfit.IIP3_IM3, IIP3_START, IIP3_STOP)[3]
+    for name in ("iip3_mixer", "model_iip3_check"):
+        iip3[name] = two_tone_point(read(folder, f"{name}.raw", "tran"), modelfit.CHECK_RF[0], modelfit.CHECK_IF,
+                                    modelfit.CHECK_IM3, CHECK_START, CHECK_STOP)[3]
     print(f"transistor_iip3_dbm = {iip3['iip3_mixer']:.4f}")
-    print(f"model_iip3_dbm = {iip3['model_iip3']:.4f}")
-    print(f"iip3_error_db = {abs(iip3['model_iip3'] - iip3['iip3_mixer']):.4f}")
+    print(f"model_iip3_dbm = {iip3['model_iip3_check']:.4f}")
+    print(f"iip3_error_db = {abs(iip3['model_iip3_check'] - iip3['iip3_mixer']):.4f}")
 
     transistor, model = if_amplitude(folder, "mixer_10k.raw"), if_amplitude(folder, "model_mixer_10k.raw")
     print(f"transistor_if_10k_mv = {1e3 * transistor:.4f}")

@@ -29,6 +29,11 @@ IIP3_RF = (5.22e9, 5.221e9)
 IIP3_IF = (20e6, 21e6)
 IIP3_IM3 = (19e6, 22e6)
 
+# the model check's IIP3 beside the transistors: tones 4 MHz apart on a 250 ns window
+CHECK_RF = (5.22e9, 5.224e9)
+CHECK_IF = (20e6, 24e6)
+CHECK_IM3 = (16e6, 28e6)
+
 # ports that the probed core adds, micromixer collectors, quad tails and top-quad collectors
 PROBE_PORTS = ("mm_p", "mm_n", "tail_p", "tail_n", "quad_p", "quad_n")
 

@@ -1,4 +1,4 @@
-Impari model check: whole mixer on transistors, two tones 1 MHz apart for IIP3, on a coherent 1 us window
+Impari model check: whole mixer on transistors, two tones 4 MHz apart for IIP3, on a coherent 250 ns window
 
 .include spice/impari.spice
 .include benches/rf_two_tone.spice
@@ -7,8 +7,8 @@ Impari model check: whole mixer on transistors, two tones 1 MHz apart for IIP3, 
 vdd vdd 0 {vdd}
 iref vdd iref dc 100u
 
-* the tones and level of model_iip3: IF at 20 and 21 MHz, IM3 at 19 and 22 MHz
-xrf rf rf_two_tone dbm=-35 f1=5.22g f2=5.221g
+* the tones and level of model_iip3_check: IF at 20 and 24 MHz, IM3 at 16 and 28 MHz
+xrf rf rf_two_tone dbm=-35 f1=5.22g f2=5.224g
 xlo lo_p lo_n lo_drive dbm=0
 
 xdut rf lo_p lo_n if_p if_n iref vdd 0 impari
@@ -19,7 +19,7 @@ cload if_p if_n 1p
 .save v(if_p) v(if_n) v(xrf.emf)
 
 .control
-tran 2p 1.02u 0 2p
+tran 2p 270n 0 2p
 set filetype=binary
 write iip3_mixer.raw
 .endc

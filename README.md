@@ -117,11 +117,11 @@ Each 1.3 kOhm load to vdd is four 5.2 kOhm rppd units of 1 by 19.93 um, and it d
 
 ### Polyphase filter
 
-Two RC sections of 75 Ohm rppd with 964 fF and 684 fF MIM capacitors (poles at 2.2 and 3.1 GHz) give the I and Q phases. The section resistance sets the LO amplitude at the bases, and 75 Ohm puts it near 220 mV from 0 dBm. Each output reaches its base line through a 2 pF coupling capacitor, and a 3 kOhm rppd biases the line from vb_i (quad I) or vb_q (quad Q).
+Two RC sections of 100 Ohm rppd with 723 fF and 513 fF MIM capacitors (poles at 2.2 and 3.1 GHz) give the I and Q phases. Each output reaches its base line through a 2 pF coupling capacitor, and a 3 kOhm rppd biases the line from vb_i (quad I) or vb_q (quad Q). A 0.8 pF MIM from each LO pin to vss takes the quads' 2LO common-mode current. The base lines draw that current at every crossing, the I and Q quads in antiphase, and it leaves the filter at both LO pins alike. A lumped balun loads its two pins unequally at 5.2 GHz (the bench's lattice has an inductor on one and a capacitor on the other), so without the shunts part of it came back as a differential 2LO, which breaks the switching's half-wave symmetry and lets a 2.63 GHz tone mix through the LO fundamental. The shunts also load the LO, and the sections went from 75 to 100 Ohm to hold it at 205 to 215 mV at the bases.
 
 ### IF amplifier
 
-The core's outputs drop 0.27 V through a 5.1 kOhm rppd level shift with a 50 uA sink, so the IF pair keeps 0.83 to 1.12 V of Vce at every corner. The pair is two units per side with 560 Ohm emitter resistors and 180 Ohm between the tails, which gives 6 dB into the 2 kOhm load at 20 MHz and keeps its own intercept far above the mixer's. Its tail is four units over 470 Ohm at 2 mA in all. The loads are 300/0.6 um sg13_hv PMOS devices, and two 10 kOhm resistors sense the output common mode for an npn error amplifier, which compares it with vcm_ref and drives the PMOS gate line. A 0.73 pF MIM from the gate line to each output compensates the loop, for a 30 to 42 MHz crossover.
+The core's outputs drop 0.27 V through a resistive level shift, 5.1 kOhm over 45 kOhm of rppd to vss, which draws 53 uA from each output and leaves the IF pair 0.83 to 0.99 V of Vce. The shift is set by resistor ratios alone, so no Vbe enters the offset. The pair is sixteen units per side at 62.5 uA, each with a 5.27 kOhm emitter resistor, and all the emitters meet at one tail node, so the tail units' spread stays common mode. That gives 6 dB into the 2 kOhm load at 20 MHz and keeps its own intercept far above the mixer's. The tail is four units over 470 Ohm at 2 mA in all. The loads are eight 50/1 um sg13_hv PMOS devices a side, and two 10 kOhm resistors sense the output common mode for an npn error amplifier behind 3.6 kOhm resistors, which compares it with vcm_ref and drives the PMOS gate line. A 0.73 pF MIM from the gate line to each output compensates the loop, for a 22 to 30 MHz crossover. Unit counts and lengths are set by the offset. A pair unit's Vbe spreads 2.8 mV at 62.5 uA, and sixteen a side leave about 1 mV across the pair, while 1 um loads with eight draws a side hold the current spread to 0.17%. The amplifier's own offset at the IF pins fell from 19.4 to 1.9 mV rms over the 8 mismatch samples.
 
 ### Bias
 
