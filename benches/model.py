@@ -1,6 +1,6 @@
 """Model bench: fit the Verilog-A mixer from block runs at this corner and seed, then run it against the transistors.
 
-With --iip2 it fits the same way and prints the model's IIP2 and the IF offset of this mismatch sample.
+With --iip2 it fits the same way and sets the model's IIP2 beside the transistors' under this mismatch sample.
 With --check it fits the same way and sets the model beside the transistors with two tones 1 MHz apart
 and into a second load, runs too long for the model bench."""
 
@@ -26,14 +26,20 @@ OSDI = ROOT / "build" / "model" / "impari.osdi"
 START, STOP = 20e-9, 120e-9
 SWITCHING_STOP = 70e-9
 CHAIN_START, CHAIN_STOP = 100e-9, 1.1e-6
+CHAIN_IM2_START, CHAIN_IM2_STOP = 100e-9, 200e-9
 IIP3_START, IIP3_STOP = 20e-9, 1.02e-6
-TWO_TONE_START, TWO_TONE_STOP = 40e-9, 140e-9
+# The IF chain rings for some 40 ns after the tones start, which puts tens of uV into the 10 MHz bin
+# of a window from 20 ns, so the core's two-tone run and the model's IIP2 run are read from 60 ns.
+TWO_TONE_START, TWO_TONE_STOP = 60e-9, 160e-9
+TRIM_TOLERANCE = 0.1e-6
 IF_FIT_TOP = 40e6
 R_CM = 10e3
 WORKERS = 3
 
-# transistor runs, longest first so that the short ones fill the gaps
-FIT_DECKS = ["core_two_tone", "switching", "switching_half", "blocks_ac", "if_two_tone"]
+# transistor runs, longest first so that the short ones fill the gaps. The IF chain runs
+# are trimmed to the quads' DC in the switching run, so they start once that has finished.
+FIT_DECKS = ["core_two_tone", "switching", "switching_half", "blocks_ac"]
+CHAIN_DECKS = ["if_two_tone", "if_im2"]
 
 
 class BenchError(RuntimeError):
@@ -71,12 +77,15 @@ def prepare(folder, env):
     print("# probed core collectors: " + ", ".join(f"{net} {count}" for net, count in moved.items()))
 
 
-def write_deck(folder, name, env):
-    """The template with the corner's header, the cells and the probed core included under its title."""
+def write_deck(folder, name, env, values=None):
+    """The template with the corner's header, the cells and the probed core included under its title.
+
+    values become .csparam lines, which the deck's control section reads as vectors."""
     title, _, body = (TEMPLATES / f"{name}.sp").read_text().partition("\n")
     title += f" (written by benches/model.py from benches/model/{name}.sp)"
     includes = [f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}", ".include core_probe.spice"]
-    (folder / f"{name}.sp").write_text("\n".join([title, *includes, body]))
+    parameters = [f".csparam {key} = {value:.9g}" for key, value in (values or {}).items()]
+    (folder / f"{name}.sp").write_text("\n".join([title, *includes, *parameters, body]))
 
 
 def simulate(folder, name):
@@ -103,6 +112,22 @@ def run_all(folder, names, env):
     for name in names:
         write_deck(folder, name, env)
     run_decks(folder, names)
+
+
+def run_fit(folder, env, extra=()):
+    """The fit's decks and the extra ones, three at a time, with the IF chain runs behind the switching run."""
+    names = [FIT_DECKS[0], *extra, *FIT_DECKS[1:]]
+    for name in names:
+        write_deck(folder, name, env)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = {name: pool.submit(simulate, folder, name) for name in names}
+        futures["switching"].result()
+        values = {"running_quad_dm": running_quad_dm(read(folder, "switching.raw", "tran"))}
+        for name in CHAIN_DECKS:
+            write_deck(folder, name, env, values)
+            futures[name] = pool.submit(simulate, folder, name)
+        for future in futures.values():
+            future.result()
 
 
 def read(folder, raw, plotname):
@@ -137,6 +162,19 @@ def tone_dbm(plot, frequency, start=START, stop=STOP):
     """Available power per tone of the two-tone generator, from the EMF of its tone at frequency."""
     emf = phasor(plot, plot["v(xrf.emf)"], frequency, start, stop)
     return modelfit.available_dbm(emf)
+
+
+def running_quad_dm(plot):
+    """Mean differential current of the switching quads with the LO running (into out_p, less into out_n)."""
+    return tones.mean(plot["time"], plot["i(vquad_p)"] - plot["i(vquad_n)"], START, SWITCHING_STOP)
+
+
+def check_trim(plot, target, start, stop):
+    """Raise unless the held quads and the trim currents carry the running quads' differential DC."""
+    carried = tones.mean(plot["time"], plot["i(vquad_p)"] - plot["i(vquad_n)"]
+                         + plot["i(@itrim_p[current])"] - plot["i(@itrim_n[current])"], start, stop)
+    if not abs(carried - target) <= TRIM_TOLERANCE:
+        raise BenchError(f"the trimmed quads carry {1e6 * carried:.3f} uA against {1e6 * target:.3f} uA running")
 
 
 def switching_point(plot):
@@ -217,20 +255,23 @@ def fit_blocks(folder):
 
     # micromixer into the switching quads, at the core's outputs
     core = read(folder, "core_two_tone.raw", "tran")
+    window = dict(start=TWO_TONE_START, stop=TWO_TONE_STOP)
     output = core["i(vquad_p)"] - core["i(vquad_n)"]
-    pins = [phasor(core, core["v(rf)"], frequency) for frequency in modelfit.TWO_TONE_RF]
+    pins = [phasor(core, core["v(rf)"], frequency, **window) for frequency in modelfit.TWO_TONE_RF]
     pin_peak = 0.5 * sum(abs(value) for value in pins)
-    fundamentals = [phasor(core, output, frequency) for frequency in modelfit.TWO_TONE_IF]
-    front = modelfit.cubic_coefficient(fundamentals, [phasor(core, output, frequency)
+    fundamentals = [phasor(core, output, frequency, **window) for frequency in modelfit.TWO_TONE_IF]
+    front = modelfit.cubic_coefficient(fundamentals, [phasor(core, output, frequency, **window)
                                                       for frequency in modelfit.TWO_TONE_IM3], pin_peak)
     fit["core_gm"] = 0.5 * sum(abs(value) for value in fundamentals) / pin_peak
-    core_dm = modelfit.square_coefficient(phasor(core, output, modelfit.TWO_TONE_IM2), pins)
+    core_dm = modelfit.square_coefficient(phasor(core, output, modelfit.TWO_TONE_IM2, **window), pins)
     core_cm = modelfit.square_coefficient(
-        phasor(core, core["i(vquad_p)"] + core["i(vquad_n)"], modelfit.TWO_TONE_IM2), pins)
+        phasor(core, core["i(vquad_p)"] + core["i(vquad_n)"], modelfit.TWO_TONE_IM2, **window), pins)
 
-    # load and IF amplifier from a two-tone test current
+    # load and IF amplifier from a two-tone test current, held at the running quads' DC
+    fit["running_quad_dm"] = running_quad_dm(quads)
     chain = read(folder, "if_two_tone.raw", "tran")
     window = dict(start=CHAIN_START, stop=CHAIN_STOP)
+    check_trim(chain, fit["running_quad_dm"], **window)
     output = differential(chain, "if_p", "if_n")
     currents = [phasor(chain, chain[f"i(@itest{tone}_p[current])"] - chain[f"i(@itest{tone}_n[current])"],
                        frequency, **window) for tone, frequency in zip((1, 2), modelfit.CHAIN_IF)]
@@ -238,11 +279,19 @@ def fit_blocks(folder):
     back = modelfit.cubic_coefficient([phasor(chain, output, frequency, **window) for frequency in modelfit.CHAIN_IF],
                                       [phasor(chain, output, frequency, **window)
                                        for frequency in modelfit.CHAIN_IM3], current_peak)
-    chain_square = modelfit.square_coefficient(phasor(chain, output, modelfit.CHAIN_IM2, **window), currents)
     # the a2 paths need blocks_ac and the test currents in one sign, which the 20 MHz tone checks
     modelfit.check_transfer("IF chain gain at 20 MHz",
                             phasor(chain, output, modelfit.CHAIN_IF[0], **window) / currents[0],
                             point(loaded, modelfit.CHAIN_IF[0]))
+
+    # the chain's IM2 from the core's own IF tones, whose 10 MHz product differs from a 1 MHz one
+    chain = read(folder, "if_im2.raw", "tran")
+    window = dict(start=CHAIN_IM2_START, stop=CHAIN_IM2_STOP)
+    check_trim(chain, fit["running_quad_dm"], **window)
+    currents = [phasor(chain, chain[f"i(@itest{tone}_p[current])"] - chain[f"i(@itest{tone}_n[current])"],
+                       frequency, **window) for tone, frequency in zip((1, 2), modelfit.TWO_TONE_IF)]
+    chain_square = modelfit.square_coefficient(
+        phasor(chain, differential(chain, "if_p", "if_n"), modelfit.TWO_TONE_IM2, **window), currents)
 
     # a3 from both
     fit["a3_core"], fit["a3_chain"] = front, back * fit["core_gm"] ** 2
@@ -252,16 +301,19 @@ def fit_blocks(folder):
     # referred to the model's IF source. The chain's own path gets there through the core's conversion at
     # both tones, in which the LO phase cancels. Adding the paths as phasors makes a2 an estimate rather
     # than the worst-phase bound.
-    im2, low = modelfit.TWO_TONE_IM2, modelfit.CHAIN_IM2
+    im2 = modelfit.TWO_TONE_IM2
     paths = {
         "a2_core": (core_dm, point(open_transfer, im2) / response(im2)),
         "a2_common": (core_cm, point(open_common, im2) / response(im2)),
-        "a2_chain": (chain_square, point(open_transfer, low) / point(loaded, low) / response(low),
+        "a2_chain": (chain_square, point(open_transfer, im2) / point(loaded, im2) / response(im2),
                      modelfit.tone_product(fundamentals) / modelfit.tone_product(pins)),
     }
     for name, path in paths.items():
         fit[name] = modelfit.square_paths([path])
-    fit["a2"] = abs(sum(fit[name] for name in paths))
+    # The model's a3 mixes its own 2LO leakage with the tones into the same product, and the core's IM2
+    # holds the transistors' own, so a2 leaves that part out of the size of the sum.
+    fit["self_square"] = modelfit.self_square(fit["a3"], fit["self_mixing"])
+    fit["a2"] = abs(sum(fit[name] for name in paths)) - fit["self_square"]
     return fit
 
 
@@ -290,8 +342,10 @@ def print_fit(fit):
         ("a2_core_per_v", abs(fit["a2_core"])), ("a2_core_deg", math.degrees(cmath.phase(fit["a2_core"]))),
         ("a2_common_per_v", abs(fit["a2_common"])), ("a2_common_deg", math.degrees(cmath.phase(fit["a2_common"]))),
         ("a2_chain_per_v", abs(fit["a2_chain"])), ("a2_chain_deg", math.degrees(cmath.phase(fit["a2_chain"]))),
-        ("a2_per_v", fit["a2"]), ("offset_mv", 1e3 * fit["offset"]),
-        ("self_mixing_mv", 1e3 * fit["self_mixing"]), ("v_off_mv", 1e3 * fit["v_off"]), ("v_cm_v", fit["v_cm"]), ("i_dd_ma", 1e3 * fit["i_dd"]),
+        ("self_square_per_v", fit["self_square"]), ("a2_per_v", fit["a2"]),
+        ("running_quad_dm_ua", 1e6 * fit["running_quad_dm"]), ("offset_mv", 1e3 * fit["offset"]),
+        ("self_mixing_mv", 1e3 * fit["self_mixing"]), ("v_off_mv", 1e3 * fit["v_off"]), ("v_cm_v", fit["v_cm"]),
+        ("i_dd_ma", 1e3 * fit["i_dd"]),
     ]
     for name, value in figures:
         print(f"{name} = {value:.6g}")
@@ -314,7 +368,7 @@ def if_amplitude(folder, raw):
 
 
 def model_bench(folder, env, vdd):
-    run_all(folder, ["core_two_tone", "mixer", *FIT_DECKS[1:]], env)
+    run_fit(folder, env, ["mixer"])
     fit = fit_blocks(folder)
     write_card(folder, fit)
     print_fit(fit)
@@ -332,22 +386,32 @@ def model_bench(folder, env, vdd):
 
 
 def iip2_bench(folder, env):
-    run_all(folder, FIT_DECKS, env)
+    run_fit(folder, env)
     fit = fit_blocks(folder)
     write_card(folder, fit)
     print_fit(fit)
 
     run_all(folder, ["model_iip2"], env)
-    plot = read(folder, "model_iip2.raw", "tran")
+    # the transistor two-tone is the core_two_tone run of the fit, read at the IF pins under the same sample
+    transistor = two_tone_iip2(read(folder, "core_two_tone.raw", "tran"))
+    model = two_tone_iip2(read(folder, "model_iip2.raw", "tran"))
+    print(f"transistor_iip2_dbm = {transistor:.4f}")
+    print(f"iip2_dbm = {model:.4f}")
+    print(f"iip2_error_db = {abs(model - transistor):.4f}")
+
+
+def two_tone_iip2(plot):
+    """IIP2 at the IF pins from the two tones 10 MHz apart, referred to the power available per tone."""
+    window = dict(start=TWO_TONE_START, stop=TWO_TONE_STOP)
     output = differential(plot, "if_p", "if_n")
-    fundamentals = [phasor(plot, output, frequency) for frequency in modelfit.TWO_TONE_IF]
-    im2 = phasor(plot, output, modelfit.TWO_TONE_IM2)
-    print(f"iip2_dbm = {modelfit.iip2_dbm(tone_dbm(plot, modelfit.TWO_TONE_RF[0]), fundamentals, im2):.4f}")
+    fundamentals = [phasor(plot, output, frequency, **window) for frequency in modelfit.TWO_TONE_IF]
+    im2 = phasor(plot, output, modelfit.TWO_TONE_IM2, **window)
+    return modelfit.iip2_dbm(tone_dbm(plot, modelfit.TWO_TONE_RF[0], **window), fundamentals, im2)
 
 
 def check_bench(folder, env):
-    # the 1 us transistor run takes most of the time, so it starts first
-    run_all(folder, ["iip3_mixer", "core_two_tone", "mixer_10k", *FIT_DECKS[1:]], env)
+    # the 1 us transistor run takes most of the time, so it starts with the first three
+    run_fit(folder, env, ["iip3_mixer", "mixer_10k"])
     fit = fit_blocks(folder)
     write_card(folder, fit)
     print_fit(fit)

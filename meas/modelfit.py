@@ -19,10 +19,9 @@ TWO_TONE_IF = (30e6, 40e6)
 TWO_TONE_IM3 = (20e6, 50e6)
 TWO_TONE_IM2 = 10e6
 
-# the test current into the load and IF amplifier: IM3 at 19 and 22 MHz, IM2 at 1 MHz
+# the test current into the load and IF amplifier for its a3: IM3 at 19 and 22 MHz
 CHAIN_IF = (20e6, 21e6)
 CHAIN_IM3 = (19e6, 22e6)
-CHAIN_IM2 = 1e6
 
 # the IIP3 runs, model and transistors: tones 1 MHz apart on a 1 us window
 IIP3_RF = (5.22e9, 5.221e9)
@@ -280,6 +279,14 @@ def self_mixing(g_c, g_leak, r_in, c_in, source_impedance, frequency=RF_LEAK):
     2 g_c s / s1 brings it to DC."""
     admittance = 1.0 / r_in + 2j * math.pi * frequency * c_in + 1.0 / _nonzero("source impedance", source_impedance)
     return -0.5 * g_c * _finite("g_leak", g_leak) * (1.0 / admittance).real
+
+
+def self_square(a3, self_offset):
+    """IM2 per V2 conj(V1) that the model makes itself, its a3 acting on the RF tones and its own 2LO leakage.
+
+    In v^3 the leakage and the two tones give 2 f_lo + f2 - f1 and 2 f_lo - f2 + f1, which the switching
+    brings to f2 - f1 as 3 a3 times the offset that the same leakage mixes down (self_mixing)."""
+    return 3.0 * _finite("a3", a3) * _finite("self-mixing offset", self_offset)
 
 
 def conversion_gain(gm, switching_gain, transimpedance, open_factor):

@@ -371,6 +371,36 @@ def test_self_mixing_of_the_models_own_leakage():
         modelfit.self_mixing(100.0, 8e-6, 50.0, 0.0, 0.0)
 
 
+@pytest.mark.parametrize("a3, leak", [(-28.0, 0.3e-3), (-28.0, -0.3e-3), (15.0, 0.4e-3 * cmath.exp(0.6j))])
+def test_self_square_of_the_models_own_leakage(a3, leak):
+    # The model's conversion 2 g_c cos(2 w_lo t) (v + a3 v^3) at a 2LO of 200 MHz, with tones at 230
+    # and 240 MHz and the leakage at the pin, read at 10 MHz like the core's IM2.
+    g_c, pins = 150.0, [6e-3 * cmath.exp(0.4j), 5e-3 * cmath.exp(-1.1j)]
+    time = np.linspace(0.0, 125e-9, 250001)
+    switching = np.cos(2 * np.pi * 200e6 * time)
+    leakage = (leak * np.exp(2j * np.pi * 200e6 * time)).real
+    rf = sum((pin * np.exp(2j * np.pi * frequency * time)).real for pin, frequency in zip(pins, (230e6, 240e6)))
+    start, stop = 20e-9, 120e-9
+
+    offset = tones.mean(time, 2 * g_c * switching * leakage, start, stop)
+    v = leakage + rf
+    im2 = tones.phasor(time, 2 * g_c * switching * (v + a3 * v ** 3), 10e6, start, stop)
+    expected = modelfit.square_coefficient(im2, pins)
+    assert abs(expected.imag) < 1e-3 * abs(expected)
+    assert modelfit.self_square(a3, offset) == pytest.approx(expected.real, rel=1e-3)
+
+
+@pytest.mark.parametrize("a3, offset, match", [
+    (None, -0.02, "missing"),
+    (float("nan"), -0.02, "not finite"),
+    (-28.0, None, "missing"),
+    (-28.0, float("inf"), "not finite"),
+])
+def test_self_square_refuses_a_missing_or_broken_input(a3, offset, match):
+    with pytest.raises(modelfit.FitError, match=match):
+        modelfit.self_square(a3, offset)
+
+
 def test_intercepts_of_ideal_laws():
     # IM3 falls 2 dB per dB below the intercept and IM2 1 dB per dB
     assert modelfit.intercept_dbm(-40.0, 1.0, 10 ** (-60 / 20), 3) == pytest.approx(-10.0)
@@ -444,6 +474,39 @@ def test_written_files_name_their_generator(tmp_path, monkeypatch):
     monkeypatch.setattr(bench, "write_spiceinit", lambda target: (target / ".spiceinit").write_text(""))
     bench.prepare(folder, env)
     assert (folder / "core_probe.spice").read_text().startswith("* written by benches/model.py")
+
+
+def test_deck_values_become_csparam_lines(tmp_path):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* corner\n")
+    netlist.write_text("* cells\n")
+    env = {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist)}
+    bench.write_deck(tmp_path, "if_im2", env, {"running_quad_dm": -1.94e-6})
+    lines = (tmp_path / "if_im2.sp").read_text().splitlines()
+    assert lines[4] == ".csparam running_quad_dm = -1.94e-06"
+    assert any(line.startswith("let trim = (running_quad_dm") for line in lines)
+
+
+def held_quads(quad_dm, trim):
+    time = np.linspace(0.0, 200e-9, 2001)
+    flat = np.ones_like(time)
+    return {"time": time, "i(vquad_p)": -470e-6 * flat + quad_dm * flat, "i(vquad_n)": -470e-6 * flat,
+            "i(@itrim_p[current])": trim * flat, "i(@itrim_n[current])": -trim * flat}
+
+
+def test_check_trim_holds_the_running_dc():
+    # held quads 10 uA apart, trimmed by -4.5 uA a side to the running 1 uA
+    bench.check_trim(held_quads(10e-6, -4.5e-6), 1e-6, 100e-9, 200e-9)
+    with pytest.raises(bench.BenchError, match="running"):
+        bench.check_trim(held_quads(10e-6, 0.0), 1e-6, 100e-9, 200e-9)
+    with pytest.raises(bench.BenchError, match="running"):
+        bench.check_trim(held_quads(10e-6, 4.5e-6), 1e-6, 100e-9, 200e-9)
+    with pytest.raises(bench.BenchError, match="running"):
+        bench.check_trim(held_quads(10e-6, -4.5e-6), float("nan"), 100e-9, 200e-9)
+    plot = held_quads(10e-6, -4.5e-6)
+    del plot["i(@itrim_n[current])"]
+    with pytest.raises(KeyError):
+        bench.check_trim(plot, 1e-6, 100e-9, 200e-9)
 
 
 def test_card_needs_every_parameter(tmp_path):

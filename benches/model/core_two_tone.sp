@@ -1,4 +1,4 @@
-Impari model fit: micromixer into the switching quads, two tones 10 MHz apart at -35 dBm each, read at the core's outputs
+Impari model fit: micromixer into the switching quads, two tones 10 MHz apart at -35 dBm each, read at the core's outputs and the IF pins
 
 .include benches/rf_two_tone.spice
 .include benches/lo_drive.spice
@@ -15,10 +15,10 @@ xlo lo_p lo_n lo_drive dbm=0
 rload if_p if_n 2k
 cload if_p if_n 1p
 
-.save v(rf) i(vquad_p) i(vquad_n)
+.save v(rf) i(vquad_p) i(vquad_n) v(if_p) v(if_n) v(xrf.emf)
 
 .control
-tran 2p 120n 0 2p
+tran 2p 160n 0 2p
 set filetype=binary
 write core_two_tone.raw
 .endc

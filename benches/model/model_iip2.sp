@@ -20,7 +20,7 @@ cload if_p if_n 1p
 .save v(if_p) v(if_n) v(xrf.emf)
 
 .control
-tran 2p 120n 0 2p
+tran 2p 160n 0 2p
 set filetype=binary
 write model_iip2.raw
 .endc

@@ -133,3 +133,19 @@ With four units a switch the quads lose less gain at half the LO amplitude than 
 ## IM2 paths with opposite signs
 
 blocks_ac draws its test current out of out_p, while the core's probes and the IF chain's test currents are positive into out_p, so once a2 added its paths as phasors the IF chain's path came in with the wrong sign. Both transfers now change sign on reading, and every fit checks the IF chain's 20 MHz gain from the two-tone run against blocks_ac's within 10%.
+
+## Model IIP2 off by up to 13.5 dB under mismatch
+
+Once the iip2 bench read the transistors' IIP2 at the IF pins of core_two_tone, the model read 0.9 to 13.5 dB low over the 8 samples at typical (build/runs/iip2_err). Three causes were found, and each has a note of its own below. With all three fixed the model is within 1 dB of the transistors at every sample.
+
+## IIP2 read while the IF chain still rang
+
+Every two-tone run starts its tones at 0 ns, and the IF chain rings for some 40 ns afterwards with a time constant near 10 ns. On a window from 20 ns the 10 MHz bin picked up 10 to 25 uV of that ringing, which grows with the tone amplitude rather than its square, against a real IM2 of 12 to 70 uV. Sample 4 read 41.5 uV from 20 ns and 27.0 uV from 60 ns, and the IF chain's own test read 36 uV against a settled 17.9 uV. The micromixer's IM2 current also grows by a few percent over the first 100 ns. core_two_tone and model_iip2 now run to 160 ns, and both are read from 60 to 160 ns. The mismatch bench reads its IIP2 from 20 ns in the same way, so its row may carry the same error.
+
+## IF chain's IM2 taken with the quads held
+
+With the LO held, each quad output carries one micromixer tail, and the two tails differ by about 10 uA. With the LO running, both outputs share both tails. The IF amplifier's square law follows that DC difference, so the held if_two_tone run gave the chain twice the IM2 that it has with the LO running (sample 1). The held chain runs now start from an operating point in which trim currents at out_p and out_n make the quads carry the same differential DC as in the switching run, and the fit checks this within 0.1 uA. The chain's IM2 comes from a run of its own (if_im2) with the core's IF tones at 30 and 40 MHz, because its 10 MHz product differs from the 1 MHz one by 1.4 dB and 10 degrees. The trimmed held chain agrees with the chain with the LO running within 2.2 uV at the IF pins, at a held run's cost of a few seconds.
+
+## Model's own leakage IM2 counted twice
+
+In the model's a3 v^3, the 2LO leakage at the pin and the two tones give products at 2 f_lo + f2 - f1 and 2 f_lo - f2 + f1, which the switching brings to f2 - f1 as 3 a3 times the self-mixing offset. The transistors' version of this product is already in the core's measured IM2, so the model read 28.6 uV where its a2 alone gave 23.1 uV (1.8 dB of IIP2 on sample 1). a2 now leaves that part (self_square) out, as v_off does with the self-mixing offset.
