@@ -14,7 +14,7 @@ PYTHON := $(VENV)/bin/python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all venv netlists layout model picture probes run test pytest signoff crossings clean
+.PHONY: all venv netlists layout model picture probes run test pytest signoff crossings attribution clean
 
 all: venv netlists layout model probes
 
@@ -94,6 +94,11 @@ signoff: all
 # corner crossings, by hand and never in CI (figures in doc/crossings.md)
 crossings: all
 	signoff run -j 4 crossings/impari_crossings.toml
+
+# the mismatch bench with each block's mismatch switched off in turn, by hand and never in CI
+# (figures in doc/verification.md)
+attribution: all
+	$(PYTHON) benches/attribution.py
 
 # datasheet curves at the typical corner, by hand and never in CI; the plots go to doc/datasheet/
 .PHONY: datasheet

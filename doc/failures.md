@@ -161,3 +161,7 @@ With the LO held, each quad output carries one micromixer tail, and the two tail
 ## Model's own leakage IM2 counted twice
 
 In the model's a3 v^3, the 2LO leakage at the pin and the two tones give products at 2 f_lo + f2 - f1 and 2 f_lo - f2 + f1, which the switching brings to f2 - f1 as 3 a3 times the self-mixing offset. The transistors' version of this product is already in the core's measured IM2, so the model read 28.6 uV where its a2 alone gave 23.1 uV (1.8 dB of IIP2 on sample 1). a2 now leaves that part (self_square) out, as v_off does with the self-mixing offset.
+
+## IF degeneration fault not caught with the new IF amplifier
+
+With the new IF amplifier the ifamp_degeneration fault, its emitter resistors typed at a tenth, fitted a cubic coefficient of -597 per V2 at fast_hot, and the model's 1 us IIP3 run lost its time step at slow_cold and fast_hot. signoff counts a run without a value as no catch. The planted slip is now a seventh of the length (about 780 Ohm a unit), and every corner runs and reads -15.3 to -16.1 dBm, against -12.
