@@ -172,13 +172,15 @@ def store_run(folder, name, env, values=None):
         os.replace(partial, stored / raw)
 
 
-def run_fit(folder, env, extra=(), reuse=False, keep=()):
+def run_fit(folder, env, extra=(), reuse=False, keep=(), written=()):
     """The fit's decks and the extra ones, three at a time, with the IF chain runs behind the switching run.
 
-    With reuse, every deck but those in keep is read from the run store when an equal run is there."""
-    names = [FIT_DECKS[0], *extra, *FIT_DECKS[1:]]
+    With reuse, every deck but those in keep is read from the run store when an equal run is there.
+    Decks in written are already in folder, composed by the caller."""
+    names = [FIT_DECKS[0], *extra, *written, *FIT_DECKS[1:]]
     for name in names:
-        write_deck(folder, name, env)
+        if name not in written:
+            write_deck(folder, name, env)
     stored = reuse and set(names + CHAIN_DECKS) - set(keep)
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
         futures = {name: pool.submit(run_or_fetch, folder, name, env, stored and name in stored) for name in names}

@@ -139,9 +139,7 @@ def lo_power(folder, env):
                                         ".save v(xdut.lo_i_p) v(xdut.lo_i_n) v(xdut.lo_q_p) v(xdut.lo_q_n)"),
                                        ("write mixer.raw", f"write {name}.raw"),
                                    ]))
-    for name in model.FIT_DECKS:
-        model.write_deck(folder, name, env)
-    model.run_decks(folder, model.FIT_DECKS[:1] + names + model.FIT_DECKS[1:], WORKERS)
+    model.run_fit(folder, env, written=names)
 
     # the model, fitted as the model bench fits it, at the same LO levels
     model.write_card(folder, model.fit_blocks(folder))
@@ -227,10 +225,7 @@ def linearity(folder, env):
                     (f"rf_two_tone dbm={TWO_TONE_LEVEL}", f"rf_two_tone dbm={level}"),
                     ("write two_tone.raw", f"write two_tone_{tag(level)}.raw"),
                 ])
-    for name in model.FIT_DECKS + ["two_tone"]:
-        model.write_deck(folder, name, env)
-    model.run_decks(folder, model.FIT_DECKS[:1] + ["two_tone"] + list(others.values()) + model.FIT_DECKS[1:],
-                    WORKERS)
+    model.run_fit(folder, env, ["two_tone"], written=list(others.values()))
 
     # fit and card, as the model bench makes them
     model.write_card(folder, model.fit_blocks(folder))

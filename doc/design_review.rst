@@ -137,8 +137,8 @@ Figures are from the schematic (xschem leaf cells with estimated wire loads) unl
    * - 25
      - IF offset under mismatch. The IF chain's own offset (9 to 17 mV rms over the samples) is untouched by the quad levers, so with the top quad's share halved the worst of 8 samples still lands near 30 to 40 mV against the 40 mV row.
      - serious
-     - Four units per switch in both quads and four load units a side cut the core's offset. The mismatch bench prints the offset at the core's outputs and the IF chain's own share beside the IF offset. The IF chain was not redesigned in this landing.
-     - Own row mismatch_if_offset, at most 40 mV over 8 samples at typical: 26.7 mV at worst, 15.8 mV rms, with 6.6 mV rms at the core's outputs and 19.4 mV rms from the IF chain (CI run of commit 241dc96).
+     - Four units per switch in both quads and four load units a side cut the core's offset. The mismatch bench prints the offset at the core's outputs and the IF chain's own share beside the IF offset. When the LO shunts shifted the draws, one sample read 56.2 mV, 42.5 mV of it the IF amplifier's own, so the IF amplifier was redesigned with a resistor-only level shift, sixteen pair units a side on one tail node and 1 um PMOS loads.
+     - Own row mismatch_if_offset, at most 40 mV over 8 samples at typical: 19.0 mV at worst, 12.3 mV rms, with 5.5 mV rms at the core's outputs and 2.2 mV rms from the IF chain (CI run of commit 86a25b8). The attribution record (doc/verification.md, offset budget) splits the rest between the top quad and the rest of the core.
    * - 26
      - LO-fundamental product. A duty error is a pulse at each crossing of its quad, where the other quad is flat, so the product is 2 m per quad, and n = 4 on the top quad alone gains only 2 dB.
      - serious
@@ -167,5 +167,20 @@ Figures are from the schematic (xschem leaf cells with estimated wire loads) unl
    * - 31
      - Rejection of a 2.63 GHz tone without mismatch fell from 68.2 to 58.2 dB. The quads' base lines draw four times the 2LO current in common mode, and the benches' lattice balun turns it into a differential 2LO on the LO.
      - moderate
-     - None yet. The own row fundamental_rejection stands in signoff/pending, and a common-mode path for the 2LO on chip is the next step. A balanced LO drive gives 82.7 dB on the same schematic.
-     - Own row fundamental_rejection at every corner: 58.87, 58.24 and 59.86 dB, unmet (CI run of commit 241dc96).
+     - A 0.8 pF MIM from each LO pin to vss takes the common-mode 2LO current, and the polyphase sections went from 75 to 100 Ohm to hold the LO at the bases at 205 to 215 mV.
+     - Own row fundamental_rejection at every corner: 76.08, 69.54 and 77.13 dB (CI run of commit 86a25b8), against 58.87, 58.24 and 59.86 dB before (CI run of commit 241dc96).
+   * - 32
+     - The model's IIP2 read 0.9 to 13.5 dB from the transistors' once both were read under the same sample. The IF chain's IM2 was taken with the quads held, which leaves a DC difference at its input that its square law follows, the two-tone windows from 20 ns held the IF chain's ringing, and the model counted its own leakage product twice.
+     - serious
+     - Both IF chain runs trim the outputs' DC to the running state, the chain's IM2 comes from the core's own IF tones, the two-tone runs are read from 60 ns, and a2 leaves out the model's own product.
+     - Own row model_iip2_error, at most 3 dB over 8 samples at typical: 1.53 dB at worst (CI run of commit 86a25b8).
+   * - 33
+     - With the new IF amplifier the ifamp_degeneration fault at a tenth of the length made the model lose its time step at two corners, which is no catch.
+     - moderate
+     - The slip is a seventh of the length, and every corner runs.
+     - doc/verification.md, planted faults: -16.10 to -15.28 dBm (CI run of commit 86a25b8).
+   * - 34
+     - CI took 44 minutes on a shared machine, and a 1 us transistor run ended the spec check alone.
+     - moderate
+     - A store of transistor runs for the model benches, a 250 ns model_check two-tone started first of the own rows. The 22 minutes aimed at are not reached, and the iip2 bench's 8 fits are the next lever.
+     - doc/verification.md, run times: 1701 s on an idle machine (CI run of commit 86a25b8).

@@ -19,7 +19,7 @@ cload if_p if_n 1p
 .save v(rf) v(if_p) v(if_n) v(xrf.emf)
 
 .control
-tran 2p 140n 0 2p
+tran 2p 160n 0 2p
 set filetype=binary
 write two_tone.raw
 .endc

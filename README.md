@@ -25,51 +25,51 @@ Impari is a 5.2 GHz sub-harmonic downconversion mixer for the direct-conversion 
 
 ## Results
 
-The figures below come from one CI run (`.ci/run`, which makes one `signoff run` of signoff/impari.toml and one of signoff/impari_core.toml) on a clean clone of commit 241dc96 on 2026-12-23, with an empty HOME and the system's externally managed Python. The core (micromixer, both quads and the load) is simulated as extracted from its layout, capacitance only, and the blocks around it (polyphase, ifamp, bias) as xschem netlists with estimated wire loads. signoff prints these rows as "met on the schematic" because those three blocks have no layout, which the specification does not ask for. Supply rejection, 2LO leakage and the mismatch rows are the worst of the fixed-seed mismatch samples (12 per corner, 16 and 8 at typical). The vce_max row is run at 3.45 V at every corner. The datasheet (doc/datasheet.md) gives the same results for a user of the IP, with its main curves, and doc/verification.md covers the planted faults, run times and the noise estimate.
+The figures below come from one CI run (`.ci/run`, which makes one `signoff run` of signoff/impari.toml and one of signoff/impari_core.toml) on a clean clone of commit 86a25b8 on 2026-12-24, with an empty HOME and the system's externally managed Python. The core (micromixer, both quads and the load) is simulated as extracted from its layout, capacitance only, and the blocks around it (polyphase, ifamp, bias) as xschem netlists with estimated wire loads. signoff prints these rows as "met on the schematic" because those three blocks have no layout, which the specification does not ask for. Supply rejection, 2LO leakage and the mismatch rows are the worst of the fixed-seed mismatch samples (12 per corner, 16 and 8 at typical). The vce_max row is run at 3.45 V at every corner. The datasheet (doc/datasheet.md) gives the same results for a user of the IP, with its main curves, and doc/verification.md covers the planted faults, run times, the offset budget and the noise estimate.
 
 | Figure | Limit | typical | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| Conversion gain (dB) | at least 8 | 11.25 | 12.16 | 10.47 | extracted core |
-| 2LO leakage at the RF port, RF off (dBm) | at most -55 | -71.80 | | | extracted core, 16 samples |
-| Supply rejection at 1 MHz (dB) | at least 34 | 62.48 | 50.29 | 54.32 | extracted core, 12 samples |
-| Supply rejection at 20 MHz (dB) | at least 34 | 55.86 | 55.60 | 56.66 | extracted core, 12 samples |
-| S11, worst from 5.0 to 5.4 GHz (dB) | at most -10 | -16.74 | -18.53 | -15.57 | extracted core |
-| Highest Vce of any npn13G2 at 3.45 V (V) | at most 1.5 | 1.195 | 1.101 | 1.388 | extracted core |
-| Lowest Vce of any npn13G2 (V) | at least 0.3 | 0.406 | 0.380 | 0.375 | extracted core |
-| LO at the quad bases, smaller of the two (mV peak) | at least 120 | 205.8 | 204.6 | 207.7 | extracted core |
-| CMFB phase margin, lower of the two loads (deg) | at least 55 | 75.9 | 79.1 | 71.9 | extracted core |
-| Supply power at 3.3 V (mW) | at most 30 | 12.29 | | | extracted core |
-| DSB noise figure, an estimate from .noise (dB) | at most 20 (stretch) | 12.46 | 12.13 | 12.84 | extracted core |
-| IIP3 on the model, two tones 1 MHz apart (dBm) | at least -12 | -4.49 | -4.69 | -4.32 | model fitted on the extracted core |
-| Model against transistor gain (dB) | at most 1 | 0.052 | 0.047 | 0.055 | model and extracted core |
-| IIP2 on the model (dBm) | at least 20 (stretch) | 22.90 | | | model, 8 samples |
+| Conversion gain (dB) | at least 8 | 11.39 | 12.29 | 10.66 | extracted core |
+| 2LO leakage at the RF port, RF off (dBm) | at most -55 | -71.50 | | | extracted core, 16 samples |
+| Supply rejection at 1 MHz (dB) | at least 34 | 59.45 | 46.86 | 53.40 | extracted core, 12 samples |
+| Supply rejection at 20 MHz (dB) | at least 34 | 60.16 | 59.11 | 59.34 | extracted core, 12 samples |
+| S11, worst from 5.0 to 5.4 GHz (dB) | at most -10 | -16.75 | -18.54 | -15.57 | extracted core |
+| Highest Vce of any npn13G2 at 3.45 V (V) | at most 1.5 | 1.165 | 1.029 | 1.346 | extracted core |
+| Lowest Vce of any npn13G2 (V) | at least 0.3 | 0.405 | 0.390 | 0.372 | extracted core |
+| LO at the quad bases, smaller of the two (mV peak) | at least 120 | 209.3 | 205.1 | 214.4 | extracted core |
+| CMFB phase margin, lower of the two loads (deg) | at least 55 | 71.8 | 76.3 | 66.2 | extracted core |
+| Supply power at 3.3 V (mW) | at most 30 | 12.31 | | | extracted core |
+| DSB noise figure, an estimate from .noise (dB) | at most 20 (stretch) | 11.48 | 11.29 | 11.72 | extracted core |
+| IIP3 on the model, two tones 1 MHz apart (dBm) | at least -12 | -4.19 | -4.48 | -4.01 | model fitted on the extracted core |
+| Model against transistor gain (dB) | at most 1 | 0.042 | 0.040 | 0.045 | model and extracted core |
+| IIP2 on the model (dBm) | at least 20 (stretch) | 33.37 | | | model, 8 samples |
 | Core area (um2) | reported only | 23,057 | | | layout |
 
-The project holds rows of its own beside the specification's: five at every corner, and three on the switching quads' mismatch, read over 8 fixed-seed samples at typical.
+The project holds rows of its own beside the specification's: five at every corner, and four on mismatch, read over 8 fixed-seed samples at typical.
 
 | Own row | Limit | typical | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| CMFB margin with 2 pF more from each IF pin to vss (deg) | at least 55 | 75.9 | 79.1 | 71.9 | extracted core |
-| IF common mode 1 us after power-up, against vcm_ref (mV) | at most 5 | 0.91 | 0.94 | 0.64 | extracted core |
-| IF offset with the LO running, magnitude (mV) | at most 5 | 0.99 | 0.84 | 0.87 | extracted core |
-| Rejection of a 2.63 GHz tone mixed by the LO fundamental (dB) | at least 60 | 58.87, unmet | 58.24, unmet | 59.86, unmet | extracted core |
-| Model IIP3 against the transistors', 1 us two-tone (dB) | at most 1 | 0.223 | 0.068 | 0.402 | model and extracted core |
-| IIP2 on transistors, worst of 8 samples (dBm) | at least 20 | 28.74 | | | extracted core, 8 samples |
-| LO-fundamental rejection, worst of 8 samples (dB) | at least 30 | 32.62 | | | extracted core, 8 samples |
-| IF offset magnitude, worst of 8 samples (mV) | at most 40 | 26.73 | | | extracted core, 8 samples |
+| Model IIP3 against the transistors', tones 4 MHz apart (dB) | at most 1 | 0.550 | 0.497 | 0.927 | model and extracted core |
+| CMFB margin with 2 pF more from each IF pin to vss (deg) | at least 55 | 71.8 | 76.3 | 66.2 | extracted core |
+| IF common mode 1 us after power-up, against vcm_ref (mV) | at most 5 | 0.92 | 0.95 | 0.64 | extracted core |
+| IF offset with the LO running, magnitude (mV) | at most 5 | 1.06 | 0.90 | 0.95 | extracted core |
+| Rejection of a 2.63 GHz tone mixed by the LO fundamental (dB) | at least 60 | 76.08 | 69.54 | 77.13 | extracted core |
+| Model IIP2 against the transistors', worst of 8 samples (dB) | at most 3 | 1.53 | | | model and extracted core, 8 samples |
+| IIP2 on transistors, worst of 8 samples (dBm) | at least 20 | 28.53 | | | extracted core, 8 samples |
+| LO-fundamental rejection, worst of 8 samples (dB) | at least 30 | 32.87 | | | extracted core, 8 samples |
+| IF offset magnitude, worst of 8 samples (mV) | at most 40 | 18.99 | | | extracted core, 8 samples |
 
-The run ends in SIGNOFF OPEN, because the own row on the 2.63 GHz tone is missed at every corner and stands in signoff/pending. It held at 68.2 dB with one unit per switch. With four units the quads' base lines draw four times the 2LO current in common mode, and the benches' lumped lattice balun, which has an inductor to ground at one LO pin and a capacitor at the other, turns it into a differential 2LO on the LO, so the switching is no longer symmetric over the two half-cycles. A diagnosis copy of the bench with a balanced 50 Ohm per side drive gave 82.7 dB on the same schematic, and doc/failures.md has the details.
+The run ends in SIGNOFF PASS on both configurations. The 2.63 GHz row held at 68.2 dB with one unit per switch and fell to 58.2 dB with four. The quads' base lines draw four times the 2LO current in common mode, and the benches' lumped lattice balun, which has an inductor to ground at one LO pin and a capacitor at the other, turned it into a differential 2LO on the LO, so the switching was no longer symmetric over the two half-cycles. A 0.8 pF MIM from each LO pin to vss now takes that current (see Polyphase filter). The model's IIP3 error at fast_hot, 0.93 dB, is the closest of the own rows to its limit, and the transistors read 0.8 dB lower there with tones 4 MHz apart than with tones 1 MHz apart (doc/verification.md).
 
-The mismatch rows come from the mismatch bench, one transient with 5.23 and 5.25 GHz at -30 dBm (IF 30 and 50 MHz, IM2 at 20 MHz) and 2.64 GHz at -30 dBm (40 MHz through the LO fundamental). Over the same 8 samples the extracted core with one unit per switch (commit 8db1575) gave IIP2 from 18.1 dBm, rejection from 25.1 dB and offsets up to 59.1 mV. The bench also splits the IF offset. The core's outputs carry 6.6 mV rms and the IF amplifier multiplies them by -1.87, and the IF chain's own share, the rest, is 19.4 mV rms. The IF chain is now the larger term, and its redesign is the next lever on the offset.
+The mismatch rows come from the mismatch bench, one transient with 5.23 and 5.25 GHz at -30 dBm (IF 30 and 50 MHz, IM2 at 20 MHz) and 2.64 GHz at -30 dBm (40 MHz through the LO fundamental). Over the same 8 samples the extracted core with one unit per switch (commit 8db1575) gave IIP2 from 18.1 dBm, rejection from 25.1 dB and offsets up to 59.1 mV. The bench also splits the IF offset. The core's outputs carry 5.5 mV rms, which the IF amplifier multiplies by -1.92, and the IF chain's own share, the rest, is 2.2 mV rms, down from 19.4 mV rms before the IF amplifier was redesigned. The core now sets the offset, about equally from the top quad and from the rest of the core (doc/verification.md, offset budget).
 
-The IIP2 stretch row is met. Its a2 comes from block runs under each sample, and the three IM2 paths (the core's differential IM2, its common-mode IM2 through the IF amplifier's conversion, and the IF amplifier's own) are now added as phasors, each referred to the product of its own input tones, where they used to be added in magnitude. Over the 8 samples the model reads 22.9 to 36.7 dBm and the transistors 28.7 to 39.5 dBm, with the model 1.2 to 12.3 dB below the transistors in every sample, so the model's figure is a cautious estimate.
+The IIP2 stretch row is met, and the model's IIP2 is within 1.6 dB of the transistors' under every sample. Its a2 comes from block runs under each sample, the three IM2 paths (the core's differential IM2, its common-mode IM2 through the IF amplifier's conversion, and the IF amplifier's own) added as phasors, less the product that the model's a3 makes from its own 2LO leakage. The iip2 bench reads the transistors at the IF pins of its own core_two_tone run, with tones at 5.23 and 5.24 GHz at -35 dBm, so the two IIP2 rows on transistors differ in tones and level.
 
 | Sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
 |---|---|---|---|---|---|---|---|---|
-| IIP2 on transistors (dBm) | 34.43 | 38.10 | 28.74 | 39.53 | 37.83 | 30.31 | 35.39 | 37.58 |
-| IIP2 on the model (dBm) | 28.83 | 30.09 | 22.90 | 36.69 | 25.48 | 26.68 | 31.55 | 36.36 |
-
-The IF amplifier's IM2 path is taken with the LO held, where the IF chain's offset under mismatch is larger than with the LO running, and that inflates the model's a2 in some samples.
+| IIP2 on transistors, iip2 bench (dBm) | 46.17 | 41.38 | 33.85 | 42.66 | 36.00 | 41.42 | 40.08 | 47.46 |
+| IIP2 on the model (dBm) | 47.70 | 40.55 | 33.37 | 42.27 | 35.45 | 40.93 | 39.54 | 48.23 |
+| IIP2 on transistors, mismatch bench (dBm) | 28.53 | 31.22 | 31.53 | 29.34 | 32.69 | 31.44 | 29.38 | 31.70 |
 
 ## Getting started
 
@@ -82,7 +82,7 @@ make test
 
 `make venv` builds a virtual environment in .venv with the packages of requirements.txt, so a system Python that is externally managed (PEP 668) is never touched. The Makefile puts .venv/bin first on PATH for everything it starts, the post scripts that signoff runs as `python3` among them. For a bench run by hand, put it there yourself (`export PATH=$PWD/.venv/bin:$PATH`) and then use `signoff sim signoff/impari.toml BENCH --corner typical`.
 
-`make all` netlists the leaf cells into build/xschem, draws the core into build/layout/core.gds, compiles the model, extracts the core with `signoff extract` into build/extracted/core.spice, and writes the Vce probe list from that netlist. `make run` simulates the whole mixer at the typical corner and prints its figures. `make test` runs the Python tests and `signoff run` on each configuration in signoff/. CI (`.ci/run`) does the same from a clean tree, after installing python3-venv where it is missing. `make datasheet` draws the datasheet's curves into doc/datasheet/ (about 15 minutes, outside CI), and `make crossings` runs the corner crossings (about 3 minutes, outside CI). `make clean` removes build/ and .venv.
+`make all` netlists the leaf cells into build/xschem, draws the core into build/layout/core.gds, compiles the model, extracts the core with `signoff extract` into build/extracted/core.spice, and writes the Vce probe list from that netlist. `make run` simulates the whole mixer at the typical corner and prints its figures. `make test` runs the Python tests and `signoff run` on each configuration in signoff/. CI (`.ci/run`) does the same from a clean tree, after installing python3-venv where it is missing. `make datasheet` draws the datasheet's curves into doc/datasheet/ (about 15 minutes, outside CI), `make crossings` runs the corner crossings (about 3 minutes, outside CI), and `make attribution` runs the mismatch bench with each block's mismatch switched off in turn (about 15 minutes, outside CI, doc/verification.md). `make clean` removes build/ and .venv.
 
 | Folder | Contents |
 |---|---|
@@ -107,7 +107,7 @@ The RF pin enters through a 2 pF MIM DC block to the emitter node x of the commo
 
 ### Quads
 
-Each quad is two emitter-coupled pairs with crossed collectors, four units per switch. Quad I sits on the micromixer's tails and is driven by the polyphase filter's I outputs, and quad Q sits on quad I's collectors (mid_p, mid_n) and is driven by the Q outputs, so the output current is the RF current times sgn(cos) sgn(sin) of the LO, a square wave at 5.2 GHz. The LO at the bases is about 206 mV differential peak at typical, inside the 200 to 250 mV window that keeps the bottom quad's Vce above 0.3 V at fast_hot, since the tails ride up with the rectified LO.
+Each quad is two emitter-coupled pairs with crossed collectors, four units per switch. Quad I sits on the micromixer's tails and is driven by the polyphase filter's I outputs, and quad Q sits on quad I's collectors (mid_p, mid_n) and is driven by the Q outputs, so the output current is the RF current times sgn(cos) sgn(sin) of the LO, a square wave at 5.2 GHz. The LO at the bases is about 209 mV differential peak at typical, inside the 200 to 250 mV window that keeps the bottom quad's Vce above 0.3 V at fast_hot, since the tails ride up with the rectified LO.
 
 The switches' mismatch sets three figures that no row without samples sees. A pair whose units differ by d in Vbe, driven by an LO of amplitude A, switches with a square wave whose mean is about (2 / pi) d / A. In the top quad the difference of the two pairs' means turns the DC on mid_p and mid_n into IF offset and the micromixer's second-order current into IM2. In either quad the pairs' mean error lets the other quad mix an RF tone near the LO frequency straight to the IF. With one unit per switch d was about 3.7 mV (sigma), which gave IIP2 down to 18.1 dBm, LO-fundamental rejection down to 25.1 dB and IF offsets up to 59 mV over 8 samples. Four units per switch halve d. The cost is four times the base capacitance on each LO line (the LO fell from 219 to 206 mV) and a quarter of the current density per unit, which moves the quads' Vbe by V_T ln 4 and takes about 36 mV from the Vce of Q11, Q12 and the top quad.
 
@@ -152,30 +152,7 @@ Every device terminal is lifted to a short Metal3 stub, each net runs as a Metal
 
 signoff/impari_core.toml holds the drawn core to the kit's DRC deck and to LVS, extracts it (capacitance only) and runs the S11 row on it. In signoff/impari.toml the same extraction replaces the micromixer, quad and load schematics in every bench.
 
-### Coupling between the partners of each pair
-
-`python3 -m meas.coupling build/extracted/core.spice` lists, for each differential pair, the third nets whose coupling to the two partners differs most. The table gives its largest entries for the first layout (commit e2eb2cf, whose core had one trunk order in both quad rows and one IF capacitor plate), for the redrawn core with one unit per switch (commit 8db1575) and for this one. For an earlier layout the same command reads the extraction that `make all` writes in a checkout of that commit. A difference is C to the p net minus C to the n net.
-
-| Pair | First layout (fF) | One unit per switch (fF) | Four units per switch, this layout (fF) |
-|---|---|---|---|
-| tail_p, tail_n | vb_cb -4.99 (1.00 against 5.98), lo_i_p +3.12, lo_i_n -1.13 | c2 -0.83 (0.20 against 1.03), vss -0.27, each Q11 emitter net +0.15 | c2 -0.83 (0.20 against 1.03), vss -0.21, each Q11 emitter net +0.145, mid_p and mid_n about -0.10 |
-| mid_p, mid_n | lo_q_p +3.32, lo_i_p +2.69, lo_i_n -2.47 | vss -0.13, every LO net within 0.011 | vss +0.06, lo_i_p -0.026, lo_i_n -0.024 |
-| out_p, out_n | lo_q_p +2.84, lo_q_n -2.60, vss -1.32 | each load resistor body 0.15 to its own output, vss +0.12 | each load unit's body 0.08 to its own output, vss -0.04, lo_q_p -0.026, lo_q_n -0.025 |
-| lo_i_p, lo_i_n | tail_p +2.98, mid_p +2.68, mid_n -2.48 | vss -0.13, mid and tail within 0.02 | rf_in +0.029, vb_cb -0.029, tails within 0.008 |
-| lo_q_p, lo_q_n | mid_p +3.32, out_p +2.83, out_n -2.61 | vss -0.12, mid and out within 0.014 | mid within 0.008, vss -0.004, out within 0.002 |
-
-The remaining tail difference lies in the circuit itself. Q12's emitter is c2 while Q11's emitters are the four e11 nets, so inside the units tail_n couples to c2 (1.03 fF) where tail_p couples to the e11 nets (0.58 fF together). The first draw of this layout put out_p on the lower track of both the load band and the IF capacitor band, which gave out_p 0.55 fF more to vss than out_n, and the load band's order was then reversed (doc/failures.md). The sum of the wire capacitors on each main net is below, in fF. Four times the units and the risers at the array's edges roughly double it on the quad nets.
-
-| Net | First layout | One unit per switch | This layout |
-|---|---|---|---|
-| rf_in | 10.7 | 10.7 | 10.8 |
-| x (RF input node behind the DC block) | 43.8 | 41.6 | 42.8 |
-| tail_p, tail_n | 17.1, 20.5 | 21.6, 22.3 | 38.4, 39.1 |
-| mid_p, mid_n | 14.5, 14.6 | 21.6, 21.8 | 57.9, 57.9 |
-| out_p, out_n | 18.2, 20.0 | 39.1, 39.0 | 83.5, 83.6 |
-| lo_i_p, lo_i_n | 9.9, 8.3 | 18.7, 18.9 | 42.9, 42.9 |
-| lo_q_p, lo_q_n | 10.4, 8.6 | 18.5, 18.7 | 42.7, 42.7 |
-| vb_cb | 32.8 | 29.8 | 31.0 |
+doc/verification.md lists, for each differential pair of the drawn core, the third nets whose coupling to the two partners differs most, and the wire capacitance of each net, for this layout and the earlier ones.
 
 ## Testbenches
 
@@ -208,33 +185,36 @@ The model bench (benches/model.py, decks in benches/model/) fits every parameter
 | blocks_ac, .ac with the LO held | micromixer gm into the quad tails (5.22 GHz), r_in and c_in, the generator's impedance, r_lo and c_lo (2.6 GHz), and from 1 to 100 MHz the IF transimpedance, the output impedance (r_out and c_out), the common-to-differential transfer and f_if |
 | switching, transient with the real LO and 20 uA of 5.22 GHz current injected into each tail | switching gain of the stacked quads, LO amplitude a_lo, g_leak from the 2LO at the RF pin, v_off, v_cm and i_dd |
 | switching_half, the same at -6.02 dBm of LO | the switching gain at half the LO amplitude, which sets the knee |
-| core_two_tone, the core with the real LO, 5.23 and 5.24 GHz at -35 dBm, read at the quad collectors | the core's a3 and its differential and common-mode IM2 at 10 MHz |
-| if_two_tone, 40 uA per tone at 20 and 21 MHz into the quad collectors, LO held, 1 us window | the IF chain's a3 and IM2 |
+| core_two_tone, the whole mixer with the real LO, 5.23 and 5.24 GHz at -35 dBm, read at the quad collectors from 60 to 160 ns | the core's a3 and its differential and common-mode IM2 at 10 MHz |
+| if_two_tone, 40 uA per tone at 20 and 21 MHz into the quad collectors, LO held, 1 us window | the IF chain's a3 and the check of its 20 MHz gain |
+| if_im2, 50 uA per tone at 30 and 40 MHz into the quad collectors, LO held, 100 ns window | the IF chain's IM2 at 10 MHz, at the tones that the core delivers |
 
-a_sw is solved so that the quad product's fundamental is twice the measured switching gain. g_c is the product of the micromixer gm, the switching gain, the transimpedance and the factor that refers the loaded IF voltage to the open-circuit source, divided by the model's own IF response at 20 MHz. a3 is the phasor sum of the core's a3 and the IF chain's, referred to the pin, and a2 adds the three IM2 paths as phasors. Each path's IM2 is divided by the product of its own input tones (the f2 tone times the conjugate of the f1 tone), which takes out the tones' start phases and the LO phase, and blocks_ac's transfers change sign on reading because its test current leaves out_p where the other runs' currents enter it. A check on every fit compares the IF chain's 20 MHz gain from the two-tone run with blocks_ac's and fails the fit if they differ by more than 10%. v_off leaves out the part of the offset that the model makes itself by mixing its own 2LO leakage down (about a tenth of it).
+a_sw is solved so that the quad product's fundamental is twice the measured switching gain. g_c is the product of the micromixer gm, the switching gain, the transimpedance and the factor that refers the loaded IF voltage to the open-circuit source, divided by the model's own IF response at 20 MHz. a3 is the phasor sum of the core's a3 and the IF chain's, referred to the pin, and a2 adds the three IM2 paths as phasors. Each path's IM2 is divided by the product of its own input tones (the f2 tone times the conjugate of the f1 tone), which takes out the tones' start phases and the LO phase, and blocks_ac's transfers change sign on reading because its test current leaves out_p where the other runs' currents enter it. A check on every fit compares the IF chain's 20 MHz gain from the two-tone run with blocks_ac's and fails the fit if they differ by more than 10%. With the LO held each quad output carries one micromixer tail, and the IF amplifier's square law follows the DC difference between them, so both IF chain runs first trim the outputs' differential DC to the switching run's with two current sources, from their own operating point. The core's two-tone is read from 60 ns, because the IF chain rings for some 40 ns after the tones start and puts tens of uV into the 10 MHz bin of an earlier window. The model's a3 acting on its own 2LO leakage makes a 10 MHz product of its own (3 a3 times the self-mixed offset), which the core's measured IM2 already holds, so a2 leaves it out. v_off leaves out the part of the offset that the model makes itself by mixing its own 2LO leakage down (about a tenth of it).
 
-Three whole-mixer runs are only compared with. The model bench runs the transistor mixer under the mixer bench's conditions and the model beside it for model.cg_error_db, and the model with two tones 1 MHz apart at -35 dBm on a 1 us window for model.iip3_dbm. The model_check bench (`benches/model.py --check`) fits its own model and runs the same 1 us two-tone on transistors for model_check.iip3_error_db, and both into 10 kOhm and 1 pF for load_10k_error_db. The iip2 bench fits under each of 8 mismatch samples and runs the model with two tones 10 MHz apart.
+Whole-mixer runs are only compared with. The model bench runs the transistor mixer under the mixer bench's conditions and the model beside it for model.cg_error_db, and the model with two tones 1 MHz apart at -35 dBm on a 1 us window for model.iip3_dbm. The model_check bench (`benches/model.py --check`) runs a two-tone with tones 4 MHz apart on a 250 ns window on transistors and on the model for model_check.iip3_error_db, and both into 10 kOhm and 1 pF for load_10k_error_db. The iip2 bench fits under each of 8 mismatch samples, runs the model with the core_two_tone tones and sets its IIP2 beside the transistors' at the IF pins of that same core_two_tone run, for iip2.iip2_error_db.
+
+The model and model_check benches at one corner need the same transistor runs, and so does the model_normalisation fault, which changes only the Verilog-A model. Each of those runs is kept under build/model_runs, keyed by a hash of its template, the corner's header and netlist, the probed core, the benches' source files and the kit's compiled models, and a bench that finds an equal run reads it instead of simulating it again. The log says which runs were read. The iip2 bench's runs differ in every sample and are never kept.
 
 Fitted values from the CI run of the results above:
 
 | Parameter | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| micromixer gm (mS) | 15.22 | 16.07 | 14.69 |
-| switching gain at 0 dBm of LO, and at half the LO amplitude | 0.525, 0.349 | 0.557, 0.417 | 0.498, 0.301 |
-| a_sw, knee, s1 | 4.14, 0.70, 1.049 | 5.94, 0.62, 1.115 | 3.30, 0.77, 0.996 |
-| transimpedance into 2k and 1 pF (Ohm) | 2515 | 2555 | 2469 |
-| r_out (kOhm), c_out (fF) | 15.4, 482 | 16.8, 520 | 13.9, 445 |
-| f_if (MHz) | 95.7 | 82.9 | 109.9 |
-| g_c (V/V, open circuit) | 188.1 | 234.0 | 152.7 |
-| a3 (1/V2), from the core's 21.6 and the IF chain's 8.1 at typical | -28.8 | -31.9 | -26.6 |
-| a2 (1/V), from the core's 1.61, its common mode's 0.09 and the IF chain's 0.54 at typical | 2.12 | 2.90 | 1.97 |
-| model conversion gain against transistors (dB) | 11.194 / 11.246 | 12.115 / 12.162 | 10.418 / 10.474 |
-| model IIP3 against transistors, 1 us two-tone (dBm) | -4.49 / -4.26 | -4.69 / -4.76 | -4.32 / -3.92 |
-| IF amplitude into 10 kOhm and 1 pF, model against transistors (mV) | 176.7 / 176.0 | 195.9 / 194.9 | 161.6 / 161.4 |
+| micromixer gm (mS) | 15.23 | 16.07 | 14.69 |
+| switching gain at 0 dBm of LO, and at half the LO amplitude | 0.527, 0.355 | 0.558, 0.418 | 0.504, 0.311 |
+| a_sw, knee, s1 | 4.28, 0.69, 1.054 | 5.97, 0.62, 1.115 | 3.47, 0.75, 1.007 |
+| transimpedance into 2k and 1 pF (Ohm) | 2545 | 2593 | 2496 |
+| r_out (kOhm), c_out (fF) | 16.6, 710 | 17.9, 772 | 15.1, 649 |
+| f_if (MHz) | 80.3 | 70.2 | 92.5 |
+| g_c (V/V, open circuit) | 209.9 | 259.7 | 171.8 |
+| a3 (1/V2), from the core's 20.3 and the IF chain's 7.4 at typical | -27.0 | -30.6 | -24.8 |
+| a2 (1/V), from the core's 2.85, its common mode's 0.07 and the IF chain's 0.19, less the model's own 1.35 at typical | 1.29 | 1.01 | 1.04 |
+| model conversion gain against transistors (dB) | 11.343 / 11.385 | 12.249 / 12.289 | 10.617 / 10.661 |
+| model IIP3 against transistors, tones 4 MHz apart (dBm) | -3.96 / -4.51 | -4.19 / -3.70 | -3.89 / -4.82 |
+| IF amplitude into 10 kOhm and 1 pF, model against transistors (mV) | 168.7 / 167.7 | 184.9 / 184.8 | 156.8 / 155.5 |
 
 The four-unit quads run at a quarter of the current density and lose less gain at half the LO amplitude than a product of two tanh functions does, so the fitted knee is below 1 (0.62 to 0.77), which bends the model's switching more softly than tanh. With one unit per switch it was 1.2 to 1.4.
 
-From -9 to +6 dBm of LO the model follows the transistors within 0.49 dB (the datasheet's LO-power curve, `make datasheet` at commit 490590e, lo_power run), against 0.24 dB with one unit per switch. The model bench takes about 90 s per corner with three decks at a time, and model_check about 6 minutes per corner, most of it the 1 us transistor run.
+From -9 to +6 dBm of LO the model follows the transistors within 0.49 dB (the datasheet's LO-power curve, `make datasheet` at commit 490590e, lo_power run), against 0.24 dB with one unit per switch. In the CI run the model bench took 334 to 453 s per corner with three decks at a time on a full machine, and model_check, which reads its fit from the store, 181 to 323 s, most of it the transistor two-tone.
 
 ## Known limits
 
@@ -242,4 +222,4 @@ The core's extraction is capacitance only, so its wires carry no resistance, and
 
 The bias block takes its current from the bench and has no start-up circuit of its own, and the powerup bench shows the IF common mode settling within 1 mV of vcm_ref at every corner. There is no power-down. The noise figure counts the fundamental sidebands of the 2LO switching only. The kit's VBIC model prints one "temperature limiting function received NaN" notice while ngspice finds the operating point of the whole mixer, from a first Newton attempt that pulls the Q11 units' thermal nodes to 15 K, and gmin stepping then converges (doc/failures.md).
 
-The tails still differ by 0.83 fF in their coupling to c2, from inside the units, because Q12's emitter is c2 while Q11's are the e11 nets. The model's offset is a constant, so it does not follow the LO level or vanish with the LO off, and its a2 reads 1 to 12 dB high against the transistors over the 8 samples (the IIP2 table above), mostly from the IF chain's path, which is taken with the LO held.
+The tails still differ by 0.83 fF in their coupling to c2, from inside the units, because Q12's emitter is c2 while Q11's are the e11 nets. The model's offset is a constant, so it does not follow the LO level or vanish with the LO off. The mismatch bench reads its IIP2 from 20 ns, as the specification's transients are read, and the IF chain's ringing after the tones start can reach the 20 MHz bin, so its IIP2 row is cautious. The LO shunts hold the 2.63 GHz rejection for a lumped balun whose two pins differ at 5.2 GHz, as the benches' lattice does, but the rejection still depends on the LO source's common-mode impedance at 2LO. The model_check bench compares IIP3 with tones 4 MHz apart, where the transistors read up to 0.8 dB below their 1 MHz figure. CI takes 28 minutes on 8 cores (doc/verification.md).

@@ -27,33 +27,33 @@ The vce_max row is stated at 3.45 V. Crossing 2 is already at 3.45 V, so its vce
 
 ## Results
 
-These are the figures of the run started on Wed Dec 23 23:02:59 UTC 2026 (`date`) with `make crossings`, signoff 1.6c, at commit 490590e, with the four-unit quads drawn by the current layout/core.tcl. Signoff extracted the core from build/layout/core.gds for the run, and bias, polyphase and ifamp were simulated from their xschem netlists, as in signoff/impari.toml. The run ended with SIGNOFF FAIL (lock passed, spec 10 of 11 items passed), because the own row fundamental_rejection missed 60 dB at crossings 1 and 3, as it does at the locked corners (it stands in signoff/pending, doc/failures.md). The make command took 189 s of wall time for 16 ngspice runs, while another run shared the machine. The leakage, cmfb_step and noise benches are listed in the configuration but judge no row there, so they did not run.
+These are the figures of the run started on Thu Dec 24 04:10 UTC 2026 with `signoff run -j 4 crossings/impari_crossings.toml` (what `make crossings` runs once everything is built), signoff 1.6c, at commit 86a25b8, with the LO shunts in the polyphase filter and the redesigned IF amplifier. Signoff extracted the core from build/layout/core.gds for the run, and bias, polyphase and ifamp were their xschem netlists. The spec check took 303 s.
 
-Every other row was met at every crossing. The Vce window comes closest to its limits at crossing 1, where the lowest Vce is 50 mV above 0.3 V and, at 3.45 V, the highest is 95 mV below 1.5 V.
+Every row was met at every crossing. The Vce window comes closest to its limits at crossing 1, where the lowest Vce is 47 mV above 0.3 V and, at 3.45 V, the highest is 116 mV below 1.5 V.
 
 | Row | Limit | Crossing 1 | Crossing 1 at 3.45 V | Crossing 2 | Crossing 3 |
 |---|---|---|---|---|---|
-| conversion_gain (dB) | at least 8 | 12.205 | | 10.468 | 10.443 |
-| s11 (dB) | at most -10 | -18.729 | | -14.893 | -15.484 |
-| psrr_1mhz (dB) | at least 34 | 79.02 | | 85.32 | 84.83 |
-| psrr_20mhz (dB) | at least 34 | 69.65 | | 71.13 | 69.82 |
-| vce_max (V) | at most 1.5 | | 1.4049 | 1.1037 | |
-| vce_min (V) | at least 0.3 | 0.3499 | | 0.4712 | 0.3714 |
-| lo_drive (mV) | at least 120 | 205.69 | | 206.68 | 207.68 |
-| cmfb_phase_margin (deg) | at least 55 | 73.95 | | 77.56 | 71.80 |
-| cmfb_margin_cm_load (deg) | at least 55 | 73.95 | | 77.56 | 71.80 |
-| if_offset (mV, magnitude) | at most 5 | 0.882 | | 0.802 | 0.876 |
-| fundamental_rejection (dB) | at least 60 | 57.34, unmet | | 60.56 | 59.84, unmet |
+| conversion_gain (dB) | at least 8 | 12.625 | | 10.372 | 10.628 |
+| s11 (dB) | at most -10 | -18.738 | | -14.903 | -15.494 |
+| psrr_1mhz (dB) | at least 34 | 78.61 | | 85.40 | 84.84 |
+| psrr_20mhz (dB) | at least 34 | 69.79 | | 71.77 | 70.25 |
+| vce_max (V) | at most 1.5 | | 1.3842 | 1.1006 | |
+| vce_min (V) | at least 0.3 | 0.3473 | | 0.4711 | 0.3684 |
+| lo_drive (mV) | at least 120 | 211.65 | | 207.82 | 214.36 |
+| cmfb_phase_margin (deg) | at least 55 | 69.60 | | 73.80 | 66.12 |
+| cmfb_margin_cm_load (deg) | at least 55 | 69.60 | | 73.80 | 66.12 |
+| if_offset (mV, magnitude) | at most 5 | 0.983 | | 0.837 | 0.958 |
+| fundamental_rejection (dB) | at least 60 | 73.38 | | 67.32 | 76.16 |
 
-The 3.45 V copy of crossing 1 judges only vce_max. Its mixer run also printed a lowest Vce of 0.3531 V, a conversion gain of 12.223 dB, an LO peak of 205.71 mV and 12.87 mW of supply power. With one unit per switch (commit a4c8970) every row held at every crossing, with 66.5 dB or more on fundamental_rejection.
+The 3.45 V copy of crossing 1 judges only vce_max. Its mixer run also printed a lowest Vce of 0.3504 V, a conversion gain of 12.645 dB, an LO peak of 211.66 mV and 12.96 mW of supply power. Before the LO shunts (commit 490590e) the fundamental_rejection row read 57.34 and 59.84 dB at crossings 1 and 3 and was unmet there.
 
 ### Extreme Vce devices
 
 | Corner | Lowest Vce | Device | Highest Vce | Device |
 |---|---|---|---|---|
-| slow_cold_bcs_passives | 0.3499 V | xdut.xcore.x61 | 1.1096 V | xdut.xif.xqs_p |
-| slow_cold_bcs_passives_3v45 | 0.3531 V | xdut.xcore.x61 | 1.4049 V | xdut.xif.xqs_p |
-| fast_hot_wcs_passives | 0.4712 V | xdut.xcore.x61 | 1.1037 V | xdut.xbias.xqm |
-| fast_hot_3v15 | 0.3714 V | xdut.xcore.x61 | 1.0951 V | xdut.xif.xqat |
+| slow_cold_bcs_passives | 0.3473 V | xdut.xcore.x40 | 1.0862 V | xdut.xbias.xqc |
+| slow_cold_bcs_passives_3v45 | 0.3504 V | xdut.xcore.x40 | 1.3842 V | xdut.xbias.xqc |
+| fast_hot_wcs_passives | 0.4711 V | xdut.xcore.x61 | 1.1006 V | xdut.xbias.xqm |
+| fast_hot_3v15 | 0.3684 V | xdut.xcore.x61 | 1.0662 V | xdut.xif.xqt1 |
 
-The device names are those of the extracted core and the xschem netlists. Magic extracts the parallel quad units without their schematic names, and x61 is a unit of the bottom (I) quad's switch QB2 (collector mid_p, base lo_i_n, emitter tail_n). xqs_p is the positive input level-shift sink of the IF amplifier, xqm the bias mirror output and xqat the CMFB error amplifier's tail.
+The device names are those of the extracted core and the xschem netlists. Magic extracts the parallel quad units without their schematic names, and x40 and x61 are units of the bottom (I) quad's switches on tail_n (x40 with collector mid_n and base lo_i_p, x61 with collector mid_p and base lo_i_n). xqc is a unit of the bias block on vb_n, xqm the bias mirror output and xqt1 a unit of the IF amplifier's tail.

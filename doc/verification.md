@@ -4,20 +4,63 @@ CI (`.ci/run`) builds everything from source in a clean clone, runs the Python t
 
 ## Planted faults
 
-Each fault is a patch in tests/faults/ that signoff applies to a copy of the tree, rebuilds and runs against the row it must fail, at every corner. A fault counts as caught only when the row prints a figure outside its limit. The figures are from the CI run of commit 241dc96 on 2026-12-23.
+Each fault is a patch in tests/faults/ that signoff applies to a copy of the tree, rebuilds and runs against the row it must fail, at every corner. A fault counts as caught only when the row prints a figure outside its limit at a corner and every corner gives a value. The figures are from the CI run of commit 86a25b8 on 2026-12-24.
 
 | Fault | Slip | Caught by | Figures under the fault |
 |---|---|---|---|
-| cmfb_compensation | the CMFB Miller capacitors typed at a tenth of their width | cmfb_phase_margin | 20.1 to 27.9 deg at the three corners |
-| ifamp_degeneration | the IF amplifier's emitter resistors and tail degeneration cut to a tenth of their length (558 to 87.4 Ohm and 180 to 49.5 Ohm, since the rppd end resistance stays) | iip3 on the model | -14.09 to -13.27 dBm at the three corners |
-| model_normalisation | the model's LO normalised twice | model_agreement | 1.24 to 2.01 dB at the three corners |
+| cmfb_compensation | the CMFB Miller capacitors typed at a tenth of their width | cmfb_phase_margin | 13.8 to 21.5 deg at the three corners |
+| ifamp_degeneration | the IF amplifier's 32 emitter resistors typed at a seventh of their length (5.27 kOhm to about 780 Ohm, since the rppd end resistance stays) | iip3 on the model | -16.10 to -15.28 dBm at the three corners |
+| model_normalisation | the model's LO normalised twice | model_agreement | 1.32 to 1.95 dB at the three corners |
 | layout_collector_cross | quad Q's second row typed with the first row's pattern (PNNPNPPN) in the layout script | LVS of the core | devices wired differently, row b's units on out_p with lo_q_p and out_n with lo_q_n |
 
-The rppd values of the ifamp_degeneration patch come from an operating point of the kit's rppd (typical, 27 C, w 2 um) at the patched lengths.
+At a tenth of the length the ifamp_degeneration slip made the model's 1 us IIP3 run lose its time step at two corners, which signoff rightly counts as no catch (doc/failures.md).
 
 ## Run times
 
-The CI run of the README's results (commit 241dc96) took 44 minutes of wall time on 8 cores, with an empty HOME and the system's Python, over the 30 minutes that CI aims at. Another signoff run of the project (a fault check in a second checkout) shared the machine for most of it, so the figure is high, but the extracted core's 48 quad and micromixer units and their wire capacitors also make every transient slower. The spec check of signoff/impari.toml took 2022 s (756 s for the one-unit quads at commit 466abc8), its three fault reruns 526 s, and signoff/impari_core.toml 18 s. The model_check bench is the longest single run, a 1 us two-tone transistor transient per corner on one thread. The mismatch bench adds 8 transients of the whole mixer at typical.
+The CI run of the README's results (commit 86a25b8) took 1701 s, 28.4 minutes, on 8 cores with the machine otherwise idle, against the 22 minutes aimed at. The build and the Python tests took 72 s, the spec check of signoff/impari.toml 1228 s, its three fault reruns 389 s, and signoff/impari_core.toml with its layout fault 18 s. signoff starts the runs in the order of the rows, eight at a time, and the machine stays full for the whole spec check, so its length is set by the sum of the work rather than by one run. Summed over the runs of the spec check, the benches took (wall seconds of each run, with the three model benches running three decks at a time):
+
+| Bench | Runs | Sum of run times (s) |
+|---|---|---|
+| iip2 | 8 samples | 2396 |
+| leakage | 16 samples | 1921 |
+| model | 3 corners | 1143 |
+| model_check | 3 corners | 995 |
+| mismatch | 8 samples | 934 |
+| mixer | 3 corners, at 3.3 and 3.45 V | 888 |
+| noise | 3 corners | 827 |
+| fundamental | 3 corners | 382 |
+| the rest (match, supply, cmfb, powerup) | 48 | 85 |
+
+The same configuration took 2637 s at commit 241dc96, on a machine shared with another run. Three changes shortened it. The model and model_check benches, and the model_normalisation fault, read their transistor runs from a store under build/model_runs when an equal run is there (README, Model), which takes the fits out of model_check and the whole transistor side out of that fault. model_check's transistor two-tone has tones 4 MHz apart on a 250 ns window rather than 1 MHz apart on 1 us, and its row comes first of our own, so it no longer ends the spec check alone. At commit 0eba52a the transistors read IIP3 -4.00, -4.04 and -4.02 dBm at typical, slow_cold and fast_hot with tones 1 MHz apart (CI run) and -4.51, -3.70 and -4.82 dBm with tones 4 MHz apart (hand run of model_check), so the check now holds the model to the transistors at the closer spacing of the two, and the 1 MHz figure of the iip3 row is the model's. KLU was tried as ngspice's solver and dropped (doc/failures.md), and steps coarser than 2 ps change the LO-fundamental product (time step, below).
+
+The rest is the work itself. The iip2 bench fits the whole model under each of its 8 samples, a quarter of all run time, and the next lever is to share the mismatch bench's transient with the iip2 fit's two-tone run under each sample, or to reuse the typical corner's knee and IF chain a3 in the sample fits, which would need the IIP2 comparison to show that it still holds.
+
+## Offset budget
+
+The IF offset under mismatch comes from four groups of devices. The attribution record (`make attribution`, benches/attribution.py) runs the mismatch bench over its 8 samples at typical once as it is and once with each group's mismatch switched off (mm_ok=0 on its devices in a copy of the netlists). signoff extracts the drawn core afresh for every run, so an edited copy can only reach the core as its schematic, and every case, the reference too, runs with `--schematic`. The copies switch off different numbers of devices, so the table compares distributions over the samples rather than one sample with itself. The figures are from the run of benches/attribution.py as committed at 86a25b8 (build/attribution).
+
+| Case | Devices off | IF offset rms (mV) | IF offset worst (mV) | Core outputs rms (mV) | IF chain's own rms (mV) | IIP2 worst (dBm) | LO-fundamental rejection worst (dB) |
+|---|---|---|---|---|---|---|---|
+| reference | 0 | 12.91 | 21.34 | 5.38 | 2.79 | 27.60 | 37.33 |
+| top quad off | 16 | 8.93 | 14.68 | 3.14 | 4.61 | 29.42 | 39.91 |
+| rest of the core off (micromixer, bottom quad, load) | 58 | 7.62 | 14.46 | 3.29 | 3.84 | 29.53 | 40.55 |
+| IF pair with its level shift off | 74 | 12.79 | 22.74 | 5.39 | 2.91 | 27.70 | 37.32 |
+| IF PMOS loads off | 16 | 13.09 | 22.31 | 5.38 | 3.05 | 27.71 | 37.33 |
+
+Taking the difference of squares against the reference, the budget at the IF pins is about 9 mV rms from the top quad and 10 mV rms from the rest of the core, both carried at the IF amplifier's gain of -1.9, while the IF pair with its level shift and the PMOS loads are each under 2 mV rms, within what 8 samples can resolve. The IF chain's own share sits near 3 mV rms in every case, which includes the few percent by which the chain's gain at 30 MHz, used to split the offset, differs from its DC gain.
+
+| Block | Share at the IF pins | Lever |
+|---|---|---|
+| Top quad | about 9 mV rms | more units per switch (d falls as 1 / sqrt n) or more LO at the bases, since the duty error is (2 / pi) d / A |
+| Rest of the core | about 10 mV rms | load resistor area, and more units in the bottom quad and the micromixer's output pairs |
+| IF pair and level shift | under 2 mV rms | already sixteen units a side and a resistor-only shift |
+| IF PMOS loads | under 2 mV rms | longer or wider devices |
+
+Before the IF amplifier was redesigned, the same split on the extracted core gave 19.4 mV rms from the IF chain alone (CI run of commit 241dc96), and doc/failures.md tells how a shift of the draws took one sample past the row.
+
+## Time step
+
+Every transient of the whole mixer runs with a 2 ps maximum step. Coarser steps were tried for CI time and kept out, because the LO-fundamental product is a small asymmetry between the two half-cycles and the step's own error feeds it. Hand runs of the fundamental bench at typical on the extracted core (commit 6a061db, before the LO shunts, only the deck's step or method changed) read the rejection as 50.2, 52.9, 58.9, 59.8 and 60.2 dB at 5, 4, 2, 1.5 and 1 ps with Gear integration, and 61.0 dB at 2 ps with the trapezoidal rule. The row's figure at 2 ps is therefore about 1 dB pessimistic, which the LO shunts' 10 dB of margin covers. The conversion gain moved by 0.004 dB between 2 and 5 ps, and the 2LO leakage by 0.02 dB.
 
 ## Extracted core against the schematic
 
@@ -32,6 +75,31 @@ Two benches also run with the schematic core (`signoff sim signoff/impari.toml B
 The drawn wiring now costs 0.57 dB of gain, against 0.27 dB before, because the quad nets carry about twice the wire capacitance. The rejection of the 2.63 GHz tone hardly moves with the wiring, which places its loss in the circuit and its LO drive rather than in the layout (doc/failures.md).
 
 The mixer and leakage benches read inner nets by their extracted names, so they run on the extracted core only.
+
+## Coupling in the drawn core
+
+`python3 -m meas.coupling build/extracted/core.spice` lists, for each differential pair, the third nets whose coupling to the two partners differs most. The table gives its largest entries for the first layout (commit e2eb2cf, whose core had one trunk order in both quad rows and one IF capacitor plate), for the redrawn core with one unit per switch (commit 8db1575) and for this one. For an earlier layout the same command reads the extraction that `make all` writes in a checkout of that commit. A difference is C to the p net minus C to the n net.
+
+| Pair | First layout (fF) | One unit per switch (fF) | Four units per switch, this layout (fF) |
+|---|---|---|---|
+| tail_p, tail_n | vb_cb -4.99 (1.00 against 5.98), lo_i_p +3.12, lo_i_n -1.13 | c2 -0.83 (0.20 against 1.03), vss -0.27, each Q11 emitter net +0.15 | c2 -0.83 (0.20 against 1.03), vss -0.21, each Q11 emitter net +0.145, mid_p and mid_n about -0.10 |
+| mid_p, mid_n | lo_q_p +3.32, lo_i_p +2.69, lo_i_n -2.47 | vss -0.13, every LO net within 0.011 | vss +0.06, lo_i_p -0.026, lo_i_n -0.024 |
+| out_p, out_n | lo_q_p +2.84, lo_q_n -2.60, vss -1.32 | each load resistor body 0.15 to its own output, vss +0.12 | each load unit's body 0.08 to its own output, vss -0.04, lo_q_p -0.026, lo_q_n -0.025 |
+| lo_i_p, lo_i_n | tail_p +2.98, mid_p +2.68, mid_n -2.48 | vss -0.13, mid and tail within 0.02 | rf_in +0.029, vb_cb -0.029, tails within 0.008 |
+| lo_q_p, lo_q_n | mid_p +3.32, out_p +2.83, out_n -2.61 | vss -0.12, mid and out within 0.014 | mid within 0.008, vss -0.004, out within 0.002 |
+
+The remaining tail difference lies in the circuit itself. Q12's emitter is c2 while Q11's emitters are the four e11 nets, so inside the units tail_n couples to c2 (1.03 fF) where tail_p couples to the e11 nets (0.58 fF together). The first draw of this layout put out_p on the lower track of both the load band and the IF capacitor band, which gave out_p 0.55 fF more to vss than out_n, and the load band's order was then reversed (doc/failures.md). The sum of the wire capacitors on each main net is below, in fF. Four times the units and the risers at the array's edges roughly double it on the quad nets.
+
+| Net | First layout | One unit per switch | This layout |
+|---|---|---|---|
+| rf_in | 10.7 | 10.7 | 10.8 |
+| x (RF input node behind the DC block) | 43.8 | 41.6 | 42.8 |
+| tail_p, tail_n | 17.1, 20.5 | 21.6, 22.3 | 38.4, 39.1 |
+| mid_p, mid_n | 14.5, 14.6 | 21.6, 21.8 | 57.9, 57.9 |
+| out_p, out_n | 18.2, 20.0 | 39.1, 39.0 | 83.5, 83.6 |
+| lo_i_p, lo_i_n | 9.9, 8.3 | 18.7, 18.9 | 42.9, 42.9 |
+| lo_q_p, lo_q_n | 10.4, 8.6 | 18.5, 18.7 | 42.7, 42.7 |
+| vb_cb | 32.8 | 29.8 | 31.0 |
 
 ## Corner crossings
 
