@@ -82,7 +82,7 @@ make test
 
 `make venv` builds a virtual environment in .venv with the packages of requirements.txt, so a system Python that is externally managed (PEP 668) is never touched. The Makefile puts .venv/bin first on PATH for everything it starts, the post scripts that signoff runs as `python3` among them. For a bench run by hand, put it there yourself (`export PATH=$PWD/.venv/bin:$PATH`) and then use `signoff sim signoff/impari.toml BENCH --corner typical`.
 
-`make all` netlists the leaf cells into build/xschem, draws the core into build/layout/core.gds, compiles the model, extracts the core with `signoff extract` into build/extracted/core.spice, and writes the Vce probe list from that netlist. `make run` simulates the whole mixer at the typical corner and prints its figures. `make test` runs the Python tests and `signoff run` on each configuration in signoff/. CI (`.ci/run`) does the same from a clean tree, after installing python3-venv where it is missing. `make datasheet` draws the datasheet's curves into doc/datasheet/ (about 15 minutes, outside CI), `make crossings` runs the corner crossings (about 3 minutes, outside CI), and `make attribution` runs the mismatch bench with each block's mismatch switched off in turn (about 15 minutes, outside CI, doc/verification.md). `make clean` removes build/ and .venv.
+`make all` netlists the leaf cells into build/xschem, draws the core into build/layout/core.gds, compiles the model, extracts the core with `signoff extract` into build/extracted/core.spice, and writes the Vce probe list from that netlist. `make run` simulates the whole mixer at the typical corner and prints its figures. `make test` runs the Python tests and `signoff run` on each configuration in signoff/. CI (`.ci/run`) does the same from a clean tree, after installing python3-venv where it is missing. `make datasheet` draws the datasheet's curves into doc/datasheet/ (about 15 minutes, outside CI), `make crossings` runs the corner crossings (about 5 minutes, outside CI), and `make attribution` runs the mismatch bench with each block's mismatch switched off in turn (about 15 minutes, outside CI, doc/verification.md). `make clean` removes build/ and .venv.
 
 | Folder | Contents |
 |---|---|
@@ -170,7 +170,7 @@ Every bench feeds the RF from a 50 Ohm generator with the off-chip shunt inducto
 | noise | .noise with the LO frozen, plus one transient for the gain | nf_dsb_db |
 | powerup | transient from 0 V, vdd and iref ramped over 100 ns, LO held | powerup_vcm_error_mv, the IF common mode against vcm_ref after 1 us |
 | mismatch | transient, 5.23 and 5.25 GHz and 2.64 GHz at -30 dBm each, 8 mismatch samples | iip2_dbm, rejection_db (the two wanted gains' mean over the 2.64 GHz tone's gain into 40 MHz), if_offset_mv and its magnitude, core_offset_mv, chain_gain and chain_offset_mv, lo_i_mv and lo_q_mv |
-| model, model_check, iip2 | commands that fit the model from block runs and run it (see Model) | cg_error_db and iip3_dbm, iip3_error_db and load_10k_error_db, iip2_dbm, each with every fitted parameter |
+| model, model_check, iip2 | commands that fit the model from block runs and run it (see Model) | cg_error_db and iip3_dbm, iip3_error_db and load_10k_error_db, iip2_dbm with transistor_iip2_dbm and iip2_error_db, each with every fitted parameter |
 
 The LO is held in one switching state by turning its generator off and injecting 50 uA into each base line through its 3 kOhm bias resistor, which puts 300 mV across each quad. Conversion gain is the transducer gain, the IF power in the 2 kOhm load over the power available from the RF generator, which in voltages is 20 log(V_if / V_emf) - 10 dB. The fundamental bench reads the same gain for the 2.63 GHz tone into 30 MHz, so its rejection is the wanted gain minus that one. The Vce figures cover every npn13G2 of impari, found by flattening the run's own netlist, and the log names the extreme device and gives the range of every device group. The noise figure is an estimate from .noise with the LO frozen at several phases, and doc/verification.md gives its derivation.
 
@@ -214,7 +214,7 @@ Fitted values from the CI run of the results above:
 
 The four-unit quads run at a quarter of the current density and lose less gain at half the LO amplitude than a product of two tanh functions does, so the fitted knee is below 1 (0.62 to 0.77), which bends the model's switching more softly than tanh. With one unit per switch it was 1.2 to 1.4.
 
-From -9 to +6 dBm of LO the model follows the transistors within 0.49 dB (the datasheet's LO-power curve, `make datasheet` at commit 490590e, lo_power run), against 0.24 dB with one unit per switch. In the CI run the model bench took 334 to 453 s per corner with three decks at a time on a full machine, and model_check, which reads its fit from the store, 181 to 323 s, most of it the transistor two-tone.
+From -9 to +6 dBm of LO the model follows the transistors within 0.50 dB (the datasheet's LO-power curve, `make datasheet` at commit 904bf2f, lo_power run), against 0.24 dB with one unit per switch. In the CI run the model bench took 334 to 453 s per corner with three decks at a time on a full machine, and model_check, which reads its fit from the store, 181 to 323 s, most of it the transistor two-tone.
 
 ## Known limits
 

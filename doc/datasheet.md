@@ -44,7 +44,7 @@ The balun and the shunt inductor are off chip. The inductor's loss at 5.2 GHz is
 | Supply current | 3.73 mA at 3.3 V (3.78 mA at slow_cold, 3.73 mA at fast_hot), iref included |
 | Supply power | 12.3 mW at 3.3 V |
 
-The mixer has no power-down input. It draws its supply current whenever vdd and iref are present, and it stops only when iref is removed. The LO at 0 dBm gives about 209 mV of differential peak at each quad's bases. The quads' headroom was designed for 200 to 250 mV there and holds to about 280 mV, which is about +2.5 dBm at the LO port, so a stronger LO should be attenuated. Below about -4.5 dBm the LO at the bases falls under 120 mV. At -3 dBm the conversion gain is 1.2 dB lower (see the curve below). The supply currents come from the mixer bench of the CI run (supply_ma).
+The mixer has no power-down input. It draws its supply current whenever vdd and iref are present, and it stops only when iref is removed. The LO at 0 dBm gives about 209 mV of differential peak at each quad's bases. The quads' headroom was designed for 200 to 250 mV there and holds to about 280 mV, which is about +2.5 dBm at the LO port, so a stronger LO should be attenuated. Below about -4.8 dBm the LO at the bases falls under 120 mV. At -3 dBm the conversion gain is 1.2 dB lower (see the curve below). The supply currents come from the mixer bench of the CI run (supply_ma).
 
 ## Port impedances
 
@@ -108,31 +108,31 @@ The mixer, fundamental, match, supply and cmfb benches were also run at the cros
 | Supply | 3.15 to 3.45 V | The highest Vce of any npn13G2 is 1.384 V at 3.45 V and -40 C with bcs passives (a bias unit on vb_n), against 1.5 V. |
 | Temperature | -40 to 85 C | The lowest Vce is 0.347 V at -40 C with bcs passives (a bottom-quad unit), against 0.3 V. |
 | LO at the quad bases | 120 to 280 mV peak | Below 120 mV the switching is soft and the gain falls. Above 280 mV the bottom quad's Vce nears its floor. |
-| Input power | up to -15 dBm | The input 1 dB compression point is -15.1 dBm at typical (output -4.9 dBm into 2 kOhm), from a one-tone transistor sweep (the compression curve below). |
+| Input power | up to -15 dBm | The input 1 dB compression point is -15.0 dBm at typical (output -4.6 dBm into 2 kOhm), from a one-tone transistor sweep (the compression curve below). |
 
 ## Curves
 
-All curves are at the typical corner (tt, 3.3 V, 27 C) and come from one run of `make datasheet` on 2026-12-23 at commit 490590e, with the four-unit quads, which simulates the extracted core with the other blocks as schematics. It took 14.5 minutes of wall time on three threads while other runs shared the machine, and no run failed. Each plot names its run folders at its foot.
+All curves are at the typical corner (tt, 3.3 V, 27 C) and come from one run of `make datasheet` on 2026-12-24 at commit 904bf2f, which simulates the extracted core with the other blocks as schematics. It took 35 minutes of wall time on three threads while a CI run shared the machine, and no run failed. Each plot names its run folders at its foot.
 
 ![Conversion gain against LO power](datasheet/lo_power.png)
 
-The conversion gain rises by 7.0 dB from -9 to 0 dBm of LO and by another 0.8 dB up to +6 dBm, where the switching is nearly hard. The line is the model, fitted from the block runs at 0 dBm, run at each LO level, and it stays within 0.49 dB of the transistors (0.49 dB at -9 dBm, 0.43 dB at +6 dBm, 0.2 dB or less between). The dashed line is the LO peak at the quad bases, which leaves the designed window above +2 dBm.
+The conversion gain rises by 6.9 dB from -9 to 0 dBm of LO and by another 0.7 dB up to +6 dBm, where the switching is nearly hard. The line is the model, fitted from the block runs at 0 dBm, run at each LO level, and it stays within 0.50 dB of the transistors (0.50 dB at -9 dBm, 0.44 dB at +6 dBm, 0.2 dB or less between). The dashed line is the LO peak at the quad bases, which leaves the designed window above +2 dBm.
 
 ![Conversion gain and S11 over the band](datasheet/rf_sweep.png)
 
-With the LO at (RF - 20 MHz) / 2, the conversion gain falls from 11.31 dB at 5.0 GHz to 11.19 dB at 5.4 GHz. S11 is -16.7 dB and flat across the band, because the input's susceptance hardly moves there and the shunt inductor cancels most of it.
+With the LO at (RF - 20 MHz) / 2, the conversion gain falls from 11.46 dB at 5.0 GHz to 11.32 dB at 5.4 GHz. S11 is -16.75 dB and flat across the band, because the input's susceptance hardly moves there and the shunt inductor cancels most of it.
 
 ![IF response](datasheet/if_response.png)
 
-The IF response is that of the load and the IF amplifier into 2 kOhm and 1 pF, from a differential test current at the quads' collectors with the LO held, normalised to 20 MHz. Across a 20 MHz channel centred on the IF (10 to 30 MHz) it runs from +0.41 to -0.54 dB, and it is 3 dB down at 54.7 MHz.
+The IF response is that of the load and the IF amplifier into 2 kOhm and 1 pF, from a differential test current at the quads' collectors with the LO held, normalised to 20 MHz. Across a 20 MHz channel centred on the IF (10 to 30 MHz) it runs from +0.54 to -0.71 dB, and it is 3 dB down at 49.0 MHz.
 
 ![Gain compression](datasheet/compression.png)
 
-One tone at 5.22 GHz on transistors, from -40 to -5 dBm. The gain is 1 dB down at -15.1 dBm of input, where the output is -4.9 dBm into 2 kOhm.
+One tone at 5.22 GHz on transistors, from -40 to -5 dBm. The gain is 1 dB down at -15.0 dBm of input, where the output is -4.6 dBm into 2 kOhm.
 
 ![Two-tone output and IM3](datasheet/linearity.png)
 
-The lines are the model, fitted at this corner, with two tones 1 MHz apart. The model is a pure cubic, so its curve stops at -20 dBm, where its output would start to fold over. The points are the transistors with two tones 10 MHz apart at -45, -40 and -35 dBm. Their IIP3 figures are -1.85, -4.41 and -4.53 dBm. The two upper points agree within 0.12 dB, and at -45 dBm the IM3 (about -121 dBm into the load) reads 2.7 dB low against its cubic line, which we have not traced. Their output sits about 1 dB under the model's line because their IF tones lie at 30 and 40 MHz, where the IF response is down.
+The lines are the model, fitted at this corner, with two tones 1 MHz apart. The model is a pure cubic, so its curve stops at -20 dBm, where its output would start to fold over. The points are the transistors with two tones 10 MHz apart at -45, -40 and -35 dBm, read from 60 ns. Their IIP3 figures are -4.41, -4.48 and -4.56 dBm, within 0.15 dB of each other and 0.2 to 0.4 dB under the model's -4.19 dBm. Read from 40 ns, as the earlier curves were, the IF chain's ringing after the tones start had put the -45 dBm point 2.7 dB off. Their output sits about 1 dB under the model's line because their IF tones lie at 30 and 40 MHz, where the IF response is down.
 
 ![Core layout](core_layout.png)
 

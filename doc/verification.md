@@ -17,7 +17,7 @@ At a tenth of the length the ifamp_degeneration slip made the model's 1 us IIP3 
 
 ## Run times
 
-The CI run of the README's results (commit 86a25b8) took 1701 s, 28.4 minutes, on 8 cores with the machine otherwise idle, against the 22 minutes aimed at. The build and the Python tests took 72 s, the spec check of signoff/impari.toml 1228 s, its three fault reruns 389 s, and signoff/impari_core.toml with its layout fault 18 s. signoff starts the runs in the order of the rows, eight at a time, and the machine stays full for the whole spec check, so its length is set by the sum of the work rather than by one run. Summed over the runs of the spec check, the benches took (wall seconds of each run, with the three model benches running three decks at a time):
+The CI run of the README's results (commit 86a25b8) took 1701 s, 28.4 minutes, on 8 cores with the machine otherwise idle, against the 22 minutes aimed at. A second CI run, at commit 904bf2f, which changed only the datasheet sweeps and the documents, printed the same figures in 2145 s while `make datasheet` shared the machine. The build and the Python tests took 72 s, the spec check of signoff/impari.toml 1228 s, its three fault reruns 389 s, and signoff/impari_core.toml with its layout fault 18 s. signoff starts the runs in the order of the rows, eight at a time, and the machine stays full for the whole spec check, so its length is set by the sum of the work rather than by one run. Summed over the runs of the spec check, the benches took (wall seconds of each run, with the three model benches running three decks at a time):
 
 | Bench | Runs | Sum of run times (s) |
 |---|---|---|
