@@ -152,10 +152,10 @@ def run_key(folder, name, env, values=None):
 
 
 def fetch_run(folder, name, env, values=None):
-    stored = RUN_STORE / run_key(folder, name, env, values)
-    if not all((stored / raw).is_file() for raw in raw_names(name)):
+    stored, raws = RUN_STORE / run_key(folder, name, env, values), raw_names(name)
+    if not all((stored / raw).is_file() for raw in raws):
         return False
-    for raw in raw_names(name):
+    for raw in raws:
         shutil.copyfile(stored / raw, folder / raw)
     (folder / f"{name}.log").write_text(f"* {name}.sp not simulated: its raw files are an equal run's, from {stored}\n")
     print(f"# {name}: reused from the run store, key {stored.name}")
@@ -181,14 +181,14 @@ def run_fit(folder, env, extra=(), reuse=False, keep=(), written=()):
     for name in names:
         if name not in written:
             write_deck(folder, name, env)
-    stored = reuse and set(names + CHAIN_DECKS) - set(keep)
+    stored = set(names + CHAIN_DECKS) - set(keep) if reuse else set()
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = {name: pool.submit(run_or_fetch, folder, name, env, stored and name in stored) for name in names}
+        futures = {name: pool.submit(run_or_fetch, folder, name, env, name in stored) for name in names}
         futures["switching"].result()
         values = {"running_quad_dm": running_quad_dm(read(folder, "switching.raw", "tran"))}
         for name in CHAIN_DECKS:
             write_deck(folder, name, env, values)
-            futures[name] = pool.submit(run_or_fetch, folder, name, env, stored and name in stored, values)
+            futures[name] = pool.submit(run_or_fetch, folder, name, env, name in stored, values)
         for future in futures.values():
             future.result()
 
@@ -246,6 +246,12 @@ def check_trim(plot, target, start, stop):
                          + plot["i(@itrim_p[current])"] - plot["i(@itrim_n[current])"], start, stop)
     if not abs(carried - target) <= TRIM_TOLERANCE:
         raise BenchError(f"the trimmed quads carry {1e6 * carried:.3f} uA against {1e6 * target:.3f} uA running")
+
+
+def test_currents(plot, frequencies, window):
+    """Differential phasors of the two test currents, itest1 at the first frequency and itest2 at the second."""
+    return [phasor(plot, plot[f"i(@itest{tone}_p[current])"] - plot[f"i(@itest{tone}_n[current])"], frequency, **window)
+            for tone, frequency in zip((1, 2), frequencies)]
 
 
 def switching_point(plot):
@@ -344,8 +350,7 @@ def fit_blocks(folder):
     window = dict(start=CHAIN_START, stop=CHAIN_STOP)
     check_trim(chain, fit["running_quad_dm"], **window)
     output = differential(chain, "if_p", "if_n")
-    currents = [phasor(chain, chain[f"i(@itest{tone}_p[current])"] - chain[f"i(@itest{tone}_n[current])"],
-                       frequency, **window) for tone, frequency in zip((1, 2), modelfit.CHAIN_IF)]
+    currents = test_currents(chain, modelfit.CHAIN_IF, window)
     current_peak = 0.5 * sum(abs(value) for value in currents)
     back = modelfit.cubic_coefficient([phasor(chain, output, frequency, **window) for frequency in modelfit.CHAIN_IF],
                                       [phasor(chain, output, frequency, **window)
@@ -359,8 +364,7 @@ def fit_blocks(folder):
     chain = read(folder, "if_im2.raw", "tran")
     window = dict(start=CHAIN_IM2_START, stop=CHAIN_IM2_STOP)
     check_trim(chain, fit["running_quad_dm"], **window)
-    currents = [phasor(chain, chain[f"i(@itest{tone}_p[current])"] - chain[f"i(@itest{tone}_n[current])"],
-                       frequency, **window) for tone, frequency in zip((1, 2), modelfit.TWO_TONE_IF)]
+    currents = test_currents(chain, modelfit.TWO_TONE_IF, window)
     chain_square = modelfit.square_coefficient(
         phasor(chain, differential(chain, "if_p", "if_n"), modelfit.TWO_TONE_IM2, **window), currents)
 
