@@ -85,8 +85,9 @@ build/probes/impari_npn.save: $(VENV)/installed $(NETLISTS) build/extracted/core
 run: all
 	signoff sim signoff/impari.toml mixer --corner typical
 
+# four workers, as the slowest test alone takes 13 s
 pytest: venv
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n 4 tests
 
 signoff: all
 	@for config in $(SIGNOFF_CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done

@@ -19,6 +19,7 @@ cload if_p if_n 1p
 .options method=gear reltol=1e-4
 .save v(if_p) v(if_n) v(xrf.emf)
 
+* 2 ps steps: the LO-fundamental product is a small asymmetry, and a coarser step's own error adds to it
 .control
 tran 2p 120n 0 2p
 set filetype=binary

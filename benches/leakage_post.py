@@ -1,4 +1,4 @@
-"""Figures of the leakage bench: LO and 2LO power into the RF generator and into the IF load, and the ripple along its path."""
+"""Figures of the leakage bench: 2LO power into the RF generator, LO and 2LO power into the IF load, and the ripple along its path."""
 
 import os
 import sys
@@ -22,7 +22,8 @@ def main():
     across_source = plot["v(rf)"] - plot["v(xrf.emf)"]
     leak = tones.phasor(time, across_source, LO2, START, STOP)
     print(f"p2lo_dbm = {tones.dbm(leak, SOURCE_OHMS):.3f}")
-    print(f"plo_dbm = {tones.dbm(tones.phasor(time, across_source, LO, START, STOP), SOURCE_OHMS):.3f}")
+    # The LO fundamental into the generator is not printed. It sits near -110 dBm, where the
+    # bench's 4 ps step moves it by several dB.
 
     # LO feedthrough to the IF pins, as power in the differential load
     output = plot["v(if_p)"] - plot["v(if_n)"]

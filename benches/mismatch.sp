@@ -21,8 +21,9 @@ cload if_p if_n 1p
 .save v(if_p) v(if_n) v(xrf.emf) v(xdut.core_p) v(xdut.core_n)
 .save v(xdut.lo_i_p) v(xdut.lo_i_n) v(xdut.lo_q_p) v(xdut.lo_q_n)
 
+* 4 ps steps: the step's own LO-fundamental product sits some 45 dB under the worst sample's
 .control
-tran 2p 120n 0 2p
+tran 4p 120n 0 4p
 set filetype=binary
 write mismatch.raw
 .endc

@@ -22,8 +22,9 @@ cload if_p if_n 1p
 .save v(if_p) v(if_n) v(xrf.emf) i(vdd) v(iref) v(xdut.vcm_ref)
 .save v(xdut.lo_i_p) v(xdut.lo_i_n) v(xdut.lo_q_p) v(xdut.lo_q_n)
 
+* 4 ps steps: gain, IF offset and Vce read within 0.001 dB, 6 uV and 0.2 mV of a 2 ps run
 .control
-tran 2p 120n 0 2p
+tran 4p 120n 0 4p
 set filetype=binary
 write mixer.raw
 .endc

@@ -45,7 +45,8 @@ set appendwrite
 
 * conversion gain and LO amplitude, both tones on
 save v(if_p) v(if_n) v(xrf.emf) v(xdut.lo_i_p) v(xdut.lo_i_n) v(xdut.lo_q_p) v(xdut.lo_q_n)
-tran 2p 120n 0 2p
+* 4 ps steps, as in the mixer bench
+tran 4p 120n 0 4p
 write noise_tran.raw
 let lo_i = v(xdut.lo_i_p) - v(xdut.lo_i_n)
 let lo_q = v(xdut.lo_q_p) - v(xdut.lo_q_n)

@@ -9,7 +9,7 @@ SCRIPT = "benches/leakage_post.py"
 VDD = 1.2
 
 # 5.2 GHz across the generator resistance (V peak) and the expected dBm, with strong neighbours in every case;
-# the LO at 0.2 V peak across 50 Ohm is -3.98 dBm, and across the 2k IF load 20 mV of LO is -40 dBm and 2 mV of 2LO -60 dBm
+# the LO is 0.2 V peak across 50 Ohm, and across the 2k IF load 20 mV of LO is -40 dBm and 2 mV of 2LO -60 dBm
 NEIGHBOURS = dict(common_amp=5e-3, rf_amp=50e-3, lo_amp=0.2, if_lo_amp=20e-3, if_lo2_amp=2e-3)
 CASES = {
     "1mv": (1e-3, -50.0),
@@ -32,8 +32,7 @@ def outputs(folders):
 @pytest.mark.parametrize("case", CASES)
 def test_power_into_generator(outputs, case):
     found = postrun.figures(outputs[case])
-    assert set(found) == {"p2lo_dbm", "plo_dbm", "lo_if_dbm", "lo2_if_dbm"}
-    assert found["plo_dbm"] == pytest.approx(-3.98, abs=0.02)
+    assert set(found) == {"p2lo_dbm", "lo_if_dbm", "lo2_if_dbm"}
     assert found["lo_if_dbm"] == pytest.approx(-40.0, abs=0.02)
     assert found["lo2_if_dbm"] == pytest.approx(-60.0, abs=0.02)
     expected = CASES[case][1]

@@ -18,8 +18,9 @@ cload if_p if_n 1p
 
 .save v(if_p) v(if_n) v(xrf.emf)
 
+* 4 ps steps: IIP3 moves by 0.03 dB from 2 ps, and no IM2 is read here
 .control
-tran 2p 270n 0 2p
+tran 4p 270n 0 4p
 set filetype=binary
 write iip3_mixer.raw
 .endc

@@ -18,8 +18,9 @@ cload if_p if_n 1p
 
 .save v(if_p) v(if_n) v(xrf.emf) i(vdd)
 
+* 4 ps steps, as in the mixer bench
 .control
-tran 2p 120n 0 2p
+tran 4p 120n 0 4p
 set filetype=binary
 write mixer_10k.raw
 .endc

@@ -24,8 +24,9 @@ cload if_p if_n 1p
 .save v(rf) v(lo_p) v(lo_n) v(lo_i_p) v(lo_i_n) v(lo_q_p) v(lo_q_n) v(if_p) v(if_n)
 .save i(vquad_p) i(vquad_n) @iinj_p[current] @iinj_n[current] i(vdd)
 
+* 4 ps steps, as in the switching run
 .control
-tran 2p 70n 0 2p
+tran 4p 70n 0 4p
 set filetype=binary
 write switching_half.raw
 .endc
