@@ -19,9 +19,9 @@ cload if_p if_n 1p
 .options method=gear reltol=1e-4
 .save v(rf) v(xrf.emf) v(xdut.xcore.xmm_x) v(xdut.xcore.tail_p) v(xdut.xcore.tail_n) v(if_p) v(if_n)
 
-* 4 ps steps: the 2LO leakage reads within 0.01 dB of a 2 ps run
+* 6 ps steps: the 2LO leakage reads within 0.03 dB of a 2 ps run, and its IF figures within 0.4 dB
 .control
-tran 4p 120n 0 4p
+tran 6p 120n 0 6p
 set filetype=binary
 write leakage.raw
 .endc

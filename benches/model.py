@@ -172,12 +172,12 @@ def store_run(folder, name, env, values=None):
         os.replace(partial, stored / raw)
 
 
-def run_fit(folder, env, extra=(), reuse=False, keep=(), written=()):
+def run_fit(folder, env, extra=(), reuse=False, keep=(), written=(), decks=FIT_DECKS):
     """The fit's decks and the extra ones, three at a time, with the IF chain runs behind the switching run.
 
     With reuse, every deck but those in keep is read from the run store when an equal run is there.
     Decks in written are already in folder, composed by the caller."""
-    names = [FIT_DECKS[0], *extra, *written, *FIT_DECKS[1:]]
+    names = [decks[0], *extra, *written, *decks[1:]]
     for name in names:
         if name not in written:
             write_deck(folder, name, env)
@@ -265,8 +265,10 @@ def switching_point(plot):
     return gain, peaks
 
 
-def fit_blocks(folder):
-    """Every model parameter, from the block runs: small-signal, switching and the two large-signal runs."""
+def fit_blocks(folder, half=True):
+    """Every model parameter, from the block runs: small-signal, switching and the two large-signal runs.
+
+    Without the half-LO run the switching shape is a plain tanh product from the full-LO gain alone."""
     fit = {}
 
     # RF port and micromixer
@@ -307,14 +309,17 @@ def fit_blocks(folder):
 
     fit["open_factor"] = abs(point(open_transfer, modelfit.IF)) / fit["transimpedance"]
 
-    # stacked quads with the real LO, at the LO of the benches and at half its amplitude
+    # stacked quads with the real LO, at the LO of the benches and, where that run is made, at half its amplitude
     quads = read(folder, "switching.raw", "tran")
     fit["switching_gain"], peaks = switching_point(quads)
     fit["a_lo"], fit["lo_i"], fit["lo_q"] = peaks["lo"], peaks["lo_i"], peaks["lo_q"]
-    fit["half_gain"], half = switching_point(read(folder, "switching_half.raw", "tran"))
-    fit["half_ratio"] = half["lo"] / fit["a_lo"]
-    fit["a_sw"], fit["knee"], fit["s1"] = modelfit.switching_shape(
-        fit["switching_gain"], fit["half_gain"], fit["half_ratio"])
+    if half:
+        fit["half_gain"], half_peaks = switching_point(read(folder, "switching_half.raw", "tran"))
+        fit["half_ratio"] = half_peaks["lo"] / fit["a_lo"]
+        fit["a_sw"], fit["knee"], fit["s1"] = modelfit.switching_shape(
+            fit["switching_gain"], fit["half_gain"], fit["half_ratio"])
+    else:
+        fit["a_sw"], fit["knee"], fit["s1"] = modelfit.tanh_shape(fit["switching_gain"])
     fit["g_c"] = modelfit.conversion_gain(fit["gm"], fit["switching_gain"], fit["transimpedance"],
                                           fit["open_factor"] / abs(response(modelfit.IF)))
 
@@ -403,8 +408,9 @@ def write_card(folder, fit):
 
 def print_fit(fit):
     figures = [
-        ("gm_ms", 1e3 * fit["gm"]), ("switching_gain", fit["switching_gain"]), ("half_gain", fit["half_gain"]),
-        ("half_ratio", fit["half_ratio"]), ("a_sw", fit["a_sw"]), ("knee", fit["knee"]), ("s1", fit["s1"]),
+        ("gm_ms", 1e3 * fit["gm"]), ("switching_gain", fit["switching_gain"]),
+        *[(name, fit[name]) for name in ("half_gain", "half_ratio") if name in fit],
+        ("a_sw", fit["a_sw"]), ("knee", fit["knee"]), ("s1", fit["s1"]),
         ("transimpedance_ohm", fit["transimpedance"]), ("open_factor", fit["open_factor"]),
         ("r_out_ohm", fit["r_out"]), ("c_out_ff", 1e15 * fit["c_out"]), ("f_if_mhz", 1e-6 * fit["f_if"]),
         ("g_c", fit["g_c"]), ("a_lo_mv", 1e3 * fit["a_lo"]), ("lo_i_mv", 1e3 * fit["lo_i"]),
@@ -461,8 +467,10 @@ def model_bench(folder, env, vdd):
 
 
 def iip2_bench(folder, env):
-    run_fit(folder, env)
-    fit = fit_blocks(folder)
+    # The model runs here hold the LO at 0 dBm, where the switching shape only sets harmonics that
+    # no IIP2 product sees, so the half-LO run is left out and the shape is a plain tanh.
+    run_fit(folder, env, decks=[name for name in FIT_DECKS if name != "switching_half"])
+    fit = fit_blocks(folder, half=False)
     write_card(folder, fit)
     print_fit(fit)
 

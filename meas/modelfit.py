@@ -170,6 +170,16 @@ def if_pole(frequencies, transfer):
     return 1.0 / math.sqrt(intercept), math.sqrt(intercept / slope)
 
 
+def _switching_argument(gain, knee):
+    """a of g(a u_i) g(a u_q) whose 2LO fundamental is twice the switching gain, for one knee."""
+    if not (math.isfinite(gain) and gain > 0):
+        raise FitError(f"switching gain {gain} is not positive")
+    fundamental = 2.0 * gain
+    if fundamental >= SQUARE_WAVE:
+        raise FitError(f"switching gain {gain:.4g} is at or above that of hard switching ({SQUARE_WAVE / 2:.4g})")
+    return brentq(lambda a: switching.quad_product_fundamental(a, knee) - fundamental, 1e-6, 1e3, xtol=1e-10)
+
+
 def switching_shape(gain, half_gain, half_ratio):
     """a_sw and knee of the model's g(a u_i) g(a u_q), and its 2LO fundamental s1.
 
@@ -181,17 +191,13 @@ def switching_shape(gain, half_gain, half_ratio):
         if not (math.isfinite(value) and value > 0):
             raise FitError(f"{name} {value} is not positive")
     fundamental = 2.0 * gain
-    if fundamental >= SQUARE_WAVE:
-        raise FitError(f"switching gain {gain:.4g} is at or above that of hard switching ({SQUARE_WAVE / 2:.4g})")
+    _switching_argument(gain, 1.0)
     if half_ratio >= 1.0:
         raise FitError(f"the lower LO is not lower ({half_ratio:.4g} of the fitted one)")
     target = half_gain / gain
 
-    def argument(knee):
-        return brentq(lambda a: switching.quad_product_fundamental(a, knee) - fundamental, 1e-6, 1e3, xtol=1e-10)
-
     def falls(knee):
-        a = argument(knee)
+        a = _switching_argument(gain, knee)
         return switching.quad_product_fundamental(half_ratio * a, knee) / fundamental - target
 
     # a tanh product that fits exactly leaves falls(1) at the solver's rounding, either side of zero
@@ -200,9 +206,16 @@ def switching_shape(gain, half_gain, half_ratio):
         raise FitError(f"the gain at the lower LO ({target:.4f} of the fitted) is outside what knees {KNEE_MIN:g} to "
                        f"{KNEE_MAX:g} give ({low + target:.4f} to {high + target:.4f})")
     if abs(falls(1.0)) <= 1e-9:
-        return argument(1.0), 1.0, fundamental
+        return _switching_argument(gain, 1.0), 1.0, fundamental
     knee = brentq(falls, KNEE_MIN, KNEE_MAX, xtol=1e-6)
-    return argument(knee), knee, fundamental
+    return _switching_argument(gain, knee), knee, fundamental
+
+
+def tanh_shape(gain):
+    """a_sw, knee and s1 of a plain tanh product (knee 1) from the switching gain at the fitted LO alone.
+
+    For a model that only ever runs at the fitted LO, where the knee leaves the conversion gain alone."""
+    return _switching_argument(gain, 1.0), 1.0, 2.0 * gain
 
 
 def cubic_coefficient(fundamentals, im3, input_peak):

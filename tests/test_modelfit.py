@@ -224,6 +224,28 @@ def test_switching_shape_refuses_what_no_knee_gives(gain, half, ratio, match):
         modelfit.switching_shape(gain, half, ratio)
 
 
+@pytest.mark.parametrize("a_sw", [1.2, 2.9, 4.3])
+def test_tanh_shape_returns_its_own_argument(a_sw):
+    gain = 0.5 * switching.quad_product_fundamental(a_sw, 1.0)
+    fitted, knee, s1 = modelfit.tanh_shape(gain)
+    assert fitted == pytest.approx(a_sw, rel=1e-6)
+    assert knee == 1.0
+    assert s1 == pytest.approx(2.0 * gain, rel=1e-12)
+
+
+def test_tanh_shape_agrees_with_a_tanh_fit():
+    gain = 0.5 * switching.quad_product_fundamental(2.9, 1.0)
+    half = 0.5 * switching.quad_product_fundamental(1.45, 1.0)
+    assert modelfit.tanh_shape(gain) == pytest.approx(modelfit.switching_shape(gain, half, 0.5), rel=1e-5)
+
+
+@pytest.mark.parametrize("gain, match", [(0.64, "hard switching"), (0.0, "not positive"),
+                                         (-0.3, "not positive"), (float("nan"), "not positive")])
+def test_tanh_shape_refuses_impossible_gains(gain, match):
+    with pytest.raises(modelfit.FitError, match=match):
+        modelfit.tanh_shape(gain)
+
+
 # tones
 
 def two_tone(a3, gain=3.0, pin=0.01, phase_1=0.4, phase_2=-1.1):

@@ -156,13 +156,13 @@ doc/verification.md lists, for each differential pair of the drawn core, the thi
 
 ## Testbenches
 
-Every bench feeds the RF from a 50 Ohm generator with the off-chip shunt inductor (Q of 10 at 5.2 GHz) at the pin, and the LO at 0 dBm from a 50 Ohm generator through a lumped LC lattice balun, which presents 100 Ohm differential. iref is 100 uA from an ideal source tied to vdd, and the IF load is 2 kOhm in parallel with 1 pF. Transients run 120 ns with a 2 ps maximum step and are read from 20 to 120 ns, where every tone sits on a 10 MHz bin, so tones come from a plain single-bin DFT.
+Every bench feeds the RF from a 50 Ohm generator with the off-chip shunt inductor (Q of 10 at 5.2 GHz) at the pin, and the LO at 0 dBm from a 50 Ohm generator through a lumped LC lattice balun, which presents 100 Ohm differential. iref is 100 uA from an ideal source tied to vdd, and the IF load is 2 kOhm in parallel with 1 pF. Transients run 120 ns with a 4 ps maximum step (2 ps in the fundamental bench, 6 ps in the leakage bench) and are read from 20 to 120 ns, where every tone sits on a 10 MHz bin, so tones come from a plain single-bin DFT.
 
 | Bench | Method | Figures |
 |---|---|---|
 | mixer | transient, RF and LO on | cg_db, if_offset_mv and its magnitude, vce_max_v, vce_min_v, lo_min_mv, supply_ma, power_mw, and the DC voltages iref_v, if_cm_v and vcm_ref_v |
 | fundamental | transient, 5.22 GHz and 2.63 GHz at -40 dBm each | cg_db, fundamental_cg_db (2.63 GHz to 30 MHz), rejection_db |
-| leakage | transient, RF tone off | p2lo_dbm and plo_dbm into the generator, lo2_if_dbm and lo_if_dbm into the IF load, and the 5.2 GHz amplitude at both tails and the RF input node in the log |
+| leakage | transient, RF tone off | p2lo_dbm into the generator, lo2_if_dbm and lo_if_dbm into the IF load, and the 5.2 GHz amplitude at both tails and the RF input node in the log |
 | supply | .ac, ripple on vdd, LO held | psrr_1mhz_db, psrr_20mhz_db |
 | match | .ac, 5.0 to 5.4 GHz in 10 MHz steps, LO held | s11_max_db |
 | cmfb | .ac loop gain by Tian's method at the PMOS gate line, both IF loads | phase_margin_deg (the lower), phase_margin_cmload_deg |
@@ -191,7 +191,7 @@ The model bench (benches/model.py, decks in benches/model/) fits every parameter
 
 a_sw is solved so that the quad product's fundamental is twice the measured switching gain. g_c is the product of the micromixer gm, the switching gain, the transimpedance and the factor that refers the loaded IF voltage to the open-circuit source, divided by the model's own IF response at 20 MHz. a3 is the phasor sum of the core's a3 and the IF chain's, referred to the pin, and a2 adds the three IM2 paths as phasors. Each path's IM2 is divided by the product of its own input tones (the f2 tone times the conjugate of the f1 tone), which takes out the tones' start phases and the LO phase, and blocks_ac's transfers change sign on reading because its test current leaves out_p where the other runs' currents enter it. A check on every fit compares the IF chain's 20 MHz gain from the two-tone run with blocks_ac's and fails the fit if they differ by more than 10%. With the LO held each quad output carries one micromixer tail, and the IF amplifier's square law follows the DC difference between them, so both IF chain runs first trim the outputs' differential DC to the switching run's with two current sources, from their own operating point. The core's two-tone is read from 60 ns, because the IF chain rings for some 40 ns after the tones start and puts tens of uV into the 10 MHz bin of an earlier window. The model's a3 acting on its own 2LO leakage makes a 10 MHz product of its own (3 a3 times the self-mixed offset), which the core's measured IM2 already holds, so a2 leaves it out. v_off leaves out the part of the offset that the model makes itself by mixing its own 2LO leakage down (about a tenth of it).
 
-Whole-mixer runs are only compared with. The model bench runs the transistor mixer under the mixer bench's conditions and the model beside it for model.cg_error_db, and the model with two tones 1 MHz apart at -35 dBm on a 1 us window for model.iip3_dbm. The model_check bench (`benches/model.py --check`) runs a two-tone with tones 4 MHz apart on a 250 ns window on transistors and on the model for model_check.iip3_error_db, and both into 10 kOhm and 1 pF for load_10k_error_db. The iip2 bench fits under each of 8 mismatch samples, runs the model with the core_two_tone tones and sets its IIP2 beside the transistors' at the IF pins of that same core_two_tone run, for iip2.iip2_error_db.
+Whole-mixer runs are only compared with. The model bench runs the transistor mixer under the mixer bench's conditions and the model beside it for model.cg_error_db, and the model with two tones 1 MHz apart at -35 dBm on a 1 us window for model.iip3_dbm. The model_check bench (`benches/model.py --check`) runs a two-tone with tones 4 MHz apart on a 250 ns window on transistors and on the model for model_check.iip3_error_db, and both into 10 kOhm and 1 pF for load_10k_error_db. The iip2 bench fits under each of 8 mismatch samples, runs the model with the core_two_tone tones and sets its IIP2 beside the transistors' at the IF pins of that same core_two_tone run, for iip2.iip2_error_db. It leaves out switching_half and switches each quad as a plain tanh (knee 1) with a_sw from the switching run, because its model runs hold the LO at 0 dBm, where the knee only shapes harmonics that no IIP2 product reaches. Rerunning the model under the 8 samples of the CI run of commit 2760f52 with the knee set to 1 moved its IIP2 by 0.008 dB at most.
 
 The model and model_check benches at one corner need the same transistor runs, and so does the model_normalisation fault, which changes only the Verilog-A model. Each of those runs is kept under build/model_runs, keyed by a hash of its template, the corner's header and netlist, the probed core, the benches' source files and the kit's compiled models, and a bench that finds an equal run reads it instead of simulating it again. The log says which runs were read. The iip2 bench's runs differ in every sample and are never kept.
 
