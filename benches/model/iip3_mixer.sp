@@ -18,7 +18,7 @@ cload if_p if_n 1p
 
 .save v(if_p) v(if_n) v(xrf.emf)
 
-* 4 ps steps: IIP3 moves by 0.03 dB from 2 ps, and no IM2 is read here
+* 4 ps steps: IIP3 reads within 0.15 dB of 2 ps (slow_cold, 0.03 dB at the other corners), and no IM2 is read here
 .control
 tran 4p 270n 0 4p
 set filetype=binary

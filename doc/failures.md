@@ -165,3 +165,11 @@ In the model's a3 v^3, the 2LO leakage at the pin and the two tones give product
 ## IF degeneration fault not caught with the new IF amplifier
 
 With the new IF amplifier the ifamp_degeneration fault, its emitter resistors typed at a tenth, fitted a cubic coefficient of -597 per V2 at fast_hot, and the model's 1 us IIP3 run lost its time step at slow_cold and fast_hot. signoff counts a run without a value as no catch. The planted slip is now a seventh of the length (about 780 Ohm a unit), and every corner runs and reads -15.3 to -16.1 dBm, against -12.
+
+## Ramped tones did not shorten the core's two-tone run
+
+To start reading core_two_tone from 20 ns, its two RF tones were given a raised-cosine ramp over the first 20 ns, in the hope that the IF chain would then not ring into the 10 MHz bin. The 10 MHz bin read from 20 ns grew from 98 to 1500 uV on sample 1, while the read from 60 ns stayed at 9.4 uV. The settling is not the tones' start. The IF DC moves by about 11 mV as the LO turns on, with a time constant near 4 ns, and then drifts by a few uV over the next 50 ns, and a window that starts before 60 ns picks both up. The run keeps its 160 ns and its 60 ns start.
+
+## Coarser steps for the noise and model runs
+
+At 8 ps the noise bench's conversion gain moved by 0.10 dB and the leakage bench's 2LO at the IF load by 0.46 dB from 4 ps, so the noise bench stays at 4 ps and the leakage bench at 6 ps. The model's own IIP3 run needs a relative tolerance of 1e-8 and takes 3.6 million time points for its 1 us window. At 1e-7 and 1e-6 it ran two and four times faster, but its IIP3 moved by 0.10 and 0.07 dB, and at 1e-9 it stopped at 662 ns with too small a time step, so its tolerance stays.

@@ -62,7 +62,7 @@ Before the IF amplifier was redesigned, the same split on the extracted core gav
 
 The fundamental bench and the core_two_tone run of the model fit keep a 2 ps maximum step, the leakage bench runs at 6 ps, and the other whole-mixer transients of CI run at 4 ps, which halves their cost. The LO-fundamental product is a small asymmetry between the two half-cycles, and the step's own error adds to it. Hand runs of the fundamental bench at typical on the extracted core (commit 6a061db, before the LO shunts, only the deck's step or method changed) read the rejection as 50.2, 52.9, 58.9, 59.8 and 60.2 dB at 5, 4, 2, 1.5 and 1 ps with Gear integration, and 61.0 dB at 2 ps with the trapezoidal rule. With the LO shunts the bench reads 76.1 dB at 2 ps and 71.5 dB at 4 ps at typical, so the 4 ps step's own product lies 67 to 79 dB under the wanted conversion, depending on its phase. That is too close to the 60 dB row, but some 45 dB under the mismatch bench's worst sample, so the mismatch bench runs at 4 ps. The differential IM2 of core_two_tone is a small residual too, and at 4 ps the core's a2 moved by up to half its size and the transistors' IIP2 by 1.8 dB, while its a3 moved by 1 to 2% and took the model's IIP3 error at fast_hot from 0.93 to 0.98 dB.
 
-The table compares the benches that moved to 4 ps with the same runs at 2 ps. Both sides are runs of commit 2f26042: the 2 ps side is its CI run, and the 4 ps side hand runs of `signoff sim` with only the decks' steps changed.
+The table compares the benches that moved to 4 ps with the same runs at 2 ps. The 2 ps side is the CI run of commit 2f26042. The 4 ps side is hand runs of `signoff sim` on that commit with only the decks' steps changed, except the slow_cold IIP3, which comes from the CI run of commit 95ac936. The transistors' IIP3 at slow_cold moved the most, by 0.14 dB, which took the model's IIP3 error there from 0.50 to 0.36 dB. At fast_hot, where that error is largest, it moved from 0.93 to 0.90 dB.
 
 | Figure | 2 ps | 4 ps |
 |---|---|---|
@@ -74,7 +74,7 @@ The table compares the benches that moved to 4 ps with the same runs at 2 ps. Bo
 | Mismatch bench, IIP2, worst of 8 and largest change (dBm) | 28.53 | 28.57, 0.13 |
 | Mismatch bench, LO-fundamental rejection, worst of 8 and largest change (dB) | 32.87 | 32.92, 0.37 at the best sample (48.9 dB) |
 | Mismatch bench, IF offset, worst of 8 and largest change (mV) | 18.99 | 19.00, 0.02 |
-| Transistor IIP3 of model_check, typical and fast_hot (dBm) | -4.513, -4.817 | -4.527, -4.793 |
+| Transistor IIP3 of model_check, typical, slow_cold and fast_hot (dBm) | -4.513, -3.696, -4.817 | -4.527, -3.838, -4.793 |
 | Switching gain of the model fit at typical | 0.52721 | 0.52734 |
 
 At 6 ps the leakage bench's LO and 2LO at the IF load moved by up to 0.31 dB from 2 ps, and at 8 ps its 2LO leakage moved by 0.06 dB and the noise bench's conversion gain by 0.10 dB, so 6 ps is as far as the leakage bench goes. It no longer prints the LO fundamental that reaches the RF port. That sits near -110 dBm, where the 4 ps step already moved it by 4 and 9 dB at the two samples, so it is not resolved there.
