@@ -59,7 +59,7 @@ The project holds rows of its own beside the specification's: five at every corn
 | LO-fundamental rejection, worst of 8 samples (dB) | at least 30 | 32.87 | | | extracted core, 8 samples |
 | IF offset magnitude, worst of 8 samples (mV) | at most 40 | 18.99 | | | extracted core, 8 samples |
 
-The run ends in SIGNOFF PASS on both configurations. The 2.63 GHz row held at 68.2 dB with one unit per switch and fell to 58.2 dB with four. The quads' base lines draw four times the 2LO current in common mode, and the benches' lumped lattice balun, which has an inductor to ground at one LO pin and a capacitor at the other, turned it into a differential 2LO on the LO, so the switching was no longer symmetric over the two half-cycles. A 0.8 pF MIM from each LO pin to vss now takes that current (see Polyphase filter). The model's IIP3 error at fast_hot, 0.93 dB, is the closest of the own rows to its limit, and the transistors read 0.8 dB lower there with tones 4 MHz apart than with tones 1 MHz apart (doc/verification.md).
+The run ends in SIGNOFF PASS on both configurations. A later CI run, of commit 95ac936, steps most transients at 4 ps rather than 2 ps (doc/verification.md, time step). Every row's worst figure came within 0.06 dB, 0.19 mV of LO and 0.013 mV of offset of the figures above, and single mismatch samples within 0.37 dB. The model's IIP3 error at slow_cold fell from 0.50 to 0.36 dB, because the transistors' IIP3 there moved by 0.14 dB. That run also ended in SIGNOFF PASS on both configurations. The 2.63 GHz row held at 68.2 dB with one unit per switch and fell to 58.2 dB with four. The quads' base lines draw four times the 2LO current in common mode, and the benches' lumped lattice balun, which has an inductor to ground at one LO pin and a capacitor at the other, turned it into a differential 2LO on the LO, so the switching was no longer symmetric over the two half-cycles. A 0.8 pF MIM from each LO pin to vss now takes that current (see Polyphase filter). The model's IIP3 error at fast_hot, 0.93 dB, is the closest of the own rows to its limit, and the transistors read 0.8 dB lower there with tones 4 MHz apart than with tones 1 MHz apart (doc/verification.md).
 
 The mismatch rows come from the mismatch bench, one transient with 5.23 and 5.25 GHz at -30 dBm (IF 30 and 50 MHz, IM2 at 20 MHz) and 2.64 GHz at -30 dBm (40 MHz through the LO fundamental). Over the same 8 samples the extracted core with one unit per switch (commit 8db1575) gave IIP2 from 18.1 dBm, rejection from 25.1 dB and offsets up to 59.1 mV. The bench also splits the IF offset. The core's outputs carry 5.5 mV rms, which the IF amplifier multiplies by -1.92, and the IF chain's own share, the rest, is 2.2 mV rms, down from 19.4 mV rms before the IF amplifier was redesigned. The core now sets the offset, about equally from the top quad and from the rest of the core (doc/verification.md, offset budget).
 
@@ -222,4 +222,4 @@ The core's extraction is capacitance only, so its wires carry no resistance, and
 
 The bias block takes its current from the bench and has no start-up circuit of its own, and the powerup bench shows the IF common mode settling within 1 mV of vcm_ref at every corner. There is no power-down. The noise figure counts the fundamental sidebands of the 2LO switching only. The kit's VBIC model prints one "temperature limiting function received NaN" notice while ngspice finds the operating point of the whole mixer, from a first Newton attempt that pulls the Q11 units' thermal nodes to 15 K, and gmin stepping then converges (doc/failures.md).
 
-The tails still differ by 0.83 fF in their coupling to c2, from inside the units, because Q12's emitter is c2 while Q11's are the e11 nets. The model's offset is a constant, so it does not follow the LO level or vanish with the LO off. The mismatch bench reads its IIP2 from 20 ns, as the specification's transients are read, and the IF chain's ringing after the tones start can reach the 20 MHz bin, so its IIP2 row is cautious. The LO shunts hold the 2.63 GHz rejection for a lumped balun whose two pins differ at 5.2 GHz, as the benches' lattice does, but the rejection still depends on the LO source's common-mode impedance at 2LO. The model_check bench compares IIP3 with tones 4 MHz apart, where the transistors read up to 0.8 dB below their 1 MHz figure. CI takes 28 minutes on 8 cores (doc/verification.md).
+The tails still differ by 0.83 fF in their coupling to c2, from inside the units, because Q12's emitter is c2 while Q11's are the e11 nets. The model's offset is a constant, so it does not follow the LO level or vanish with the LO off. The mismatch bench reads its IIP2 from 20 ns, as the specification's transients are read, and the IF chain's ringing after the tones start can reach the 20 MHz bin, so its IIP2 row is cautious. The LO shunts hold the 2.63 GHz rejection for a lumped balun whose two pins differ at 5.2 GHz, as the benches' lattice does, but the rejection still depends on the LO source's common-mode impedance at 2LO. The model_check bench compares IIP3 with tones 4 MHz apart, where the transistors read up to 0.8 dB below their 1 MHz figure. CI takes 21 minutes on 8 cores (CI run of commit 95ac936), a third of it the fault reruns (doc/verification.md).

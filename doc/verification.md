@@ -17,23 +17,25 @@ At a tenth of the length the ifamp_degeneration slip made the model's 1 us IIP3 
 
 ## Run times
 
-The CI run of the README's results (commit 86a25b8) took 1701 s, 28.4 minutes, on 8 cores with the machine otherwise idle, against the 22 minutes aimed at. A second CI run, at commit 904bf2f, which changed only the datasheet sweeps and the documents, printed the same figures in 2145 s while `make datasheet` shared the machine. The build and the Python tests took 72 s, the spec check of signoff/impari.toml 1228 s, its three fault reruns 389 s, and signoff/impari_core.toml with its layout fault 18 s. signoff starts the runs in the order of the rows, eight at a time, and the machine stays full for the whole spec check, so its length is set by the sum of the work rather than by one run. Summed over the runs of the spec check, the benches took (wall seconds of each run, with the three model benches running three decks at a time):
+The CI run of commit 95ac936 took 1265 s, 21.1 minutes, on 8 cores with the machine otherwise idle. The install, build and Python tests took 41 s, the spec check of signoff/impari.toml 797 s, its three fault reruns 417 s, and signoff/impari_core.toml with its layout fault 10 s. signoff starts the runs in the order of the rows, eight at a time, and the machine stays full for the whole spec check, so its length is set by the sum of the work rather than by one run. Summed over the runs of the spec check, the benches took (wall seconds of each run, with the three model benches running three decks at a time on a full machine):
 
 | Bench | Runs | Sum of run times (s) |
 |---|---|---|
-| iip2 | 8 samples | 2396 |
-| leakage | 16 samples | 1921 |
-| model | 3 corners | 1143 |
-| model_check | 3 corners | 995 |
-| mismatch | 8 samples | 934 |
-| mixer | 3 corners, at 3.3 and 3.45 V | 888 |
-| noise | 3 corners | 827 |
-| fundamental | 3 corners | 382 |
-| the rest (match, supply, cmfb, powerup) | 48 | 85 |
+| iip2 | 8 samples | 2161 |
+| model | 3 corners | 937 |
+| model_check | 3 corners | 670 |
+| leakage | 16 samples | 619 |
+| mismatch | 8 samples | 466 |
+| noise | 3 corners | 444 |
+| mixer | 3 corners, at 3.3 and 3.45 V | 439 |
+| fundamental | 3 corners | 379 |
+| the rest (match, supply, cmfb, powerup) | 45 | 80 |
 
-The same configuration took 2637 s at commit 241dc96, on a machine shared with another run. Three changes shortened it. The model and model_check benches, and the model_normalisation fault, read their transistor runs from a store under build/model_runs when an equal run is there (README, Model), which takes the fits out of model_check and the whole transistor side out of that fault. model_check's transistor two-tone has tones 4 MHz apart on a 250 ns window rather than 1 MHz apart on 1 us, and its row comes first of our own, so it no longer ends the spec check alone. At commit 0eba52a the transistors read IIP3 -4.00, -4.04 and -4.02 dBm at typical, slow_cold and fast_hot with tones 1 MHz apart (CI run) and -4.51, -3.70 and -4.82 dBm with tones 4 MHz apart (hand run of model_check), so the check now holds the model to the transistors at the closer spacing of the two, and the 1 MHz figure of the iip3 row is the model's. KLU was tried as ngspice's solver and dropped (doc/failures.md), and steps coarser than 2 ps change the LO-fundamental product (time step, below).
+The CI run of the README's results (commit 86a25b8) took 1701 s, and the same configuration at commit 2f26042 1828 s, with a spec check of 1339 s. Four changes brought it to 1265 s without dropping a row, corner, sample or fault. Most transients now step at 4 ps instead of 2 ps (time step, below), which halves the cost of the mixer, noise, mismatch and leakage benches and of the model fit's switching and mixer runs. The iip2 bench fits the switching shape from the switching run alone and leaves out the half-LO run (README, Model). Our own rows start their runs with the long ones first, so the spec check no longer ends on the mismatch samples alone. The Python tests run on four workers (45 to 26 s).
 
-The rest is the work itself. The iip2 bench fits the whole model under each of its 8 samples, a quarter of all run time, and the next lever is to share the mismatch bench's transient with the iip2 fit's two-tone run under each sample, or to reuse the typical corner's knee and IF chain a3 in the sample fits, which would need the IIP2 comparison to show that it still holds.
+The fault reruns are now a third of the whole. The ifamp_degeneration fault reruns the model bench at the three corners with two cores (signoff shares the cores among the three faults), so it takes two rounds of about 200 s, and each round is set by the fit's core_two_tone run (144 s at 2 ps) followed by the model's 1 us IIP3 run (47 s). Neither can be shortened without moving the figures they give (doc/failures.md, ramped tones and coarser steps).
+
+The model and model_check benches, and the model_normalisation fault, read their transistor runs from a store under build/model_runs when an equal run is there (README, Model), which takes the fits out of model_check and the whole transistor side out of that fault. model_check's transistor two-tone has tones 4 MHz apart on a 250 ns window rather than 1 MHz apart on 1 us. At commit 0eba52a the transistors read IIP3 -4.00, -4.04 and -4.02 dBm at typical, slow_cold and fast_hot with tones 1 MHz apart (CI run) and -4.51, -3.70 and -4.82 dBm with tones 4 MHz apart (hand run of model_check), so the check holds the model to the transistors at the closer spacing of the two, and the 1 MHz figure of the iip3 row is the model's. KLU was tried as ngspice's solver and dropped (doc/failures.md).
 
 ## Offset budget
 
