@@ -12,13 +12,23 @@ from meas import rawfile, tones, vce  # noqa: E402
 START, STOP = 20e-9, 120e-9
 RF, LO, IF = 5.22e9, 2.6e9, 20e6
 SOURCE_OHMS, LOAD_OHMS = 50.0, 2000.0
+IF_PINS = ("if_p", "if_n")
+LO_LINES = {"i": ("xdut.lo_i_p", "xdut.lo_i_n"), "q": ("xdut.lo_q_p", "xdut.lo_q_n")}
 
 
-def conversion_gain_db(plot, rf=RF, intermediate=IF):
+def differential(plot, pins):
+    plus, minus = pins
+    return plot[f"v({plus})"] - plot[f"v({minus})"]
+
+
+def if_phasor(plot, intermediate=IF, pins=IF_PINS):
+    return tones.phasor(plot["time"], differential(plot, pins), intermediate, START, STOP)
+
+
+def conversion_gain_db(plot, rf=RF, intermediate=IF, pins=IF_PINS):
     """Transducer gain: IF power in the load over the power available from the RF generator."""
-    time = plot["time"]
-    if_amplitude = abs(tones.phasor(time, plot["v(if_p)"] - plot["v(if_n)"], intermediate, START, STOP))
-    emf_amplitude = abs(tones.phasor(time, plot["v(xrf.emf)"], rf, START, STOP))
+    if_amplitude = abs(if_phasor(plot, intermediate, pins))
+    emf_amplitude = abs(tones.phasor(plot["time"], plot["v(xrf.emf)"], rf, START, STOP))
     if emf_amplitude == 0:
         raise ValueError("the RF generator is off")
     if if_amplitude == 0:
@@ -27,18 +37,15 @@ def conversion_gain_db(plot, rf=RF, intermediate=IF):
     return 10 * math.log10(power_ratio), if_amplitude
 
 
-def if_offset_mv(plot):
+def if_offset_mv(plot, pins=IF_PINS):
     """Mean differential IF voltage across the load with the LO running."""
-    return 1e3 * tones.mean(plot["time"], plot["v(if_p)"] - plot["v(if_n)"], START, STOP)
+    return 1e3 * tones.mean(plot["time"], differential(plot, pins), START, STOP)
 
 
-def lo_amplitudes_mv(plot):
+def lo_amplitudes_mv(plot, lines=LO_LINES):
     time = plot["time"]
-    result = {}
-    for quad, (plus, minus) in {"i": ("xdut.lo_i_p", "xdut.lo_i_n"), "q": ("xdut.lo_q_p", "xdut.lo_q_n")}.items():
-        difference = plot[f"v({plus})"] - plot[f"v({minus})"]
-        result[quad] = 1e3 * abs(tones.phasor(time, difference, LO, START, STOP))
-    return result
+    return {quad: 1e3 * abs(tones.phasor(time, differential(plot, pins), LO, START, STOP))
+            for quad, pins in lines.items()}
 
 
 def supply_current_ma(plot):
@@ -46,10 +53,11 @@ def supply_current_ma(plot):
     return -1e3 * tones.mean(plot["time"], plot["i(vdd)"], START, STOP)
 
 
-def pin_voltages(plot):
+def pin_voltages(plot, pins=IF_PINS):
     """Mean DC voltages at the iref pin, the IF common mode and the internal vcm_ref."""
     time = plot["time"]
-    common = 0.5 * (plot["v(if_p)"] + plot["v(if_n)"])
+    plus, minus = pins
+    common = 0.5 * (plot[f"v({plus})"] + plot[f"v({minus})"])
     return {"iref_v": tones.mean(time, plot["v(iref)"], START, STOP),
             "if_cm_v": tones.mean(time, common, START, STOP),
             "vcm_ref_v": tones.mean(time, plot["v(xdut.vcm_ref)"], START, STOP)}
