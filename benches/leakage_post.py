@@ -1,5 +1,6 @@
 """Figures of the leakage bench: 2LO power into the RF generator, LO and 2LO power into the IF load, and the ripple along its path."""
 
+import argparse
 import os
 import sys
 from pathlib import Path
@@ -13,7 +14,20 @@ LO, LO2 = 2.6e9, 5.2e9
 SOURCE_OHMS, LOAD_OHMS = 50.0, 2000.0
 
 
-def main():
+RIPPLE = [("tail_p", "xdut.xcore.tail_p"), ("tail_n", "xdut.xcore.tail_n"), ("rf_in", "xdut.xcore.xmm_x"), ("rf", "rf")]
+
+
+def arguments(argv):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--channel", nargs=3, action="append", metavar=("NAME", "PLUS", "MINUS"),
+                        help="an IF channel's pins, once for each channel of a pair; the IF figures are then the larger")
+    parser.add_argument("--ripple", nargs=2, action="append", metavar=("LABEL", "NODE"),
+                        help="a node whose 5.2 GHz ripple goes into the log")
+    return parser.parse_args(argv)
+
+
+def main(argv=None):
+    args = arguments(argv)
     folder = Path(os.environ["SIGNOFF_DIR"])
     plot = rawfile.read_one(folder / "leakage.raw", "tran")
     time = plot["time"]
@@ -23,15 +37,24 @@ def main():
     leak = tones.phasor(time, across_source, LO2, START, STOP)
     print(f"p2lo_dbm = {tones.dbm(leak, SOURCE_OHMS):.3f}")
     # The LO fundamental into the generator is not printed. It sits near -110 dBm, where the
-    # bench's 4 ps step moves it by several dB.
+    # bench's step moves it by several dB.
 
     # LO feedthrough to the IF pins, as power in the differential load
-    output = plot["v(if_p)"] - plot["v(if_n)"]
-    print(f"lo_if_dbm = {tones.dbm(tones.phasor(time, output, LO, START, STOP), LOAD_OHMS):.3f}")
-    print(f"lo2_if_dbm = {tones.dbm(tones.phasor(time, output, LO2, START, STOP), LOAD_OHMS):.3f}")
+    feedthrough = {}
+    for name, plus, minus in args.channel or [("", "if_p", "if_n")]:
+        output = plot[f"v({plus})"] - plot[f"v({minus})"]
+        feedthrough[name] = {figure: tones.dbm(tones.phasor(time, output, frequency, START, STOP), LOAD_OHMS)
+                             for figure, frequency in (("lo_if", LO), ("lo2_if", LO2))}
+    for figure in ("lo_if", "lo2_if"):
+        if args.channel:
+            for name, levels in feedthrough.items():
+                print(f"{figure}_{name}_dbm = {levels[figure]:.3f}")
+        larger = max(feedthrough, key=lambda name: feedthrough[name][figure])
+        print(f"{figure}_dbm = {feedthrough[larger][figure]:.3f}")
+        if args.channel:
+            print(f"# larger {figure} in channel {larger}")
 
-    for label, node in (("tail_p", "xdut.xcore.tail_p"), ("tail_n", "xdut.xcore.tail_n"),
-                        ("rf_in", "xdut.xcore.xmm_x"), ("rf", "rf")):
+    for label, node in args.ripple or RIPPLE:
         amplitude = abs(tones.phasor(time, plot[f"v({node})"], LO2, START, STOP))
         print(f"# 5.2 GHz at {label} ({node}): {1e3 * amplitude:.4f} mV peak")
 

@@ -8,9 +8,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 
 
-def post(script, folder, vdd):
+def post(script, folder, vdd, args=()):
     env = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(vdd))
-    return subprocess.Popen(["python3", script], cwd=ROOT, env=env,
+    return subprocess.Popen(["python3", script, *args], cwd=ROOT, env=env,
                             stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
 
 
@@ -36,8 +36,8 @@ def simulate(deck, cases, factory, prefix):
     return folders
 
 
-def outputs(script, folders, vdd):
-    jobs = {case: post(script, folder, vdd) for case, folder in folders.items()}
+def outputs(script, folders, vdd, args=()):
+    jobs = {case: post(script, folder, vdd, args) for case, folder in folders.items()}
     result = {}
     for case, job in jobs.items():
         stdout, stderr = job.communicate()
@@ -67,13 +67,13 @@ def spoil(blob, kind):
     return header.replace(f"\t{kind}\t".encode(), b"\tv(gone)\t") + mark + data
 
 
-def bad_raw_stderr(script, source, folder, raw, kind, vdd):
+def bad_raw_stderr(script, source, folder, raw, kind, vdd, args=()):
     """Copy a good run folder with its raw file spoiled (or missing) and return the failed post run's stderr."""
     for name in ("run.sp", "params.spice"):
         shutil.copy(source / name, folder / name)
     if kind != "missing":
         (folder / raw).write_bytes(spoil((source / raw).read_bytes(), kind))
-    job = post(script, folder, vdd)
+    job = post(script, folder, vdd, args)
     _, stderr = job.communicate()
     assert job.returncode != 0
     return stderr

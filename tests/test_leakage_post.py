@@ -49,3 +49,43 @@ def test_power_into_generator(outputs, case):
 def test_bad_raw_fails(folders, tmp_path, kind, message):
     stderr = postrun.bad_raw_stderr(SCRIPT, folders["1mv"], tmp_path, "leakage.raw", kind, VDD)
     assert message in stderr
+
+
+# The pair's bench: two channels, each with its own LO and 2LO across its pins, the larger of each printed
+PAIR_DECK = Path(__file__).parent / "cases" / "post" / "leakage_iq.sp"
+PAIR_ARGS = ["--channel", "i", "if_i_p", "if_i_n", "--channel", "q", "if_q_p", "if_q_n",
+             "--ripple", "tail_i_p", "xdut.tail_i_p", "--ripple", "rf", "rf"]
+# 20 mV of LO is -40 dBm in 2 kOhm, 6.3246 mV of 2LO -50 dBm and 2 mV -60 dBm
+PAIR_CASES = {
+    "i_lo_q_lo2": dict(leak_amp=1e-3, i_lo_amp=20e-3, q_lo_amp=2e-3, i_lo2_amp=2e-3, q_lo2_amp=6.3246e-3),
+    "q_lo_i_lo2": dict(leak_amp=1e-3, i_lo_amp=2e-3, q_lo_amp=20e-3, i_lo2_amp=6.3246e-3, q_lo2_amp=2e-3),
+}
+PAIR_EXPECTED = {
+    "i_lo_q_lo2": dict(lo_if_i_dbm=-40, lo_if_q_dbm=-60, lo2_if_i_dbm=-60, lo2_if_q_dbm=-50, lo_if_dbm=-40, lo2_if_dbm=-50),
+    "q_lo_i_lo2": dict(lo_if_i_dbm=-60, lo_if_q_dbm=-40, lo2_if_i_dbm=-50, lo2_if_q_dbm=-60, lo_if_dbm=-40, lo2_if_dbm=-50),
+}
+
+
+@pytest.fixture(scope="module")
+def pair_folders(tmp_path_factory):
+    return postrun.simulate(PAIR_DECK, PAIR_CASES, tmp_path_factory, "leakage_iq")
+
+
+@pytest.mark.parametrize("case", PAIR_CASES)
+def test_pair_takes_the_larger_channel(pair_folders, case):
+    stdout = postrun.outputs(SCRIPT, {case: pair_folders[case]}, VDD, PAIR_ARGS)[case]
+    found = postrun.figures(stdout)
+    assert set(found) == {"p2lo_dbm", *PAIR_EXPECTED[case]}
+    assert found["p2lo_dbm"] == pytest.approx(-50.0, abs=0.02)
+    for name, value in PAIR_EXPECTED[case].items():
+        assert found[name] == pytest.approx(value, abs=0.02), name
+    picked = "i" if case.startswith("i") else "q"
+    assert f"# larger lo_if in channel {picked}" in stdout.splitlines()
+    assert "# 5.2 GHz at tail_i_p (xdut.tail_i_p):" in stdout
+
+
+@pytest.mark.parametrize("kind, message", [("v(if_q_n)", "no vector 'v(if_q_n)'"),
+                                           ("v(xdut.tail_i_p)", "no vector 'v(xdut.tail_i_p)'")])
+def test_pair_missing_vector_fails(pair_folders, tmp_path, kind, message):
+    stderr = postrun.bad_raw_stderr(SCRIPT, pair_folders["i_lo_q_lo2"], tmp_path, "leakage.raw", kind, VDD, PAIR_ARGS)
+    assert message in stderr
