@@ -1,6 +1,6 @@
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-CELLS := micromixer quad load polyphase ifamp bias
+CELLS := micromixer quad load polyphase ifamp bias polyphase_iq octet
 CORE_PARTS := micromixer quad load
 OPEN_CELLS := polyphase ifamp bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
