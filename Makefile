@@ -1,7 +1,8 @@
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-CELLS := micromixer quad load polyphase ifamp bias
+CELLS := micromixer quad load polyphase ifamp bias micromixer_iq load_iq
 CORE_PARTS := micromixer quad load
+CORE_IQ_PARTS := micromixer_iq quad load_iq
 OPEN_CELLS := polyphase ifamp bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 # Project Python: a virtual environment in the tree, first on PATH for make and for the
@@ -26,7 +27,7 @@ $(VENV)/installed: requirements.txt
 	$(VENV)/bin/python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-netlists: $(NETLISTS) build/xschem/core.spice
+netlists: $(NETLISTS) build/xschem/core.spice build/xschem/core_iq.spice
 
 # xschem exits 0 on most errors, so the netlist itself is checked
 build/xschem/%.spice: cells/%.sch cells/%.sym
@@ -38,6 +39,11 @@ build/xschem/%.spice: cells/%.sch cells/%.sym
 # core schematic: its leaf cells and spice/core.spice in one file, for LVS and --schematic runs
 build/xschem/core.spice: $(CORE_PARTS:%=build/xschem/%.spice) spice/core.spice
 	{ echo "* core schematic, written by make from the leaf netlists and spice/core.spice"; cat $^; } > $@.tmp
+	mv $@.tmp $@
+
+# the I/Q pair's core, put together the same way
+build/xschem/core_iq.spice: $(CORE_IQ_PARTS:%=build/xschem/%.spice) spice/core_iq.spice
+	{ echo "* I/Q core schematic, written by make from the leaf netlists and spice/core_iq.spice"; cat $^; } > $@.tmp
 	mv $@.tmp $@
 
 # drawn core; Magic leaves out the rppd marker that the kit's LVS needs, so extblock adds it
