@@ -83,7 +83,7 @@ def main():
     f_rf = noise.rf_noise_factor(rf_powers, SOURCE, stage)
 
     # The simulated source must be the 50 Ohm at the bench temperature, or the sum below is off.
-    source_at_emf = rf_powers[SOURCE] / _emf_gain_squared(folder / "noise_rf.raw")
+    source_at_emf = rf_powers[SOURCE] / emf_gain_squared(folder / "noise_rf.raw")
     expected = noise.source_density(temp_c, RS)
     if not math.isclose(source_at_emf, expected, rel_tol=0.02):
         raise noise.NoiseError(f"source noise {source_at_emf:.4g} V^2/Hz, 4kTRs is {expected:.4g}")
@@ -130,7 +130,7 @@ def main():
         print(f"  {name:36s} {100 * power / if_total:5.1f} %")
 
 
-def _emf_gain_squared(path):
+def emf_gain_squared(path):
     # onoise over inoise is the gain from the input source (the generator EMF) to the output
     plot = rawfile.read_one(path, noise.NOISE_PLOT)
     output = float(plot["onoise_spectrum"][0])

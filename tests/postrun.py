@@ -8,8 +8,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 
 
-def post(script, folder, vdd, args=()):
-    env = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(vdd))
+def post(script, folder, vdd, args=(), env=None):
+    env = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(vdd), **(env or {}))
     return subprocess.Popen(["python3", script, *args], cwd=ROOT, env=env,
                             stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
 
@@ -36,8 +36,8 @@ def simulate(deck, cases, factory, prefix):
     return folders
 
 
-def outputs(script, folders, vdd, args=()):
-    jobs = {case: post(script, folder, vdd, args) for case, folder in folders.items()}
+def outputs(script, folders, vdd, args=(), env=None):
+    jobs = {case: post(script, folder, vdd, args, env) for case, folder in folders.items()}
     result = {}
     for case, job in jobs.items():
         stdout, stderr = job.communicate()
