@@ -1,6 +1,6 @@
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-CELLS := micromixer quad load polyphase ifamp bias micromixer_iq load_iq
+CELLS := micromixer quad load polyphase ifamp bias micromixer_iq load_iq polyphase_iq octet
 CORE_PARTS := micromixer quad load
 CORE_IQ_PARTS := micromixer_iq quad load_iq
 OPEN_CELLS := polyphase ifamp bias
