@@ -129,3 +129,5 @@ The mixer, fundamental, match, supply and cmfb benches run outside CI at the cro
 ngspice has no periodic noise analysis and its devices are silent in transient, so the noise bench estimates the double-sideband noise figure from .noise runs with the LO frozen. A transient with both tones on gives the voltage conversion gain G_v = |V_if(20 MHz)| / |V_emf(5.22 GHz)| and the LO amplitude A at each quad's bases. The LO is then frozen with DC currents injected into the base nets. For the RF stage, .noise runs at 5.22 GHz at the core's differential output with both quads at A/sqrt(2), the fully switched 45 degree point. The micromixer's noise current and the signal share one path into the switches, so F_rf = (source + micromixer + shunt-inductor loss) / source. For the IF side, .noise runs at 20 MHz at if_p - if_n with the LO frozen at 32 phases of one LO period, and the output density of every device outside the RF stage is averaged over the phases, because for white sources the time-averaged noise of a switched circuit equals the mean of its frozen-phase densities. The figure is F_dsb = F_rf + N_if / (2 G_v^2 4kT 50 Ohm), where the 2 counts both sidebands. Noise folded from the third harmonic of the 2LO switching is not counted (a hand bound puts it under 0.3 dB at typical).
 
 The pair's noise bench (benches/iq/noise.sp) makes the same estimate for each channel and prints the worse as nf_dsb_db, with each channel's figures beside it. The pair's four quads are driven 45 degrees apart, not at 0 and 90, so the transient reads each quad's base LO as a phasor, and every frozen state puts each quad at its own value for one common LO phase. A channel's RF state is the phase midway between its two quads, which puts both within a few percent of 1/sqrt(2) of their peak. The RF stage of a channel is the micromixer's input half (DC block, Q1 and RE1), which both channels share, and that channel's own half of Q11, Q2, Q12 and their resistors, with the shunt-inductor loss. The post script tells the halves apart by connection rather than by unit name: a device belongs to a channel when one of its nets is fewer devices away from that channel's micromixer outputs than from the other's. The other channel's half then counts with the IF side.
+
+At typical on the schematic (iq-noise at b7db992) the pair reads 14.33 dB in channel Q and 14.33 dB in channel I, against 10.98 dB for the single mixer's schematic in the same bench. Most of the difference is in the RF stage, 9.32 dB against 6.42 dB. Each channel takes half of the RF current from its own two-unit halves of Q11, Q2 and Q12, whose noise is not shared with the other channel, so at a channel's core output that half gives 7.1 times the source's noise, where the single mixer's whole output side gave 3.0 times. The input half stays at 0.4 times the source's in both. The rest comes from the lower voltage gain into the IF load (19.8 dB against 22.0 dB), which raises the IF side's share.
