@@ -47,19 +47,19 @@ foreach load diffload cmload
     alter @ccm_qn[capacitance] = 2e-12
   end
   foreach channel i q
-    alter @v.xdut.xif$channel.vloop[acmag] = 1
-    alter @iloop_$channel[acmag] = 0
+    alter @v.xdut.xif{$channel}.vloop[acmag] = 1
+    alter @iloop_{$channel}[acmag] = 0
     ac dec 40 1k 10g
-    let loop_v = v(xdut.xif$channel.gate)
-    let loop_i = i(v.xdut.xif$channel.vloop)
+    let loop_v = v(xdut.xif{$channel}.gate)
+    let loop_i = i(v.xdut.xif{$channel}.vloop)
     write cmfb_{$load}_{$channel}_vinj.raw loop_v loop_i
-    alter @v.xdut.xif$channel.vloop[acmag] = 0
-    alter @iloop_$channel[acmag] = 1
+    alter @v.xdut.xif{$channel}.vloop[acmag] = 0
+    alter @iloop_{$channel}[acmag] = 1
     ac dec 40 1k 10g
-    let loop_v = v(xdut.xif$channel.gate)
-    let loop_i = i(v.xdut.xif$channel.vloop)
+    let loop_v = v(xdut.xif{$channel}.gate)
+    let loop_i = i(v.xdut.xif{$channel}.vloop)
     write cmfb_{$load}_{$channel}_iinj.raw loop_v loop_i
-    alter @iloop_$channel[acmag] = 0
+    alter @iloop_{$channel}[acmag] = 0
   end
 end
 .endc
