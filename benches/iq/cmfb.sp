@@ -38,14 +38,31 @@ let error_q = 1000 * ((v(out_q_p) + v(out_q_n)) / 2 - v(xdut.vcm_ref))
 let cmfb_vcm_error_mv = max(abs(error_i), abs(error_q))
 print cmfb_vcm_error_mv
 
-* each channel with its differential load only, then with 2 pF from every IF pin to vss
-foreach load diffload cmload
-  if $load eq cmload
-    alter @ccm_ip[capacitance] = 2e-12
-    alter @ccm_in[capacitance] = 2e-12
-    alter @ccm_qp[capacitance] = 2e-12
-    alter @ccm_qn[capacitance] = 2e-12
+* each channel with its differential load only
+foreach load diffload
+  foreach channel i q
+    alter @v.xdut.xif{$channel}.vloop[acmag] = 1
+    alter @iloop_{$channel}[acmag] = 0
+    ac dec 40 1k 10g
+    let loop_v = v(xdut.xif{$channel}.gate)
+    let loop_i = i(v.xdut.xif{$channel}.vloop)
+    write cmfb_{$load}_{$channel}_vinj.raw loop_v loop_i
+    alter @v.xdut.xif{$channel}.vloop[acmag] = 0
+    alter @iloop_{$channel}[acmag] = 1
+    ac dec 40 1k 10g
+    let loop_v = v(xdut.xif{$channel}.gate)
+    let loop_i = i(v.xdut.xif{$channel}.vloop)
+    write cmfb_{$load}_{$channel}_iinj.raw loop_v loop_i
+    alter @iloop_{$channel}[acmag] = 0
   end
+end
+
+* then with 2 pF from every IF pin to vss
+alter @ccm_ip[capacitance] = 2e-12
+alter @ccm_in[capacitance] = 2e-12
+alter @ccm_qp[capacitance] = 2e-12
+alter @ccm_qn[capacitance] = 2e-12
+foreach load cmload
   foreach channel i q
     alter @v.xdut.xif{$channel}.vloop[acmag] = 1
     alter @iloop_{$channel}[acmag] = 0
