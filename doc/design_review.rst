@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a failing case of the design, worked by hand from the kit's model parameters or shown by a run, before any circuit was entered (rows 1 to 12), after a landing (rows 13 to 24), or in the review of the quads' matching (rows 25 to 29, found by arithmetic before the change) and while it landed (rows 30 and 31). Rows 14 and 15 needed no change and say why. Every other row changed the design or its benches. The last column names the run that covers the case.
+Each row is a failing case of the design, worked by hand from the kit's model parameters or shown by a run, before any circuit was entered (rows 1 to 12), after a landing (rows 13 to 24), or in the review of the quads' matching (rows 25 to 29, found by arithmetic before the change) and while it landed (rows 30 and 31). Rows I1 to I4 are the review of the I/Q pair plan, found by arithmetic before the pair was entered. Rows 14 and 15 needed no change and say why. Every other row changed the design or its benches. The last column names the run that covers the case.
 
 Figures are from the schematic (xschem leaf cells with estimated wire loads) unless the row says otherwise. Where a row names the extracted core, the core comes from its layout and the blocks around it stay schematic.
 
@@ -184,3 +184,23 @@ Figures are from the schematic (xschem leaf cells with estimated wire loads) unl
      - moderate
      - A store of transistor runs for the model benches, a 250 ns model_check two-tone started first of the own rows. The 22 minutes aimed at are not reached, and the iip2 bench's 8 fits are the next lever.
      - doc/verification.md, run times: 1701 s on an idle machine (CI run of commit 86a25b8).
+   * - I1
+     - Pair's LO amplitude. Resistive interpolation between quadrature outputs would leave 150 to 165 mV at the pair's bases.
+     - serious
+     - The octet is an RC rotation, w R C = tan 67.5 for mixer I and tan 22.5 for mixer Q. With the 0.8 pF LO shunts and 50 fF base lines it gives 176 to 200 mV over the corners, below the 200 to 250 mV aimed at (doc/failures.md).
+     - The pair's mixer bench, lo_min_mv over all four quads: 187.1 mV at typical and 195.3 mV at fast_hot (hand runs at commit e1ae85f), and the CI run of commit d675517 at every corner.
+   * - I2
+     - Pair's gain ratio under mismatch. The two-unit halves of the micromixer split the signal current unevenly, so a gain ratio row would fail for many seed sets.
+     - serious
+     - No row on the gain ratio or phase, which are printed. Our own row holds the image rejection at 30 dB or more at every corner and over 8 samples. The split reads up to 0.78 dB of gain ratio and 26.3 dB of image rejection at worst, so that row stands in the pending list with four units a half as the next lever.
+     - The pair's mixer bench under 8 samples at typical: 26.3 dB worst, 39.2 dB with the micromixer's mismatch off (hand runs at commit e1ae85f); nominal 42.3 dB at typical and 44.1 dB at fast_hot.
+   * - I3
+     - Pair's load drop. The level-shift sink also flows through each load, so twice the resistance at half the current would cost the top quad's headroom.
+     - moderate
+     - load_iq is 2.35 kOhm, sized from the measured sink (54 uA a side) for the single mixer's drop.
+     - The pair's mixer bench, vce_min: 0.396 V at typical and 0.366 V at fast_hot (hand runs at commit e1ae85f), and the CI run of commit d675517 at every corner.
+   * - I4
+     - The pair's iip3 and model_agreement rows had no route to closure without a model of the pair.
+     - moderate
+     - A model of the pair, one module with both channels, is planned after the pair's transistors. Until then both rows, and the iip2 stretch row, stand in the pending list.
+     - signoff/impari_iq.toml ends in SIGNOFF OPEN with those rows pending (CI run of commit d675517).

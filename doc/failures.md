@@ -173,3 +173,15 @@ To start reading core_two_tone from 20 ns, its two RF tones were given a raised-
 ## Coarser steps for the noise and model runs
 
 At 8 ps the noise bench's conversion gain moved by 0.10 dB and the leakage bench's 2LO at the IF load by 0.46 dB from 4 ps, so the noise bench stays at 4 ps and the leakage bench at 6 ps. The model's own IIP3 run needs a relative tolerance of 1e-8 and takes 3.6 million time points for its 1 us window. At 1e-7 and 1e-6 it ran two and four times faster, but its IIP3 moved by 0.10 and 0.07 dB, and at 1e-9 it stopped at 662 ns with too small a time step, so its tolerance stays.
+
+## Pair's LO below its aim
+
+The octet's RC rotation was planned to leave 200 to 250 mV at the pair's bases. With the 0.8 pF LO shunts, two polyphase sections re-sized for the octet (180 and 216 Ohm) and 50 fF on every base line, the bases read 176 to 200 mV over the corners (187 mV at typical), which costs each channel about 0.6 dB against a 210 mV drive. The shunt is the main load. At 0.5 pF the bases read 201 mV at typical and 191 mV at slow_cold, but the differential 2LO at the LO pins rises by 3.9 dB, and the pair's LO-fundamental rejection has only 0.8 dB of margin at slow_cold, so the shunt stays until that trade is simulated.
+
+## Pair's image rejection under mismatch
+
+Over 8 samples at typical the pair's image rejection reads 26.3 dB at worst against the 30 dB row, with gain ratios from -0.78 to +0.22 dB, far more than the 0.29 dB that the plan expected from the micromixer's split. With the micromixer's mismatch switched off in a copy of its netlist the worst of the same samples is 39.2 dB, so the split sets it. Each channel's half of Q11 and Q2 is two units, each unit's 10% area spread moves its Vbe by about 2.5 mV, and with 223 Ohm at 116 uA a unit the degeneration only halves that. Four units a half, at the same degeneration voltage, would cut the spread by a square root of two. The row stands in signoff/pending.
+
+## Pair's CMFB deck and ngspice's variable names
+
+The first cmfb deck of the pair named its probes as xif$channel. ngspice read the variable name as channel.vloop and stopped with "no such device", and an if on $load compared vectors rather than words. The names are now written xif{$channel}, and the two load cases run as two passes.
