@@ -170,13 +170,19 @@ def if_pole(frequencies, transfer):
     return 1.0 / math.sqrt(intercept), math.sqrt(intercept / slope)
 
 
-def _switching_argument(gain, knee):
-    """a of g(a u_i) g(a u_q) whose 2LO fundamental is twice the switching gain, for one knee."""
+def _switching_fundamental(gain):
+    """The 2LO fundamental of the switching, twice its gain, once the gain is one that switching can give."""
     if not (math.isfinite(gain) and gain > 0):
         raise FitError(f"switching gain {gain} is not positive")
     fundamental = 2.0 * gain
     if fundamental >= SQUARE_WAVE:
         raise FitError(f"switching gain {gain:.4g} is at or above that of hard switching ({SQUARE_WAVE / 2:.4g})")
+    return fundamental
+
+
+def _switching_argument(gain, knee):
+    """a of g(a u_i) g(a u_q) whose 2LO fundamental is twice the switching gain, for one knee."""
+    fundamental = _switching_fundamental(gain)
     return brentq(lambda a: switching.quad_product_fundamental(a, knee) - fundamental, 1e-6, 1e3, xtol=1e-10)
 
 
@@ -190,8 +196,7 @@ def switching_shape(gain, half_gain, half_ratio):
                         ("LO ratio", half_ratio)):
         if not (math.isfinite(value) and value > 0):
             raise FitError(f"{name} {value} is not positive")
-    fundamental = 2.0 * gain
-    _switching_argument(gain, 1.0)
+    fundamental = _switching_fundamental(gain)
     if half_ratio >= 1.0:
         raise FitError(f"the lower LO is not lower ({half_ratio:.4g} of the fitted one)")
     target = half_gain / gain
