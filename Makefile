@@ -1,12 +1,12 @@
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-CELLS := micromixer quad load polyphase ifamp bias micromixer_iq load_iq polyphase_iq octet
+CELLS := micromixer quad load polyphase ifamp bias micromixer_iq load_iq polyphase_iq octet ifamp_iq
 CORE_PARTS := micromixer quad load
 CORE_IQ_PARTS := micromixer_iq quad load_iq
 OPEN_CELLS := polyphase ifamp bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 # leaf cells of the I/Q pair, whose core_iq and impari_iq are SPICE that the decks include
-IQ_CELLS := micromixer_iq quad load_iq polyphase_iq octet ifamp bias
+IQ_CELLS := micromixer_iq quad load_iq polyphase_iq octet ifamp_iq bias
 IQ_NETLISTS := $(IQ_CELLS:%=build/xschem/%.spice)
 # Project Python: a virtual environment in the tree, first on PATH for make and for the
 # post scripts that signoff starts as python3, so a system Python under PEP 668 is never touched.
