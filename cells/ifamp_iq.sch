@@ -9,7 +9,7 @@ T {input level shift} -100 -150 0 0 0.3 0.3 {}
 T {RSH 5.1k over RSL 45k drops about 0.27 V and draws 53 uA from each core output, which the load's drop counts on.} -100 -125 0 0 0.3 0.3 {}
 T {Resistors alone set the shift, so no Vbe enters the offset. RSH is 4 um wide and RSL four 2 um segments,} -100 -100 0 0 0.3 0.3 {}
 T {which holds the ratio to 0.1% (about 0.4 mV across the pair). The 0.9 dB it costs is taken back in the pair,} -100 -75 0 0 0.3 0.3 {}
-T {which sits at 0.77 to 0.99 V of Vce.} -100 -50 0 0 0.3 0.3 {}
+T {which sits at 0.77 to 1.1 V of Vce.} -100 -50 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 0 100 0 0 {name=RSH_p w=4e-6 l=77.85e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 70 0 0 {name=l1 lab=in_p}
 C {lab_pin.sym} 0 130 0 0 {name=l2 lab=b_p}
@@ -42,7 +42,7 @@ C {lab_pin.sym} 1800 70 0 0 {name=l19 lab=r3_n}
 C {lab_pin.sym} 1800 130 0 0 {name=l20 lab=vss}
 T {IF pair, sixteen units per side at 62.5 uA each} -100 300 0 0 0.3 0.3 {}
 T {A unit's Vbe spreads 2.8 mV at 62.5 uA against 4.3 mV at 0.5 mA, and sixteen draws a side leave 1 mV across the pair.} -100 325 0 0 0.3 0.3 {}
-T {RE 3.61k per unit drops 0.23 V and sets 9 dB from the core outputs into 2k || 1p at 20 MHz, 2.8 dB more than the single} -100 350 0 0 0.3 0.3 {}
+T {RE 4.0k per unit drops 0.25 V and sets about 8 dB from the core outputs into 2k || 1p at 20 MHz, 2 dB more than the single} -100 350 0 0 0.3 0.3 {}
 T {mixer's ifamp, because each channel's core gets half of the RF current. The emitters meet at one tail node,} -100 375 0 0 0.3 0.3 {}
 T {so the tail units' spread stays common mode.} -100 400 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2.sym} 0 525 0 0 {name=Q1_p model=npn13G2 spiceprefix=X Nx=1}
@@ -50,7 +50,7 @@ C {lab_pin.sym} 20 495 0 1 {name=l21 lab=out_p}
 C {lab_pin.sym} -20 525 0 0 {name=l22 lab=b_p}
 C {lab_pin.sym} 20 555 0 1 {name=l23 lab=e1_p}
 C {lab_pin.sym} 20 525 0 1 {name=l24 lab=vss}
-C {sg13g2_pr/rppd.sym} 200 525 0 0 {name=RE1_p w=2e-6 l=27.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 525 0 0 {name=RE1_p w=2e-6 l=30.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 495 0 0 {name=l25 lab=e1_p}
 C {lab_pin.sym} 200 555 0 0 {name=l26 lab=t}
 C {sg13g2_pr/npn13G2.sym} 400 525 0 0 {name=Q2_p model=npn13G2 spiceprefix=X Nx=1}
@@ -58,7 +58,7 @@ C {lab_pin.sym} 420 495 0 1 {name=l27 lab=out_p}
 C {lab_pin.sym} 380 525 0 0 {name=l28 lab=b_p}
 C {lab_pin.sym} 420 555 0 1 {name=l29 lab=e2_p}
 C {lab_pin.sym} 420 525 0 1 {name=l30 lab=vss}
-C {sg13g2_pr/rppd.sym} 600 525 0 0 {name=RE2_p w=2e-6 l=27.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 525 0 0 {name=RE2_p w=2e-6 l=30.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 495 0 0 {name=l31 lab=e2_p}
 C {lab_pin.sym} 600 555 0 0 {name=l32 lab=t}
 C {sg13g2_pr/npn13G2.sym} 800 525 0 0 {name=Q3_p model=npn13G2 spiceprefix=X Nx=1}
@@ -66,7 +66,7 @@ C {lab_pin.sym} 820 495 0 1 {name=l33 lab=out_p}
 C {lab_pin.sym} 780 525 0 0 {name=l34 lab=b_p}
 C {lab_pin.sym} 820 555 0 1 {name=l35 lab=e3_p}
 C {lab_pin.sym} 820 525 0 1 {name=l36 lab=vss}
-C {sg13g2_pr/rppd.sym} 1000 525 0 0 {name=RE3_p w=2e-6 l=27.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 525 0 0 {name=RE3_p w=2e-6 l=30.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 495 0 0 {name=l37 lab=e3_p}
 C {lab_pin.sym} 1000 555 0 0 {name=l38 lab=t}
 C {sg13g2_pr/npn13G2.sym} 1200 525 0 0 {name=Q4_p model=npn13G2 spiceprefix=X Nx=1}
@@ -74,7 +74,7 @@ C {lab_pin.sym} 1220 495 0 1 {name=l39 lab=out_p}
 C {lab_pin.sym} 1180 525 0 0 {name=l40 lab=b_p}
 C {lab_pin.sym} 1220 555 0 1 {name=l41 lab=e4_p}
 C {lab_pin.sym} 1220 525 0 1 {name=l42 lab=vss}
-C {sg13g2_pr/rppd.sym} 1400 525 0 0 {name=RE4_p w=2e-6 l=27.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1400 525 0 0 {name=RE4_p w=2e-6 l=30.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 495 0 0 {name=l43 lab=e4_p}
 C {lab_pin.sym} 1400 555 0 0 {name=l44 lab=t}
 C {sg13g2_pr/npn13G2.sym} 1600 525 0 0 {name=Q5_p model=npn13G2 spiceprefix=X Nx=1}
@@ -82,7 +82,7 @@ C {lab_pin.sym} 1620 495 0 1 {name=l45 lab=out_p}
 C {lab_pin.sym} 1580 525 0 0 {name=l46 lab=b_p}
 C {lab_pin.sym} 1620 555 0 1 {name=l47 lab=e5_p}
 C {lab_pin.sym} 1620 525 0 1 {name=l48 lab=vss}
-C {sg13g2_pr/rppd.sym} 1800 525 0 0 {name=RE5_p w=2e-6 l=27.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 525 0 0 {name=RE5_p w=2e-6 l=30.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 495 0 0 {name=l49 lab=e5_p}
 C {lab_pin.sym} 1800 555 0 0 {name=l50 lab=t}
 C {sg13g2_pr/npn13G2.sym} 2000 525 0 0 {name=Q6_p model=npn13G2 spiceprefix=X Nx=1}
@@ -90,7 +90,7 @@ C {lab_pin.sym} 2020 495 0 1 {name=l51 lab=out_p}
 C {lab_pin.sym} 1980 525 0 0 {name=l52 lab=b_p}
 C {lab_pin.sym} 2020 555 0 1 {name=l53 lab=e6_p}
 C {lab_pin.sym} 2020 525 0 1 {name=l54 lab=vss}
-C {sg13g2_pr/rppd.sym} 2200 525 0 0 {name=RE6_p w=2e-6 l=27.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2200 525 0 0 {name=RE6_p w=2e-6 l=30.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2200 495 0 0 {name=l55 lab=e6_p}
 C {lab_pin.sym} 2200 555 0 0 {name=l56 lab=t}
 C {sg13g2_pr/npn13G2.sym} 2400 525 0 0 {name=Q7_p model=npn13G2 spiceprefix=X Nx=1}
@@ -98,7 +98,7 @@ C {lab_pin.sym} 2420 495 0 1 {name=l57 lab=out_p}
 C {lab_pin.sym} 2380 525 0 0 {name=l58 lab=b_p}
 C {lab_pin.sym} 2420 555 0 1 {name=l59 lab=e7_p}
 C {lab_pin.sym} 2420 525 0 1 {name=l60 lab=vss}
-C {sg13g2_pr/rppd.sym} 2600 525 0 0 {name=RE7_p w=2e-6 l=27.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2600 525 0 0 {name=RE7_p w=2e-6 l=30.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2600 495 0 0 {name=l61 lab=e7_p}
 C {lab_pin.sym} 2600 555 0 0 {name=l62 lab=t}
 C {sg13g2_pr/npn13G2.sym} 2800 525 0 0 {name=Q8_p model=npn13G2 spiceprefix=X Nx=1}
@@ -106,7 +106,7 @@ C {lab_pin.sym} 2820 495 0 1 {name=l63 lab=out_p}
 C {lab_pin.sym} 2780 525 0 0 {name=l64 lab=b_p}
 C {lab_pin.sym} 2820 555 0 1 {name=l65 lab=e8_p}
 C {lab_pin.sym} 2820 525 0 1 {name=l66 lab=vss}
-C {sg13g2_pr/rppd.sym} 3000 525 0 0 {name=RE8_p w=2e-6 l=27.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3000 525 0 0 {name=RE8_p w=2e-6 l=30.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3000 495 0 0 {name=l67 lab=e8_p}
 C {lab_pin.sym} 3000 555 0 0 {name=l68 lab=t}
 C {sg13g2_pr/npn13G2.sym} 0 675 0 0 {name=Q9_p model=npn13G2 spiceprefix=X Nx=1}
@@ -114,7 +114,7 @@ C {lab_pin.sym} 20 645 0 1 {name=l69 lab=out_p}
 C {lab_pin.sym} -20 675 0 0 {name=l70 lab=b_p}
 C {lab_pin.sym} 20 705 0 1 {name=l71 lab=e9_p}
 C {lab_pin.sym} 20 675 0 1 {name=l72 lab=vss}
-C {sg13g2_pr/rppd.sym} 200 675 0 0 {name=RE9_p w=2e-6 l=27.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 675 0 0 {name=RE9_p w=2e-6 l=30.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 645 0 0 {name=l73 lab=e9_p}
 C {lab_pin.sym} 200 705 0 0 {name=l74 lab=t}
 C {sg13g2_pr/npn13G2.sym} 400 675 0 0 {name=Q10_p model=npn13G2 spiceprefix=X Nx=1}
@@ -122,7 +122,7 @@ C {lab_pin.sym} 420 645 0 1 {name=l75 lab=out_p}
 C {lab_pin.sym} 380 675 0 0 {name=l76 lab=b_p}
 C {lab_pin.sym} 420 705 0 1 {name=l77 lab=e10_p}
 C {lab_pin.sym} 420 675 0 1 {name=l78 lab=vss}
-C {sg13g2_pr/rppd.sym} 600 675 0 0 {name=RE10_p w=2e-6 l=27.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 675 0 0 {name=RE10_p w=2e-6 l=30.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 645 0 0 {name=l79 lab=e10_p}
 C {lab_pin.sym} 600 705 0 0 {name=l80 lab=t}
 C {sg13g2_pr/npn13G2.sym} 800 675 0 0 {name=Q11_p model=npn13G2 spiceprefix=X Nx=1}
@@ -130,7 +130,7 @@ C {lab_pin.sym} 820 645 0 1 {name=l81 lab=out_p}
 C {lab_pin.sym} 780 675 0 0 {name=l82 lab=b_p}
 C {lab_pin.sym} 820 705 0 1 {name=l83 lab=e11_p}
 C {lab_pin.sym} 820 675 0 1 {name=l84 lab=vss}
-C {sg13g2_pr/rppd.sym} 1000 675 0 0 {name=RE11_p w=2e-6 l=27.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 675 0 0 {name=RE11_p w=2e-6 l=30.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 645 0 0 {name=l85 lab=e11_p}
 C {lab_pin.sym} 1000 705 0 0 {name=l86 lab=t}
 C {sg13g2_pr/npn13G2.sym} 1200 675 0 0 {name=Q12_p model=npn13G2 spiceprefix=X Nx=1}
@@ -138,7 +138,7 @@ C {lab_pin.sym} 1220 645 0 1 {name=l87 lab=out_p}
 C {lab_pin.sym} 1180 675 0 0 {name=l88 lab=b_p}
 C {lab_pin.sym} 1220 705 0 1 {name=l89 lab=e12_p}
 C {lab_pin.sym} 1220 675 0 1 {name=l90 lab=vss}
-C {sg13g2_pr/rppd.sym} 1400 675 0 0 {name=RE12_p w=2e-6 l=27.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1400 675 0 0 {name=RE12_p w=2e-6 l=30.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 645 0 0 {name=l91 lab=e12_p}
 C {lab_pin.sym} 1400 705 0 0 {name=l92 lab=t}
 C {sg13g2_pr/npn13G2.sym} 1600 675 0 0 {name=Q13_p model=npn13G2 spiceprefix=X Nx=1}
@@ -146,7 +146,7 @@ C {lab_pin.sym} 1620 645 0 1 {name=l93 lab=out_p}
 C {lab_pin.sym} 1580 675 0 0 {name=l94 lab=b_p}
 C {lab_pin.sym} 1620 705 0 1 {name=l95 lab=e13_p}
 C {lab_pin.sym} 1620 675 0 1 {name=l96 lab=vss}
-C {sg13g2_pr/rppd.sym} 1800 675 0 0 {name=RE13_p w=2e-6 l=27.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 675 0 0 {name=RE13_p w=2e-6 l=30.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 645 0 0 {name=l97 lab=e13_p}
 C {lab_pin.sym} 1800 705 0 0 {name=l98 lab=t}
 C {sg13g2_pr/npn13G2.sym} 2000 675 0 0 {name=Q14_p model=npn13G2 spiceprefix=X Nx=1}
@@ -154,7 +154,7 @@ C {lab_pin.sym} 2020 645 0 1 {name=l99 lab=out_p}
 C {lab_pin.sym} 1980 675 0 0 {name=l100 lab=b_p}
 C {lab_pin.sym} 2020 705 0 1 {name=l101 lab=e14_p}
 C {lab_pin.sym} 2020 675 0 1 {name=l102 lab=vss}
-C {sg13g2_pr/rppd.sym} 2200 675 0 0 {name=RE14_p w=2e-6 l=27.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2200 675 0 0 {name=RE14_p w=2e-6 l=30.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2200 645 0 0 {name=l103 lab=e14_p}
 C {lab_pin.sym} 2200 705 0 0 {name=l104 lab=t}
 C {sg13g2_pr/npn13G2.sym} 2400 675 0 0 {name=Q15_p model=npn13G2 spiceprefix=X Nx=1}
@@ -162,7 +162,7 @@ C {lab_pin.sym} 2420 645 0 1 {name=l105 lab=out_p}
 C {lab_pin.sym} 2380 675 0 0 {name=l106 lab=b_p}
 C {lab_pin.sym} 2420 705 0 1 {name=l107 lab=e15_p}
 C {lab_pin.sym} 2420 675 0 1 {name=l108 lab=vss}
-C {sg13g2_pr/rppd.sym} 2600 675 0 0 {name=RE15_p w=2e-6 l=27.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2600 675 0 0 {name=RE15_p w=2e-6 l=30.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2600 645 0 0 {name=l109 lab=e15_p}
 C {lab_pin.sym} 2600 705 0 0 {name=l110 lab=t}
 C {sg13g2_pr/npn13G2.sym} 2800 675 0 0 {name=Q16_p model=npn13G2 spiceprefix=X Nx=1}
@@ -170,7 +170,7 @@ C {lab_pin.sym} 2820 645 0 1 {name=l111 lab=out_p}
 C {lab_pin.sym} 2780 675 0 0 {name=l112 lab=b_p}
 C {lab_pin.sym} 2820 705 0 1 {name=l113 lab=e16_p}
 C {lab_pin.sym} 2820 675 0 1 {name=l114 lab=vss}
-C {sg13g2_pr/rppd.sym} 3000 675 0 0 {name=RE16_p w=2e-6 l=27.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3000 675 0 0 {name=RE16_p w=2e-6 l=30.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3000 645 0 0 {name=l115 lab=e16_p}
 C {lab_pin.sym} 3000 705 0 0 {name=l116 lab=t}
 C {sg13g2_pr/npn13G2.sym} 0 825 0 0 {name=Q1_n model=npn13G2 spiceprefix=X Nx=1}
@@ -178,7 +178,7 @@ C {lab_pin.sym} 20 795 0 1 {name=l117 lab=out_n}
 C {lab_pin.sym} -20 825 0 0 {name=l118 lab=b_n}
 C {lab_pin.sym} 20 855 0 1 {name=l119 lab=e1_n}
 C {lab_pin.sym} 20 825 0 1 {name=l120 lab=vss}
-C {sg13g2_pr/rppd.sym} 200 825 0 0 {name=RE1_n w=2e-6 l=27.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 825 0 0 {name=RE1_n w=2e-6 l=30.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 795 0 0 {name=l121 lab=e1_n}
 C {lab_pin.sym} 200 855 0 0 {name=l122 lab=t}
 C {sg13g2_pr/npn13G2.sym} 400 825 0 0 {name=Q2_n model=npn13G2 spiceprefix=X Nx=1}
@@ -186,7 +186,7 @@ C {lab_pin.sym} 420 795 0 1 {name=l123 lab=out_n}
 C {lab_pin.sym} 380 825 0 0 {name=l124 lab=b_n}
 C {lab_pin.sym} 420 855 0 1 {name=l125 lab=e2_n}
 C {lab_pin.sym} 420 825 0 1 {name=l126 lab=vss}
-C {sg13g2_pr/rppd.sym} 600 825 0 0 {name=RE2_n w=2e-6 l=27.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 825 0 0 {name=RE2_n w=2e-6 l=30.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 795 0 0 {name=l127 lab=e2_n}
 C {lab_pin.sym} 600 855 0 0 {name=l128 lab=t}
 C {sg13g2_pr/npn13G2.sym} 800 825 0 0 {name=Q3_n model=npn13G2 spiceprefix=X Nx=1}
@@ -194,7 +194,7 @@ C {lab_pin.sym} 820 795 0 1 {name=l129 lab=out_n}
 C {lab_pin.sym} 780 825 0 0 {name=l130 lab=b_n}
 C {lab_pin.sym} 820 855 0 1 {name=l131 lab=e3_n}
 C {lab_pin.sym} 820 825 0 1 {name=l132 lab=vss}
-C {sg13g2_pr/rppd.sym} 1000 825 0 0 {name=RE3_n w=2e-6 l=27.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 825 0 0 {name=RE3_n w=2e-6 l=30.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 795 0 0 {name=l133 lab=e3_n}
 C {lab_pin.sym} 1000 855 0 0 {name=l134 lab=t}
 C {sg13g2_pr/npn13G2.sym} 1200 825 0 0 {name=Q4_n model=npn13G2 spiceprefix=X Nx=1}
@@ -202,7 +202,7 @@ C {lab_pin.sym} 1220 795 0 1 {name=l135 lab=out_n}
 C {lab_pin.sym} 1180 825 0 0 {name=l136 lab=b_n}
 C {lab_pin.sym} 1220 855 0 1 {name=l137 lab=e4_n}
 C {lab_pin.sym} 1220 825 0 1 {name=l138 lab=vss}
-C {sg13g2_pr/rppd.sym} 1400 825 0 0 {name=RE4_n w=2e-6 l=27.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1400 825 0 0 {name=RE4_n w=2e-6 l=30.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 795 0 0 {name=l139 lab=e4_n}
 C {lab_pin.sym} 1400 855 0 0 {name=l140 lab=t}
 C {sg13g2_pr/npn13G2.sym} 1600 825 0 0 {name=Q5_n model=npn13G2 spiceprefix=X Nx=1}
@@ -210,7 +210,7 @@ C {lab_pin.sym} 1620 795 0 1 {name=l141 lab=out_n}
 C {lab_pin.sym} 1580 825 0 0 {name=l142 lab=b_n}
 C {lab_pin.sym} 1620 855 0 1 {name=l143 lab=e5_n}
 C {lab_pin.sym} 1620 825 0 1 {name=l144 lab=vss}
-C {sg13g2_pr/rppd.sym} 1800 825 0 0 {name=RE5_n w=2e-6 l=27.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 825 0 0 {name=RE5_n w=2e-6 l=30.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 795 0 0 {name=l145 lab=e5_n}
 C {lab_pin.sym} 1800 855 0 0 {name=l146 lab=t}
 C {sg13g2_pr/npn13G2.sym} 2000 825 0 0 {name=Q6_n model=npn13G2 spiceprefix=X Nx=1}
@@ -218,7 +218,7 @@ C {lab_pin.sym} 2020 795 0 1 {name=l147 lab=out_n}
 C {lab_pin.sym} 1980 825 0 0 {name=l148 lab=b_n}
 C {lab_pin.sym} 2020 855 0 1 {name=l149 lab=e6_n}
 C {lab_pin.sym} 2020 825 0 1 {name=l150 lab=vss}
-C {sg13g2_pr/rppd.sym} 2200 825 0 0 {name=RE6_n w=2e-6 l=27.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2200 825 0 0 {name=RE6_n w=2e-6 l=30.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2200 795 0 0 {name=l151 lab=e6_n}
 C {lab_pin.sym} 2200 855 0 0 {name=l152 lab=t}
 C {sg13g2_pr/npn13G2.sym} 2400 825 0 0 {name=Q7_n model=npn13G2 spiceprefix=X Nx=1}
@@ -226,7 +226,7 @@ C {lab_pin.sym} 2420 795 0 1 {name=l153 lab=out_n}
 C {lab_pin.sym} 2380 825 0 0 {name=l154 lab=b_n}
 C {lab_pin.sym} 2420 855 0 1 {name=l155 lab=e7_n}
 C {lab_pin.sym} 2420 825 0 1 {name=l156 lab=vss}
-C {sg13g2_pr/rppd.sym} 2600 825 0 0 {name=RE7_n w=2e-6 l=27.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2600 825 0 0 {name=RE7_n w=2e-6 l=30.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2600 795 0 0 {name=l157 lab=e7_n}
 C {lab_pin.sym} 2600 855 0 0 {name=l158 lab=t}
 C {sg13g2_pr/npn13G2.sym} 2800 825 0 0 {name=Q8_n model=npn13G2 spiceprefix=X Nx=1}
@@ -234,7 +234,7 @@ C {lab_pin.sym} 2820 795 0 1 {name=l159 lab=out_n}
 C {lab_pin.sym} 2780 825 0 0 {name=l160 lab=b_n}
 C {lab_pin.sym} 2820 855 0 1 {name=l161 lab=e8_n}
 C {lab_pin.sym} 2820 825 0 1 {name=l162 lab=vss}
-C {sg13g2_pr/rppd.sym} 3000 825 0 0 {name=RE8_n w=2e-6 l=27.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3000 825 0 0 {name=RE8_n w=2e-6 l=30.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3000 795 0 0 {name=l163 lab=e8_n}
 C {lab_pin.sym} 3000 855 0 0 {name=l164 lab=t}
 C {sg13g2_pr/npn13G2.sym} 0 975 0 0 {name=Q9_n model=npn13G2 spiceprefix=X Nx=1}
@@ -242,7 +242,7 @@ C {lab_pin.sym} 20 945 0 1 {name=l165 lab=out_n}
 C {lab_pin.sym} -20 975 0 0 {name=l166 lab=b_n}
 C {lab_pin.sym} 20 1005 0 1 {name=l167 lab=e9_n}
 C {lab_pin.sym} 20 975 0 1 {name=l168 lab=vss}
-C {sg13g2_pr/rppd.sym} 200 975 0 0 {name=RE9_n w=2e-6 l=27.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 200 975 0 0 {name=RE9_n w=2e-6 l=30.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 945 0 0 {name=l169 lab=e9_n}
 C {lab_pin.sym} 200 1005 0 0 {name=l170 lab=t}
 C {sg13g2_pr/npn13G2.sym} 400 975 0 0 {name=Q10_n model=npn13G2 spiceprefix=X Nx=1}
@@ -250,7 +250,7 @@ C {lab_pin.sym} 420 945 0 1 {name=l171 lab=out_n}
 C {lab_pin.sym} 380 975 0 0 {name=l172 lab=b_n}
 C {lab_pin.sym} 420 1005 0 1 {name=l173 lab=e10_n}
 C {lab_pin.sym} 420 975 0 1 {name=l174 lab=vss}
-C {sg13g2_pr/rppd.sym} 600 975 0 0 {name=RE10_n w=2e-6 l=27.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 975 0 0 {name=RE10_n w=2e-6 l=30.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 945 0 0 {name=l175 lab=e10_n}
 C {lab_pin.sym} 600 1005 0 0 {name=l176 lab=t}
 C {sg13g2_pr/npn13G2.sym} 800 975 0 0 {name=Q11_n model=npn13G2 spiceprefix=X Nx=1}
@@ -258,7 +258,7 @@ C {lab_pin.sym} 820 945 0 1 {name=l177 lab=out_n}
 C {lab_pin.sym} 780 975 0 0 {name=l178 lab=b_n}
 C {lab_pin.sym} 820 1005 0 1 {name=l179 lab=e11_n}
 C {lab_pin.sym} 820 975 0 1 {name=l180 lab=vss}
-C {sg13g2_pr/rppd.sym} 1000 975 0 0 {name=RE11_n w=2e-6 l=27.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 975 0 0 {name=RE11_n w=2e-6 l=30.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 945 0 0 {name=l181 lab=e11_n}
 C {lab_pin.sym} 1000 1005 0 0 {name=l182 lab=t}
 C {sg13g2_pr/npn13G2.sym} 1200 975 0 0 {name=Q12_n model=npn13G2 spiceprefix=X Nx=1}
@@ -266,7 +266,7 @@ C {lab_pin.sym} 1220 945 0 1 {name=l183 lab=out_n}
 C {lab_pin.sym} 1180 975 0 0 {name=l184 lab=b_n}
 C {lab_pin.sym} 1220 1005 0 1 {name=l185 lab=e12_n}
 C {lab_pin.sym} 1220 975 0 1 {name=l186 lab=vss}
-C {sg13g2_pr/rppd.sym} 1400 975 0 0 {name=RE12_n w=2e-6 l=27.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1400 975 0 0 {name=RE12_n w=2e-6 l=30.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 945 0 0 {name=l187 lab=e12_n}
 C {lab_pin.sym} 1400 1005 0 0 {name=l188 lab=t}
 C {sg13g2_pr/npn13G2.sym} 1600 975 0 0 {name=Q13_n model=npn13G2 spiceprefix=X Nx=1}
@@ -274,7 +274,7 @@ C {lab_pin.sym} 1620 945 0 1 {name=l189 lab=out_n}
 C {lab_pin.sym} 1580 975 0 0 {name=l190 lab=b_n}
 C {lab_pin.sym} 1620 1005 0 1 {name=l191 lab=e13_n}
 C {lab_pin.sym} 1620 975 0 1 {name=l192 lab=vss}
-C {sg13g2_pr/rppd.sym} 1800 975 0 0 {name=RE13_n w=2e-6 l=27.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 975 0 0 {name=RE13_n w=2e-6 l=30.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 945 0 0 {name=l193 lab=e13_n}
 C {lab_pin.sym} 1800 1005 0 0 {name=l194 lab=t}
 C {sg13g2_pr/npn13G2.sym} 2000 975 0 0 {name=Q14_n model=npn13G2 spiceprefix=X Nx=1}
@@ -282,7 +282,7 @@ C {lab_pin.sym} 2020 945 0 1 {name=l195 lab=out_n}
 C {lab_pin.sym} 1980 975 0 0 {name=l196 lab=b_n}
 C {lab_pin.sym} 2020 1005 0 1 {name=l197 lab=e14_n}
 C {lab_pin.sym} 2020 975 0 1 {name=l198 lab=vss}
-C {sg13g2_pr/rppd.sym} 2200 975 0 0 {name=RE14_n w=2e-6 l=27.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2200 975 0 0 {name=RE14_n w=2e-6 l=30.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2200 945 0 0 {name=l199 lab=e14_n}
 C {lab_pin.sym} 2200 1005 0 0 {name=l200 lab=t}
 C {sg13g2_pr/npn13G2.sym} 2400 975 0 0 {name=Q15_n model=npn13G2 spiceprefix=X Nx=1}
@@ -290,7 +290,7 @@ C {lab_pin.sym} 2420 945 0 1 {name=l201 lab=out_n}
 C {lab_pin.sym} 2380 975 0 0 {name=l202 lab=b_n}
 C {lab_pin.sym} 2420 1005 0 1 {name=l203 lab=e15_n}
 C {lab_pin.sym} 2420 975 0 1 {name=l204 lab=vss}
-C {sg13g2_pr/rppd.sym} 2600 975 0 0 {name=RE15_n w=2e-6 l=27.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2600 975 0 0 {name=RE15_n w=2e-6 l=30.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2600 945 0 0 {name=l205 lab=e15_n}
 C {lab_pin.sym} 2600 1005 0 0 {name=l206 lab=t}
 C {sg13g2_pr/npn13G2.sym} 2800 975 0 0 {name=Q16_n model=npn13G2 spiceprefix=X Nx=1}
@@ -298,12 +298,12 @@ C {lab_pin.sym} 2820 945 0 1 {name=l207 lab=out_n}
 C {lab_pin.sym} 2780 975 0 0 {name=l208 lab=b_n}
 C {lab_pin.sym} 2820 1005 0 1 {name=l209 lab=e16_n}
 C {lab_pin.sym} 2820 975 0 1 {name=l210 lab=vss}
-C {sg13g2_pr/rppd.sym} 3000 975 0 0 {name=RE16_n w=2e-6 l=27.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3000 975 0 0 {name=RE16_n w=2e-6 l=30.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3000 945 0 0 {name=l211 lab=e16_n}
 C {lab_pin.sym} 3000 1005 0 0 {name=l212 lab=t}
 T {tail, four units at 0.5 mA over 470 Ohm} -100 1125 0 0 0.3 0.3 {}
-T {The reference unit on vb_n runs 100 uA over 3k. RC 223 Ohm above each unit takes the 0.1 V that the smaller RE} -100 1150 0 0 0.3 0.3 {}
-T {hands to the tail, which keeps its Vce near 1.3 V at 3.45 V.} -100 1175 0 0 0.3 0.3 {}
+T {The reference unit on vb_n runs 100 uA over 3k. RC 223 Ohm above each unit drops 0.11 V, which takes back what the smaller RE} -100 1150 0 0 0.3 0.3 {}
+T {hands to the tail, which keeps its Vce at 0.74 to 1.33 V.} -100 1175 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 200 1225 0 0 {name=RC1 w=2e-6 l=1.45e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 1195 0 0 {name=l341 lab=t}
 C {lab_pin.sym} 200 1255 0 0 {name=l342 lab=tc1}
