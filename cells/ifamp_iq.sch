@@ -9,7 +9,7 @@ T {input level shift} -100 -150 0 0 0.3 0.3 {}
 T {RSH 5.1k over RSL 45k drops about 0.27 V and draws 53 uA from each core output, which the load's drop counts on.} -100 -125 0 0 0.3 0.3 {}
 T {Resistors alone set the shift, so no Vbe enters the offset. RSH is 4 um wide and RSL four 2 um segments,} -100 -100 0 0 0.3 0.3 {}
 T {which holds the ratio to 0.1% (about 0.4 mV across the pair). The 0.9 dB it costs is taken back in the pair,} -100 -75 0 0 0.3 0.3 {}
-T {which sits at 0.77 to 1.1 V of Vce.} -100 -50 0 0 0.3 0.3 {}
+T {which sits at 0.83 to 1.15 V of Vce.} -100 -50 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 0 100 0 0 {name=RSH_p w=4e-6 l=77.85e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 70 0 0 {name=l1 lab=in_p}
 C {lab_pin.sym} 0 130 0 0 {name=l2 lab=b_p}
@@ -303,7 +303,7 @@ C {lab_pin.sym} 3000 945 0 0 {name=l211 lab=e16_n}
 C {lab_pin.sym} 3000 1005 0 0 {name=l212 lab=t}
 T {tail, four units at 0.5 mA over 470 Ohm} -100 1125 0 0 0.3 0.3 {}
 T {The reference unit on vb_n runs 100 uA over 3k. RC 223 Ohm above each unit drops 0.11 V, which takes back what the smaller RE} -100 1150 0 0 0.3 0.3 {}
-T {hands to the tail, which keeps its Vce at 0.74 to 1.33 V.} -100 1175 0 0 0.3 0.3 {}
+T {hands to the tail, which keeps its Vce at 0.65 to 1.26 V.} -100 1175 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 200 1225 0 0 {name=RC1 w=2e-6 l=1.45e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 1195 0 0 {name=l341 lab=t}
 C {lab_pin.sym} 200 1255 0 0 {name=l342 lab=tc1}

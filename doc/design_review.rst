@@ -1,7 +1,7 @@
 Design review
 =============
 
-Each row is a failing case of the design, worked by hand from the kit's model parameters or shown by a run, before any circuit was entered (rows 1 to 12), after a landing (rows 13 to 24), or in the review of the quads' matching (rows 25 to 29, found by arithmetic before the change) and while it landed (rows 30 and 31). Rows I1 to I4 are the review of the I/Q pair plan, found by arithmetic before the pair was entered. Rows 14 and 15 needed no change and say why. Every other row changed the design or its benches. The last column names the run that covers the case.
+Each row is a failing case of the design, worked by hand from the kit's model parameters or shown by a run, before any circuit was entered (rows 1 to 12), after a landing (rows 13 to 24), or in the review of the quads' matching (rows 25 to 29, found by arithmetic before the change) and while it landed (rows 30 and 31). Rows I1 to I4 are the review of the I/Q pair plan, found by arithmetic before the pair was entered. Row I5 was found by a run of the pair after it landed. Rows 14 and 15 needed no change and say why. Every other row changed the design or its benches. The last column names the run that covers the case.
 
 Figures are from the schematic (xschem leaf cells with estimated wire loads) unless the row says otherwise. Where a row names the extracted core, the core comes from its layout and the blocks around it stay schematic.
 
@@ -197,10 +197,15 @@ Figures are from the schematic (xschem leaf cells with estimated wire loads) unl
    * - I3
      - Pair's load drop. The level-shift sink also flows through each load, so twice the resistance at half the current would cost the top quad's headroom.
      - moderate
-     - load_iq is 2.35 kOhm, sized from the measured sink (54 uA a side) for the single mixer's drop.
+     - load_iq was first 2.35 kOhm, sized from the measured sink (54 uA a side) for the single mixer's drop, and is now 10% above that (row I5).
      - The pair's mixer bench, vce_min: 0.396 V at typical and 0.366 V at fast_hot (hand runs at commit e1ae85f), and the CI run of commit d675517 at every corner.
    * - I4
      - The pair's iip3 and model_agreement rows had no route to closure without a model of the pair.
      - moderate
      - A model of the pair, one module with both channels, is planned after the pair's transistors. Until then both rows, and the iip2 stretch row, stand in the pending list.
      - signoff/impari_iq.toml ends in SIGNOFF OPEN with those rows pending (CI run of commit d675517).
+   * - I5
+     - Slow transistors at 85 C, which no locked corner holds, left the pair 6.66 dB against 8.
+     - serious
+     - load_iq 10% larger with its caps to vdd, ifamp_iq with 2 dB more gain. Own row conversion_gain_slow_hot.
+     - 9.35 dB there (signoff sim at commit 4f7127e), and the crossings in doc/crossings.md.

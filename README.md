@@ -221,9 +221,9 @@ From -9 to +6 dBm of LO the model follows the transistors within 0.50 dB (the da
 impari_iq is a second top level that adds a matched mixer Q beside mixer I, for a receiver that needs both quadrature outputs. The single mixer stays a product of its own. A stacked-LO mixer switches at 2 f_lo with sgn(cos wt) sgn(sin wt) = sgn(sin 2wt), so delaying both of its LO phases by 45 degrees delays its switching by 90 degrees at 2 f_lo. Mixer Q therefore takes LO phases 45 degrees after mixer I's, and with the RF above 2 f_lo its IF leads mixer I's by 90 degrees. The micromixer's input half is shared, and its output devices (Q11, Q2 and the cascode Q12) are split by units, two per channel, each with its own emitter resistor, so each channel gets half of the RF current. A polyphase filter gives quadrature, and an RC rotation (the octet) turns it into eight phases: each output takes its R from one quadrature output and its C from the one 90 degrees behind, with w R C = tan 67.5 for mixer I and tan 22.5 for mixer Q.
 
 ```
-                               +--> quad I_b --> quad I_t --> load_iq --> ifamp --> if_i_p, if_i_n
+                               +--> quad I_b --> quad I_t --> load_iq --> ifamp_iq --> if_i_p, if_i_n
   rf --> micromixer_iq --------+
-         (tails I and Q)       +--> quad Q_b --> quad Q_t --> load_iq --> ifamp --> if_q_p, if_q_n
+         (tails I and Q)       +--> quad Q_b --> quad Q_t --> load_iq --> ifamp_iq --> if_q_p, if_q_n
   lo_p, lo_n --> polyphase_iq --> octet --> 22.5/202.5 (I_b), 112.5/292.5 (I_t),
                                             67.5/247.5 (Q_b), 157.5/337.5 (Q_t)
   bias (iref) --> vb_cb, vb_i, vb_q, vb_n, vcm_ref, shared by both channels
@@ -240,34 +240,38 @@ impari_iq is a second top level that adds a matched mixer Q beside mixer I, for 
 | Block | Sizes |
 |---|---|
 | micromixer_iq | the micromixer's input half unchanged (2 pF DC block, four Q1 units on 223 Ohm), Q11, Q2 and Q12 as two units a channel, 223 Ohm a unit |
-| load_iq | four 9.4 kOhm rppd units a side (2.35 kOhm), the single mixer's drop at half its current with the IF amplifier's 54 uA level-shift sink included, and 0.25 pF across for the same 107 MHz pole |
+| load_iq | four 10.3 kOhm rppd units a side (2.59 kOhm), 10% more drop than the single mixer's load at half its current with the IF amplifier's 54 uA level-shift sink included, and a 0.45 pF MIM from each output to vdd, which sets the same IF pole as 0.23 pF across and also shunts the quads' 5.2 GHz common mode |
+| ifamp_iq | the single mixer's ifamp with 4.0 kOhm emitter resistors in place of 5.27 kOhm, for about 8 dB from the core outputs into the 2 kOhm load (2 dB more), and a 223 Ohm rppd above each tail unit, which takes back the tail Vce that the smaller emitter drop adds |
 | polyphase_iq | sections of 180 Ohm with 402 fF and 216 Ohm with 238 fF (poles at 2.2 and 3.1 GHz), 0.8 pF from each LO pin to vss |
 | octet | 270 Ohm with 20 fF for mixer I, 730 Ohm with 179 fF for mixer Q (the base lines' own load counts in the rotation), then the 2 pF coupling caps, 3 kOhm bias resistors and 50 fF wire loads of each base line |
-| core_iq, impari_iq | SPICE of the cells above, four instances of the single mixer's quad, two of its IF amplifier and one bias, with 50 fF wire loads on the four tails |
+| core_iq, impari_iq | SPICE of the cells above, four instances of the single mixer's quad, two of ifamp_iq and one bias, with 50 fF wire loads on the four tails |
 
-The pair is signed off in signoff/impari_iq.toml (kind models), which holds every locked row of the specification with each figure the worse of the two channels, and our own rows: the image rejection that an ideal 90 degree combination of the two channels would give, at least 30 dB at every corner and over 8 samples, and the single mixer's own rows (the LO-fundamental rejection, the IF offset, the CMFB margin with a common-mode load for each IF amplifier, the power-up common mode). Its benches are in benches/iq, with the single mixer's names, sources, loads and windows. The mixer bench also prints each channel's gain, the gain ratio, the Q channel's phase against the I channel's and the image rejection, and a swapped pair of LO lines (the q_lo_swap fault) turns that rejection negative. The pair's core is not drawn yet, so its benches simulate the leaf cells' schematics with estimated wire loads, and the pair's model is not built yet, so its iip3, model_agreement and iip2 rows stand in signoff/pending with the drawn core and the datasheet section.
+The pair is signed off in signoff/impari_iq.toml (kind models), which holds every locked row of the specification with each figure the worse of the two channels, and our own rows: the image rejection that an ideal 90 degree combination of the two channels would give, at least 30 dB at every corner and over 8 samples, the single mixer's own rows (the LO-fundamental rejection, the IF offset, the CMFB margin with a common-mode load for each IF amplifier, the power-up common mode), and the conversion gain with slow transistors at 85 C at both supply ends (conversion_gain_slow_hot), a crossing that no locked corner holds. Its benches are in benches/iq, with the single mixer's names, sources, loads and windows. The mixer bench also prints each channel's gain, the gain ratio, the Q channel's phase against the I channel's and the image rejection, and a swapped pair of LO lines (the q_lo_swap fault) turns that rejection negative. The pair's core is not drawn yet, so its benches simulate the leaf cells' schematics with estimated wire loads, and the pair's model is not built yet, so its iip3, model_agreement and iip2 rows stand in signoff/pending with the drawn core and the datasheet section.
 
-Hand runs of `signoff sim signoff/impari_iq.toml BENCH --corner typical` at commit e1ae85f (build/runs/iq_*) read:
+Hand runs of `signoff sim signoff/impari_iq.toml BENCH --corner typical` at commit 4f7127e read as below, the row at 85 C from the same mixer run at slow_cold with temp=85 and vdd=3.15, and the LO-fundamental rejection from `signoff sim signoff/impari_iq.toml mixer fundamental --samples 0` at that commit. The 2LO leakage is read over two samples (`--samples 2`), the other mismatch figures over the rows' own samples.
 
 | Figure | Channel I | Channel Q | Pair (the worse) | Limit |
 |---|---|---|---|---|
-| Conversion gain (dB) | 9.81 | 9.81 | 9.81 | at least 8 |
+| Conversion gain (dB) | 12.62 | 12.62 | 12.62 | at least 8 |
+| Conversion gain, slow transistors at 85 C and 3.15 V (dB) | 9.43 | 9.35 | 9.35 | at least 8 |
 | Image rejection, nominal (dB) | | | 42.3 | at least 30 |
-| Image rejection, worst of 8 samples (dB) | | | 26.3 | at least 30, pending |
-| Gain ratio over the samples (dB) | | | -0.78 to +0.22 | printed |
-| Phase of Q against I over the samples (deg) | | | 87.9 to 91.8 | printed |
+| Image rejection, worst of 8 samples (dB) | | | 26.2 | at least 30, pending |
+| Gain ratio over the samples (dB) | | | -0.79 to +0.22 | printed |
+| Phase of Q against I over the samples (deg) | | | 87.8 to 91.8 | printed |
 | LO at the bases, smallest of four (mV) | | | 187.1 | at least 120 |
-| LO-fundamental rejection (dB) | 62.2 | 64.9 | 62.2 | at least 60 |
-| IF offset (mV) | 0.58 | -0.13 | 0.58 | magnitude at most 5 |
-| 2LO leakage at the RF port, samples 1 and 2 (dBm) | | | -77.6 | at most -55 |
+| LO-fundamental rejection (dB) | 62.2 | 65.1 | 62.2 | at least 60 |
+| IF offset (mV) | 0.84 | -0.17 | 0.84 | magnitude at most 5 |
+| 2LO leakage at the RF port, samples 1 and 2 (dBm) | | | -77.5 | at most -55 |
 | S11, worst from 5.0 to 5.4 GHz (dB) | | | -17.4 | at most -10 |
-| Supply rejection at 1 and 20 MHz, worst of 12 samples (dB) | 55.4, 55.3 | 57.0, 58.2 | 55.4, 55.3 | at least 34 |
+| Supply rejection at 1 and 20 MHz, worst of 12 samples (dB) | 54.2, 52.4 | 57.2, 53.1 | 54.2, 52.4 | at least 34 |
 | CMFB phase margin, common-mode load (deg) | 71.5 | 71.5 | 71.5 | at least 55 |
-| Power-up common mode (mV) | 0.89 | 0.89 | 0.89 | at most 5 |
-| DSB noise figure, an estimate (dB) | 14.3 | 14.3 | 14.3 | at most 20, stretch |
-| Supply power at 3.3 V (mW) | | | 19.6 | at most 30 |
+| Power-up common mode (mV) | 0.90 | 0.90 | 0.90 | at most 5 |
+| DSB noise figure, an estimate (dB) | 14.1 | 14.1 | 14.1 | at most 20, stretch |
+| Supply power at 3.3 V (mW) | | | 19.5 | at most 30 |
 
-The pair misses three aims of its plan. Each channel gives 9.8 dB at typical against the 10 dB aimed at, because the LO at the bases is 176 to 200 mV over the corners rather than 200 to 250 mV, and the 50 fF on each tail costs 0.5 dB. A 0.5 pF LO shunt would give about 13 mV more at the bases, at 3.9 dB more differential 2LO at the LO pins. The image rejection over mismatch samples is 26.3 dB at worst, because each channel's half of the micromixer is two units, and the kit gives every npn13G2 unit a 10% area spread, so the split reads up to 0.78 dB of gain ratio. With the micromixer's mismatch switched off in a copy of its netlist the worst of the same 8 samples is 39.2 dB (build/runs/mm_off of a scratch tree), so the next lever is four units a half. The noise figure is 3.3 dB above the single mixer's, because each channel's own half of the micromixer adds its full noise to half the signal current.
+Each channel's core gets half of the RF current, and each of its tails runs at 0.125 mA, so the pair loses more gain than the single mixer as the transistors slow and warm. With the single mixer's load drop and IF amplifier it read 6.66 dB with slow transistors at 85 C and 3.15 V. load_iq therefore takes 10% more drop, which leaves the top quad 0.369 V at slow_cold, and ifamp_iq 2 dB more gain. The single mixer's ifamp stays as it is, because its model IIP3 row sits within 0.1 dB of its limit. The lowest gain over every crossing of supply and temperature with typical, slow and fast transistors is 9.35 dB (doc/crossings.md), and with twice the tails' estimated wire load, 100 fF each, that crossing still reads 8.04 dB, which bounds what the drawn core's tails may add.
+
+The pair still misses two aims of its plan. The LO at the bases is 176 to 195 mV over the corners rather than 200 to 250 mV. A 0.5 pF LO shunt would give about 13 mV more at the bases, at 3.9 dB more differential 2LO at the LO pins. The image rejection over mismatch samples is 26.2 dB at worst (26.3 dB before load_iq and ifamp_iq changed), because each channel's half of the micromixer is two units, and the kit gives every npn13G2 unit a 10% area spread, so the split reads up to 0.79 dB of gain ratio. With the micromixer's mismatch switched off in a copy of its netlist the worst of the same 8 samples was 39.2 dB (hand runs at commit e1ae85f), so the next lever is four units a half. The noise figure is 3 dB above the single mixer's, because each channel's own half of the micromixer adds its full noise to half the signal current.
 
 ## Known limits
 

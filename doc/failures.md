@@ -185,3 +185,9 @@ Over 8 samples at typical the pair's image rejection reads 26.3 dB at worst agai
 ## Pair's CMFB deck and ngspice's variable names
 
 The first cmfb deck of the pair named its probes as xif$channel. ngspice read the variable name as channel.vloop and stopped with "no such device", and an if on $load compared vectors rather than words. The names are now written xif{$channel}, and the two load cases run as two passes.
+
+## Pair's gain with slow transistors at 85 C
+
+The locked corners pair slow transistors with -40 C only, and the pair read 6.66 dB at slow transistors, 85 C and 3.15 V, against 8 dB. Each channel's core carries half of the RF current into a load that the top quad's headroom limits, and each tail runs at 0.125 mA, so its 50 fF wire load takes more of the RF current as the transistors slow and warm. From typical to that crossing the core lost 1.85 dB and the IF amplifier 1.0 dB. Removing the tail wire loads gave 0.86 dB and two units per quad switch 0.52 dB, and halving the IF level-shift current with a larger load gave only 0.24 dB, because the larger shift resistor's pole at the IF bases takes most of it. The single mixer's ifamp stays as it is, since its model IIP3 row sits within 0.1 dB of its limit at fast_hot, so the pair got ifamp_iq.
+
+The first ifamp_iq had 3.61 kOhm emitter resistors for 2.8 dB more gain, and the pair reached 9.29 dB at the crossing, but its LO-fundamental rejection fell from 60.79 to 59.01 dB at slow_cold, under its 60 dB row. The 2.63 GHz tone alone still converts linearly. With the wanted tone beside it the IF output carries 10 and 30 MHz sidebands of the 20 MHz tone, because the IF amplifier's DC and gain are still settling in the window after the LO starts (self-heating, with a time constant of about 5 ns), and a less degenerated pair turns that into more sideband. The IF amplifier alone, driven with the recorded core outputs, gave the same sidebands. The gain now comes from both sides: load_iq is 10% larger (2.59 kOhm), ifamp_iq has 4.0 kOhm emitter resistors, and load_iq's filter capacitance hangs from each output to vdd rather than across, which shunts the 22 mV of 5.2 GHz common mode on the outputs and gives back 1.4 dB of rejection. The pair reads 9.35 dB at the crossing and 60.71 dB of rejection at slow_cold, and holds an own row at the crossing, conversion_gain_slow_hot.

@@ -130,4 +130,4 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 
 The pair's noise bench (benches/iq/noise.sp) makes the same estimate for each channel and prints the worse as nf_dsb_db, with each channel's figures beside it. The pair's four quads are driven 45 degrees apart, not at 0 and 90, so the transient reads each quad's base LO as a phasor, and every frozen state puts each quad at its own value for one common LO phase. A channel's RF state is the phase midway between its two quads, which puts both within a few percent of 1/sqrt(2) of their peak. The RF stage of a channel is the micromixer's input half (DC block, Q1 and RE1), which both channels share, and that channel's own half of Q11, Q2, Q12 and their resistors, with the shunt-inductor loss. The post script tells the halves apart by connection rather than by unit name: a device belongs to a channel when one of its nets is fewer devices away from that channel's micromixer outputs than from the other's. The other channel's half then counts with the IF side.
 
-At typical on the schematic (iq-noise at b7db992) the pair reads 14.33 dB in channel Q and 14.33 dB in channel I, against 10.98 dB for the single mixer's schematic in the same bench. Most of the difference is in the RF stage, 9.32 dB against 6.42 dB. Each channel takes half of the RF current from its own two-unit halves of Q11, Q2 and Q12, whose noise is not shared with the other channel, so at a channel's core output that half gives 7.1 times the source's noise, where the single mixer's whole output side gave 3.0 times. The input half stays at 0.4 times the source's in both. The rest comes from the lower voltage gain into the IF load (19.8 dB against 22.0 dB), which raises the IF side's share.
+At typical on the schematic (`signoff sim signoff/impari_iq.toml noise --corner typical` at commit 4f7127e) the pair reads 14.07 dB in channel Q and 14.06 dB in channel I, against 10.98 dB for the single mixer's schematic in the same bench (iq-noise at b7db992). Most of the difference is in the RF stage, 9.32 dB against 6.42 dB. Each channel takes half of the RF current from its own two-unit halves of Q11, Q2 and Q12, whose noise is not shared with the other channel, so at a channel's core output that half gives 7.1 times the source's noise, where the single mixer's whole output side gave 3.0 times. The input half stays at 0.4 times the source's in both. The IF side adds the rest, although the pair's voltage gain into the IF load is now 22.6 dB, against 22.0 dB for the single mixer, since load_iq and ifamp_iq were raised for the gain with slow transistors at 85 C. Before that change the pair read 14.33 dB at 19.8 dB of voltage gain.
