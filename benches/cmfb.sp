@@ -1,4 +1,6 @@
 Impari CMFB bench: loop gain and phase margin of the IF amplifier's common-mode loop by Tian's method
+* deck template: benches/cmfb.py writes it out with the corner's header and a copy of the cells in which
+* the 0 V probe Vloop cuts each IF amplifier's gate line, and runs it
 
 .include spice/impari.spice
 .include benches/rf_drive.spice

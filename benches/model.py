@@ -12,7 +12,6 @@ import math
 import os
 import re
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -20,7 +19,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from meas import modelfit, rawfile, switching, tones  # noqa: E402
+from meas import modelfit, rawfile, spicerun, switching, tones  # noqa: E402
 from mixer_post import conversion_gain_db  # noqa: E402
 
 TEMPLATES = ROOT / "benches" / "model"
@@ -59,21 +58,20 @@ def environment():
 
 
 def kit_models():
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    models = sorted(kit.glob("*.osdi"))
-    if not models:
-        raise BenchError(f"no compiled kit models in {kit}")
-    return models
+    try:
+        return spicerun.kit_models()
+    except spicerun.SpiceRunError as error:
+        raise BenchError(str(error)) from None
 
 
 def write_spiceinit(folder):
     # a command bench brings its own simulator set-up: one thread, the kit's compact models and ours
     if not OSDI.is_file():
         raise BenchError(f"{OSDI} is missing; make builds it")
-    lines = ["* written by benches/model.py", "set num_threads=1", "set ng_nomodcheck", "set norefvalue"]
-    lines += [f"osdi '{path}'" for path in kit_models() + [OSDI]]
-    lines.append(f"setcs sourcepath = ( $sourcepath '{ROOT}' )")
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+    try:
+        spicerun.write_spiceinit(folder, "benches/model.py", ROOT, [OSDI])
+    except spicerun.SpiceRunError as error:
+        raise BenchError(str(error)) from None
 
 
 def prepare(folder, env):
@@ -97,15 +95,10 @@ def write_deck(folder, name, env, values=None):
 
 
 def simulate(folder, name):
-    deck = folder / f"{name}.sp"
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(f"* ngspice on {name}.sp, written by benches/model.py\n{log}")
-    if result.returncode != 0:
-        raise BenchError(f"ngspice stopped on {name}.sp with exit code {result.returncode}")
-    errors = [line for line in log.splitlines() if re.match(r"\s*error", line, re.I)]
-    if errors:
-        raise BenchError(f"ngspice error in {name}.sp: {errors[0].strip()}")
+    try:
+        spicerun.simulate(folder, name, "benches/model.py")
+    except spicerun.SpiceRunError as error:
+        raise BenchError(str(error)) from None
     return name
 
 

@@ -441,7 +441,7 @@ T {RA 3.6k per side drops 0.54 V above the tail and cuts the error gm to about 0
 T {under the second pole that the larger load gates bring down.} -100 2200 0 0 0.3 0.3 {}
 T {QAT runs 0.3 mA over 850 Ohm and sits at 0.51 to 1.25 V behind RA.} -100 2225 0 0 0.3 0.3 {}
 T {MA is 60u/1u, 0.15 of MP at its length, so the gate line rests at the mirror voltage, which leaves the error pair 0.53 to 0.63 V.} -100 2250 0 0 0.3 0.3 {}
-T {Vloop is the loop-gain probe, 0 V and a wire in layout. The cmfb testbench sets its AC with alter.} -100 2275 0 0 0.3 0.3 {}
+T {QA_r and MA_o drive the gate line. The cmfb bench breaks the loop there, in its own copy of this netlist.} -100 2275 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2.sym} 0 2475 0 0 {name=QA_s model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 2445 0 1 {name=l313 lab=mir}
 C {lab_pin.sym} -20 2475 0 0 {name=l314 lab=sense}
@@ -451,7 +451,7 @@ C {sg13g2_pr/rppd.sym} 200 2475 0 0 {name=RA_s w=1e-6 l=13.66e-6 model=rppd body
 C {lab_pin.sym} 200 2445 0 0 {name=l317 lab=ea_s}
 C {lab_pin.sym} 200 2505 0 0 {name=l318 lab=ct}
 C {sg13g2_pr/npn13G2.sym} 400 2475 0 0 {name=QA_r model=npn13G2 spiceprefix=X Nx=1}
-C {lab_pin.sym} 420 2445 0 1 {name=l319 lab=cmfb_out}
+C {lab_pin.sym} 420 2445 0 1 {name=l319 lab=gate}
 C {lab_pin.sym} 380 2475 0 0 {name=l320 lab=vcm_ref}
 C {lab_pin.sym} 420 2505 0 1 {name=l321 lab=ea_r}
 C {lab_pin.sym} 420 2475 0 1 {name=l322 lab=vss}
@@ -472,13 +472,10 @@ C {lab_pin.sym} 1180 2475 0 0 {name=l332 lab=mir}
 C {lab_pin.sym} 1220 2445 0 1 {name=l333 lab=vdd}
 C {lab_pin.sym} 1220 2475 0 1 {name=l334 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 2475 0 0 {name=MA_o w=60u l=1u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1420 2505 0 1 {name=l335 lab=cmfb_out}
+C {lab_pin.sym} 1420 2505 0 1 {name=l335 lab=gate}
 C {lab_pin.sym} 1380 2475 0 0 {name=l336 lab=mir}
 C {lab_pin.sym} 1420 2445 0 1 {name=l337 lab=vdd}
 C {lab_pin.sym} 1420 2475 0 1 {name=l338 lab=vdd}
-C {vsource.sym} 1600 2475 0 0 {name=Vloop value=0 savecurrent=false}
-C {lab_pin.sym} 1600 2445 0 0 {name=l339 lab=gate}
-C {lab_pin.sym} 1600 2505 0 0 {name=l340 lab=cmfb_out}
 C {ipin.sym} -400 0 0 0 {name=p1 lab=in_p}
 C {ipin.sym} -400 30 0 0 {name=p2 lab=in_n}
 C {opin.sym} -400 60 0 0 {name=p3 lab=out_p}

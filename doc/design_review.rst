@@ -47,7 +47,7 @@ Figures are from the schematic (xschem leaf cells with estimated wire loads) unl
    * - 7
      - A single injection at the high-impedance PMOS gate line reads the CMFB loop gain about 10 dB and tens of degrees wrong.
      - moderate
-     - Tian's method: a 0 V probe source in the gate line and a 0 A shunt source from the bench, two .ac runs, no change to the loop or its DC point.
+     - Tian's method: a 0 V probe source that the bench puts in the gate line of its own copy of the netlist, a 0 A shunt source, two .ac runs, no change to the loop or its DC point.
      - cmfb bench at every corner. The phase-margin script is tested on a two-pole gm-C loop with a known 60 degree margin, which it reads as 60.00 degrees, and on a single-injection reading that comes out wrong.
    * - 8
      - A replica holding one RE drop would run the micromixer 24% low.

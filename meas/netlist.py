@@ -361,3 +361,81 @@ def capacitors(deck, cell=None, root=None):
             raise NetlistError(f"{capacitor.where}: capacitor {capacitor.name}: {error}") from None
         result.append((capacitor.name, *capacitor.nodes, farads))
     return result
+
+
+# Element letters of independent and controlled sources, switches and code models
+IDEAL_LETTERS = "VIEFGHBSWA"
+
+
+def ideal_elements(path):
+    """Every independent or controlled source, switch or code-model element that one netlist file writes.
+
+    Its includes are not read. Returns 'file:line: name' for each, in file order."""
+    found, elements, in_control = [], 0, False
+    for number, line in _logical_lines(path, False):
+        name = line.split()[0]
+        keyword = name.lower()
+        if keyword == ".control":
+            in_control = True
+        elif keyword == ".endc":
+            in_control = False
+        elif not in_control and not keyword.startswith("."):
+            elements += 1
+            if name[0].upper() in IDEAL_LETTERS:
+                found.append(f"{path}:{number}: {name}")
+    if elements == 0:
+        raise NetlistError(f"{path}: no elements")
+    return found
+
+
+# The pin that drives a net: the collector of a bipolar unit, the drain of a MOS unit
+DRIVING_PIN = {"npn13g2": 0, "sg13_hv_pmos": 0, "sg13_hv_nmos": 0, "sg13_lv_nmos": 0, "sg13_lv_pmos": 0}
+
+
+def break_net(text, cell, net, driver_net, probe):
+    """The netlist text with net of subckt cell cut by a 0 V source, for a loop-gain probe.
+
+    The collectors and drains on net move to driver_net; every other pin stays on net, which is the
+    probe's positive node, the loop's load side as meas.loopgain reads it. Returns the new text and
+    the names of the moved and the staying instances."""
+    pattern = rf"^\.subckt\s+{re.escape(cell)}\s.*?^\.ends\b[^\n]*"
+    match = re.search(pattern, text, re.M | re.S | re.I)
+    if match is None:
+        raise NetlistError(f"no subckt {cell} in the netlist")
+    lines = match.group(0).splitlines()
+    if any(line.lstrip().startswith("+") for line in lines):
+        raise NetlistError(f"subckt {cell} has continuation lines, which break_net does not join")
+    net, driver_net = net.lower(), driver_net.lower()
+
+    body, moved, staying = [], [], []
+    for line in lines[1:-1]:
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            body.append(line)
+            continue
+        if fields[0].lower() == probe.lower():
+            raise NetlistError(f"subckt {cell} already has an element {probe}")
+        nodes = [field for field in fields[1:] if "=" not in field]
+        if fields[0][0] in "xX":
+            nodes = nodes[:-1]
+        if driver_net in (node.lower() for node in nodes):
+            raise NetlistError(f"subckt {cell} already has a net {driver_net}")
+        if net not in (node.lower() for node in nodes):
+            body.append(line)
+            continue
+        model = fields[len(nodes) + 1].lower() if fields[0][0] in "xX" else ""
+        pin = DRIVING_PIN.get(model)
+        if pin is not None and nodes[pin].lower() == net:
+            fields[pin + 1] = driver_net
+            moved.append(fields[0])
+            body.append(" ".join(fields))
+        else:
+            staying.append(fields[0])
+            body.append(line)
+    if not moved:
+        raise NetlistError(f"no collector or drain on net {net} in subckt {cell}")
+    if not staying:
+        raise NetlistError(f"nothing but collectors and drains on net {net} in subckt {cell}")
+
+    probed = [lines[0], *body, f"{probe} {net} {driver_net} 0", lines[-1]]
+    return text[:match.start()] + "\n".join(probed) + text[match.end():], moved, staying

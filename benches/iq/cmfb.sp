@@ -1,4 +1,6 @@
 Impari I/Q pair CMFB bench: loop gain and phase margin of each IF amplifier's common-mode loop by Tian's method
+* deck template: benches/cmfb.py writes it out with the corner's header and a copy of the cells in which
+* the 0 V probe Vloop cuts each IF amplifier's gate line, and runs it
 
 .include spice/core_iq.spice
 .include spice/impari_iq.spice

@@ -191,3 +191,7 @@ The first cmfb deck of the pair named its probes as xif$channel. ngspice read th
 The locked corners pair slow transistors with -40 C only, and the pair read 6.66 dB at slow transistors, 85 C and 3.15 V, against 8 dB. Each channel's core carries half of the RF current into a load that the top quad's headroom limits, and each tail runs at 0.125 mA, so its 50 fF wire load takes more of the RF current as the transistors slow and warm. From typical to that crossing the core lost 1.85 dB and the IF amplifier 1.0 dB. Removing the tail wire loads gave 0.86 dB and two units per quad switch 0.52 dB, and halving the IF level-shift current with a larger load gave only 0.24 dB, because the larger shift resistor's pole at the IF bases takes most of it. The single mixer's ifamp stays as it is, since its model IIP3 row sits within 0.1 dB of its limit at fast_hot, so the pair got ifamp_iq.
 
 The first ifamp_iq had 3.61 kOhm emitter resistors for 2.8 dB more gain, and the pair reached 9.29 dB at the crossing, but its LO-fundamental rejection fell from 60.79 to 59.01 dB at slow_cold, under its 60 dB row. The 2.63 GHz tone alone still converts linearly. With the wanted tone beside it the IF output carries 10 and 30 MHz sidebands of the 20 MHz tone, because the IF amplifier's DC and gain are still settling in the window after the LO starts (self-heating, with a time constant of about 5 ns), and a less degenerated pair turns that into more sideband. The IF amplifier alone, driven with the recorded core outputs, gave the same sidebands. The gain now comes from both sides: load_iq is 10% larger (2.59 kOhm), ifamp_iq has 4.0 kOhm emitter resistors, and load_iq's filter capacitance hangs from each output to vdd rather than across, which shunts the 22 mV of 5.2 GHz common mode on the outputs and gives back 1.4 dB of rejection. The pair reads 9.35 dB at the crossing and 60.71 dB of rejection at slow_cold, and holds an own row at the crossing, conversion_gain_slow_hot.
+
+## Loop-gain probe in the IF amplifier cell
+
+Both IF amplifier cells, ifamp and ifamp_iq, held Vloop, a 0 V voltage source from the PMOS gate line to the CMFB error amplifier's output, which the cmfb benches drove with alter to break the common-mode loop. It changed no figure, but it was an ideal source in the shipped netlist and split into two nets what a drawn cell has as one. The probe had been put in the product cell for the bench's convenience, and no check read the cells' netlists for ideal elements. tests/test_cells.py now reads every cell netlist that make netlists writes, and the compositions in spice/, for independent and controlled sources, switches and code models, and it failed on both cells before the change. The gate line and the error amplifier's output are now one net, gate. The cmfb bench (benches/cmfb.py) writes a copy of the corner's netlist in its run folder in which Vloop cuts that net between the collector of QA_r and the drain of MA_o on one side and the load PMOS gates and Miller capacitors on the other, as the cell had it, so the probed IF amplifier netlist is the cell's old one line for line.
