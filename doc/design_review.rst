@@ -184,6 +184,11 @@ Figures are from the schematic (xschem leaf cells with estimated wire loads) unl
      - moderate
      - A store of transistor runs for the model benches, a 250 ns model_check two-tone started first of the own rows. The 22 minutes aimed at are not reached, and the iip2 bench's 8 fits are the next lever.
      - doc/verification.md, run times: 1701 s on an idle machine (CI run of commit 86a25b8).
+   * - 35
+     - Both IF amplifier cells held Vloop, an ideal 0 V source in the CMFB gate line.
+     - minor
+     - Removed; the cmfb bench cuts the line in its own netlist copy.
+     - tests/test_cells.py; equal margins (signoff sim at commit c67f578, typical).
    * - I1
      - Pair's LO amplitude. Resistive interpolation between quadrature outputs would leave 150 to 165 mV at the pair's bases.
      - serious

@@ -165,7 +165,7 @@ Every bench feeds the RF from a 50 Ohm generator with the off-chip shunt inducto
 | leakage | transient, RF tone off | p2lo_dbm into the generator, lo2_if_dbm and lo_if_dbm into the IF load, and the 5.2 GHz amplitude at both tails and the RF input node in the log |
 | supply | .ac, ripple on vdd, LO held | psrr_1mhz_db, psrr_20mhz_db |
 | match | .ac, 5.0 to 5.4 GHz in 10 MHz steps, LO held | s11_max_db |
-| cmfb | .ac loop gain by Tian's method at the PMOS gate line, both IF loads | phase_margin_deg (the lower), phase_margin_cmload_deg |
+| cmfb | .ac loop gain by Tian's method at the PMOS gate line, cut by a 0 V probe in benches/cmfb.py's own copy of the netlist, both IF loads | phase_margin_deg (the lower), phase_margin_cmload_deg |
 | cmfb_step | transient, 10 mV step on vcm_ref, both IF loads | step and overshoot of the output common mode, a cross-check with no row, so a whole run skips it (`signoff sim signoff/impari.toml cmfb_step --corner typical`) |
 | noise | .noise with the LO frozen, plus one transient for the gain | nf_dsb_db |
 | powerup | transient from 0 V, vdd and iref ramped over 100 ns, LO held | powerup_vcm_error_mv, the IF common mode against vcm_ref after 1 us |
