@@ -18,7 +18,7 @@ Impari is a 5.2 GHz sub-harmonic downconversion mixer for the direct-conversion 
 |---|---|---|
 | rf | input | 5.0 to 5.4 GHz, single-ended, DC-blocked on chip; an off-chip 6 nH shunt inductor (Q of 10) at the pin completes the 50 Ohm match |
 | lo_p, lo_n | input | 2.6 GHz at 0 dBm, differential from 100 Ohm through a balun, which also gives the pins their DC return |
-| if_p, if_n | output | 20 MHz, differential and DC-coupled, for 2 kOhm in parallel with 1 pF; common mode at vcm_ref, about vdd - 0.82 V |
+| if_p, if_n | output | 20 MHz, differential and DC-coupled, for 2 kOhm in parallel with 1 pF across the pins and at most 2 pF from each pin to ground; common mode at vcm_ref, about vdd - 0.82 V |
 | iref | input | 100 uA sunk from vdd |
 | vdd | supply | 3.15 to 3.45 V |
 | vss | supply | ground and substrate |
@@ -233,7 +233,7 @@ impari_iq is a second top level that adds a matched mixer Q beside mixer I, for 
 |---|---|---|
 | rf | input | as the single mixer's, with the same 6 nH shunt inductor off chip |
 | lo_p, lo_n | input | 2.6 GHz at 0 dBm, differential from 100 Ohm through a balun |
-| if_i_p, if_i_n | output | channel I, 20 MHz, for 2 kOhm in parallel with 1 pF |
+| if_i_p, if_i_n | output | channel I, 20 MHz, for 2 kOhm in parallel with 1 pF across the pins and at most 2 pF from each pin to ground |
 | if_q_p, if_q_n | output | channel Q, 90 degrees ahead of channel I for an RF above 5.2 GHz |
 | iref, vdd, vss | | as the single mixer's |
 

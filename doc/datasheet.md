@@ -8,7 +8,7 @@ Impari is a sub-harmonic downconversion mixer for a 5 GHz WLAN receiver on IHP S
 |---|---|---|---|
 | rf | input | RF input, single-ended, 5.0 to 5.4 GHz. An external shunt inductor of 6 nH to ground at the pin completes the 50 Ohm match. The pin is DC-blocked on chip. | 0 V (the inductor) |
 | lo_p, lo_n | input | LO, differential, 2.6 GHz at 0 dBm from a 50 Ohm source through a balun to 100 Ohm. The pins must have a DC return to ground, which the balun provides. | 0 V (the balun) |
-| if_p, if_n | output | IF, differential, 20 MHz, for a receiver input of 2 kOhm in parallel with 1 pF. The common mode follows vcm_ref, an internal reference 8.5 kOhm times 100 uA under vdd. | 2.484 V (vcm_ref 2.483 V) |
+| if_p, if_n | output | IF, differential, 20 MHz, for a receiver input of 2 kOhm in parallel with 1 pF across the pins. Besides that, each pin may take at most 2 pF to ground, the load that the CMFB phase margin below is given with. The common mode follows vcm_ref, an internal reference 8.5 kOhm times 100 uA under vdd. | 2.484 V (vcm_ref 2.483 V) |
 | iref | input | Reference current, 100 uA sunk from vdd into this pin. | 1.177 V |
 | vdd | supply | 3.15 to 3.45 V. | |
 | vss | supply | Ground and substrate. | |
@@ -38,13 +38,13 @@ The balun and the shunt inductor are off chip. The inductor's loss at 5.2 GHz is
 | Supply | 3.15 to 3.45 V, 3.3 V nominal |
 | Temperature | -40 to 85 C |
 | Reference current | 100 uA |
-| LO power | 0 dBm at 2.6 GHz, from -4 to +2 dBm |
+| LO power | 0 dBm at 2.6 GHz, at which the results below hold. From -4 to +2 dBm the quads still switch, but at -4 dBm the conversion gain falls below 8 dB at 85 C. |
 | RF power | -40 dBm for the small-signal figures below |
 | IF load | 2 kOhm in parallel with 1 pF, differential |
 | Supply current | 3.73 mA at 3.3 V (3.78 mA at slow_cold, 3.73 mA at fast_hot), iref included |
 | Supply power | 12.3 mW at 3.3 V |
 
-The mixer has no power-down input. It draws its supply current whenever vdd and iref are present, and it stops only when iref is removed. The LO at 0 dBm gives about 209 mV of differential peak at each quad's bases. The quads' headroom was designed for 200 to 250 mV there and holds to about 280 mV, which is about +2.5 dBm at the LO port, so a stronger LO should be attenuated. Below about -4.8 dBm the LO at the bases falls under 120 mV. At -3 dBm the conversion gain is 1.2 dB lower (see the curve below). The supply currents come from the mixer bench of the CI run (supply_ma).
+The mixer has no power-down input and no standby state. With iref removed and vdd present it stops mixing but still draws current: the IF amplifier's level shift (5.1 kOhm over 45 kOhm from each core output to vss) pulls it from vdd through the loads, and bias devices then hold the whole supply across collector and emitter. The Vce window below is held only in operation, with iref present. The LO at 0 dBm gives about 209 mV of differential peak at each quad's bases. The quads' headroom was designed for 200 to 250 mV there and holds to about 280 mV, which is about +2.5 dBm at the LO port, so a stronger LO should be attenuated. Below about -4.8 dBm the LO at the bases falls under 120 mV. At -3 dBm the conversion gain is 1.2 dB lower (see the curve below). The supply currents come from the mixer bench of the CI run (supply_ma).
 
 ## Port impedances
 
@@ -70,7 +70,7 @@ The figures come from the CI run of 2026-12-24 (`.ci/run` on a clean clone of co
 | Highest Vce of any npn13G2 at 3.45 V (V) | at most 1.5 | 1.165 | 1.029 | 1.346 | extracted, mixer |
 | Lowest Vce of any npn13G2 (V) | at least 0.3 | 0.405 | 0.390 | 0.372 | extracted, mixer |
 | LO at the quad bases (mV peak) | at least 120 | 209.3 | 205.1 | 214.4 | extracted, mixer |
-| CMFB phase margin (deg) | at least 55 | 71.8 | 76.3 | 66.2 | extracted, cmfb |
+| CMFB phase margin, with 2 pF from each IF pin to vss besides the IF load (deg) | at least 55 | 71.8 | 76.3 | 66.2 | extracted, cmfb |
 | IF common mode 1 us after power-up, against vcm_ref (mV) | at most 5 | 0.92 | 0.95 | 0.64 | extracted, powerup |
 | IF offset with the LO running, no mismatch, magnitude (mV) | at most 5 | 1.06 | 0.90 | 0.95 | extracted, mixer |
 | Rejection of a 2.63 GHz tone mixed by the LO fundamental, no mismatch (dB) | at least 60 | 76.1 | 69.5 | 77.1 | extracted, fundamental |
