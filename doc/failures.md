@@ -194,7 +194,7 @@ The first ifamp_iq had 3.61 kOhm emitter resistors for 2.8 dB more gain, and the
 
 ## Loop-gain probe in the IF amplifier cell
 
-Both IF amplifier cells, ifamp and ifamp_iq, held Vloop, a 0 V voltage source from the PMOS gate line to the CMFB error amplifier's output, which the cmfb benches drove with alter to break the common-mode loop. It changed no figure, but it was an ideal source in the shipped netlist and split into two nets what a drawn cell has as one. The probe had been put in the product cell for the bench's convenience, and no check read the cells' netlists for ideal elements. tests/test_cells.py now reads every cell netlist that make netlists writes, and the compositions in spice/, for independent and controlled sources, switches and code models, and it failed on both cells before the change. The gate line and the error amplifier's output are now one net, gate. The cmfb bench (benches/cmfb.py) writes a copy of the corner's netlist in its run folder in which Vloop cuts that net between the collector of QA_r and the drain of MA_o on one side and the load PMOS gates and Miller capacitors on the other, as the cell had it, so the probed IF amplifier netlist is the cell's old one line for line.
+Both IF amplifier cells, ifamp and ifamp_iq, held Vloop, a 0 V voltage source from the PMOS gate line to the CMFB error amplifier's output, which the cmfb benches drove with alter to break the common-mode loop. It changed no figure, but it was an ideal source in the shipped netlist and split into two nets what a drawn cell has as one. The probe had been put in the product cell for the bench's convenience, and no check read the cells' netlists for ideal elements. tests/test_cells.py now reads every cell netlist that make netlists writes, and the compositions in spice/, for independent and controlled sources, switches and code models, and it failed on both cells before the change. The gate line and the error amplifier's output are now one net, gate. The cmfb bench (benches/cmfb.py) writes a copy of the corner's netlist in its run folder in which Vloop cuts that net between the collector of QA_r and the drain of MA_o on one side and the load PMOS gates and Miller capacitors on the other, as the cell had it, so the probed IF amplifier netlist holds the cell's old devices and nets, element for element (ifamp now lists QA_r and MA_o first, for the reason in the next note).
 
 ## IF amplifier netlist order and the simulator's matrix ordering
 
