@@ -23,6 +23,9 @@ from meas import modelfit, rawfile, spicerun, switching, tones  # noqa: E402
 from mixer_post import conversion_gain_db  # noqa: E402
 
 TEMPLATES = ROOT / "benches" / "model"
+# KLU orders the matrix from its structure; Sparse keeps the order that the operating point's path
+# picked, which at fast_hot made the core's two-tone run twice as slow (doc/failures.md). No deck here runs .noise.
+SOLVER = ".option klu"
 OSDI = ROOT / "build" / "model" / "impari.osdi"
 RUN_STORE = ROOT / "build" / "model_runs"
 START, STOP = 20e-9, 120e-9
@@ -91,7 +94,7 @@ def write_deck(folder, name, env, values=None):
     title += f" (written by benches/model.py from benches/model/{name}.sp)"
     includes = [f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}", ".include core_probe.spice"]
     parameters = [f".csparam {key} = {value:.9g}" for key, value in (values or {}).items()]
-    (folder / f"{name}.sp").write_text("\n".join([title, *includes, *parameters, body]))
+    (folder / f"{name}.sp").write_text("\n".join([title, SOLVER, *includes, *parameters, body]))
 
 
 def simulate(folder, name):
@@ -130,7 +133,7 @@ def run_key(folder, name, env, values=None):
     template = (TEMPLATES / f"{name}.sp").read_text()
     if "impari_fit" in template:
         raise BenchError(f"{name} runs the model, which the run store never holds")
-    digest = hashlib.sha256(template.encode())
+    digest = hashlib.sha256((SOLVER + "\n" + template).encode())
     sources = [Path(env["SIGNOFF_HEADER"]), Path(env["SIGNOFF_NETLIST"]), folder / "core_probe.spice"]
     sources += sorted((ROOT / "benches").glob("*.spice")) + sorted(TEMPLATES.glob("*.spice"))
     for path in sources:

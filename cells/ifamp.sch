@@ -9,8 +9,6 @@ T {RSH 5.1k over RSL 45k drops about 0.27 V and draws 53 uA from each core outpu
 T {Resistors alone set the shift, so no Vbe enters the offset. RSH is 4 um wide and RSL four 2 um segments,} -100 -100 0 0 0.3 0.3 {}
 T {which holds the ratio to 0.1% (about 0.4 mV across the pair). The 0.9 dB it costs is taken back in the pair,} -100 -75 0 0 0.3 0.3 {}
 T {which sits at 0.83 to 0.99 V of Vce.} -100 -50 0 0 0.3 0.3 {}
-C {sg13g2_pr/npn13G2.sym} 400 2475 0 0 {name=QA_r model=npn13G2 spiceprefix=X Nx=1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 2475 0 0 {name=MA_o w=60u l=1u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 0 100 0 0 {name=RSH_p w=4e-6 l=77.85e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 70 0 0 {name=l1 lab=in_p}
 C {lab_pin.sym} 0 130 0 0 {name=l2 lab=b_p}
@@ -444,7 +442,6 @@ T {under the second pole that the larger load gates bring down.} -100 2200 0 0 0
 T {QAT runs 0.3 mA over 850 Ohm and sits at 0.51 to 1.25 V behind RA.} -100 2225 0 0 0.3 0.3 {}
 T {MA is 60u/1u, 0.15 of MP at its length, so the gate line rests at the mirror voltage, which leaves the error pair 0.53 to 0.63 V.} -100 2250 0 0 0.3 0.3 {}
 T {QA_r and MA_o drive the gate line. The cmfb bench breaks the loop there, in its own copy of this netlist.} -100 2275 0 0 0.3 0.3 {}
-T {QA_r and MA_o come first in this file, so first in the netlist: listed after the loads, they left ngspice a sparse ordering that factored six times slower at fast_hot.} -100 2300 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2.sym} 0 2475 0 0 {name=QA_s model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 20 2445 0 1 {name=l313 lab=mir}
 C {lab_pin.sym} -20 2475 0 0 {name=l314 lab=sense}
@@ -453,6 +450,7 @@ C {lab_pin.sym} 20 2475 0 1 {name=l316 lab=vss}
 C {sg13g2_pr/rppd.sym} 200 2475 0 0 {name=RA_s w=1e-6 l=13.66e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 2445 0 0 {name=l317 lab=ea_s}
 C {lab_pin.sym} 200 2505 0 0 {name=l318 lab=ct}
+C {sg13g2_pr/npn13G2.sym} 400 2475 0 0 {name=QA_r model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 420 2445 0 1 {name=l319 lab=gate}
 C {lab_pin.sym} 380 2475 0 0 {name=l320 lab=vcm_ref}
 C {lab_pin.sym} 420 2505 0 1 {name=l321 lab=ea_r}
@@ -473,6 +471,7 @@ C {lab_pin.sym} 1220 2505 0 1 {name=l331 lab=mir}
 C {lab_pin.sym} 1180 2475 0 0 {name=l332 lab=mir}
 C {lab_pin.sym} 1220 2445 0 1 {name=l333 lab=vdd}
 C {lab_pin.sym} 1220 2475 0 1 {name=l334 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 2475 0 0 {name=MA_o w=60u l=1u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 2505 0 1 {name=l335 lab=gate}
 C {lab_pin.sym} 1380 2475 0 0 {name=l336 lab=mir}
 C {lab_pin.sym} 1420 2445 0 1 {name=l337 lab=vdd}

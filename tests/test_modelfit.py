@@ -505,7 +505,8 @@ def test_deck_values_become_csparam_lines(tmp_path):
     env = {"SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(netlist)}
     bench.write_deck(tmp_path, "if_im2", env, {"running_quad_dm": -1.94e-6})
     lines = (tmp_path / "if_im2.sp").read_text().splitlines()
-    assert lines[4] == ".csparam running_quad_dm = -1.94e-06"
+    assert lines[1] == ".option klu"
+    assert lines[5] == ".csparam running_quad_dm = -1.94e-06"
     assert any(line.startswith("let trim = (running_quad_dm") for line in lines)
 
 

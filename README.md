@@ -178,7 +178,7 @@ The LO is held in one switching state by turning its generator off and injecting
 
 model/impari.va is a Verilog-A model of the whole mixer with the pins of the impari subcircuit, compiled by OpenVAF (`make model` writes build/model/impari.osdi). It forms the I phase u_i from the LO voltage and the Q phase u_q from its time derivative, and each quad switches as g(a_sw u), a tanh sharpened by a knee, so the stacked quads give s = g(a_sw u_i) g(a_sw u_q). A degenerated pair stays linear further than tanh and then bends more sharply, which is what the knee follows. The open-circuit IF voltage is 2 g_c (s / s1) y(v) + a2 v^2 + v_off with y = v + a3 v^3, where v is the RF pin voltage behind a 100 MHz DC block, as the chip's own DC block does, so DC at the pin leaves the gain alone. s1 is the 2LO fundamental of s at the fitted LO amplitude, so g_c alone sets the gain at 0 dBm of LO and a weaker LO lowers it as the quads' own switching does. The IF voltage passes the IF pole f_if and leaves as a Norton source into r_out in parallel with c_out, and the common-mode legs follow the mean of both pins, so they carry no differential current. The RF pin is a parallel R and C that also draws g_leak u_i u_q for the 2LO leakage, and the LO pins are the polyphase filter's series R and C. OpenVAF is continuous-time only, so nothing in the model uses events or delays.
 
-The model bench (benches/model.py, decks in benches/model/) fits every parameter at its own corner and seed from transistor runs of the blocks, never from a whole-mixer run. It writes a probed copy of the core with the micromixer and top-quad collectors on ports of their own, and runs its decks three at a time through the corner's header and netlist, in its own run folder only. Every file it writes names it as the generator.
+The model bench (benches/model.py, decks in benches/model/) fits every parameter at its own corner and seed from transistor runs of the blocks, never from a whole-mixer run. It writes a probed copy of the core with the micromixer and top-quad collectors on ports of their own, and runs its decks three at a time through the corner's header and netlist, with KLU as ngspice's solver, in its own run folder only. Every file it writes names it as the generator.
 
 | Block run | Gives |
 |---|---|

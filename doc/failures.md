@@ -194,8 +194,8 @@ The first ifamp_iq had 3.61 kOhm emitter resistors for 2.8 dB more gain, and the
 
 ## Loop-gain probe in the IF amplifier cell
 
-Both IF amplifier cells, ifamp and ifamp_iq, held Vloop, a 0 V voltage source from the PMOS gate line to the CMFB error amplifier's output, which the cmfb benches drove with alter to break the common-mode loop. It changed no figure, but it was an ideal source in the shipped netlist and split into two nets what a drawn cell has as one. The probe had been put in the product cell for the bench's convenience, and no check read the cells' netlists for ideal elements. tests/test_cells.py now reads every cell netlist that make netlists writes, and the compositions in spice/, for independent and controlled sources, switches and code models, and it failed on both cells before the change. The gate line and the error amplifier's output are now one net, gate. The cmfb bench (benches/cmfb.py) writes a copy of the corner's netlist in its run folder in which Vloop cuts that net between the collector of QA_r and the drain of MA_o on one side and the load PMOS gates and Miller capacitors on the other, as the cell had it, so the probed IF amplifier netlist holds the cell's old devices and nets, element for element (ifamp now lists QA_r and MA_o first, for the reason in the next note).
+Both IF amplifier cells, ifamp and ifamp_iq, held Vloop, a 0 V voltage source from the PMOS gate line to the CMFB error amplifier's output, which the cmfb benches drove with alter to break the common-mode loop. It changed no figure, but it was an ideal source in the shipped netlist and split into two nets what a drawn cell has as one. The probe had been put in the product cell for the bench's convenience, and no check read the cells' netlists for ideal elements. tests/test_cells.py now reads every cell netlist that make netlists writes, and the compositions in spice/, for independent and controlled sources, switches and code models, and it failed on both cells before the change. The gate line and the error amplifier's output are now one net, gate. The cmfb bench (benches/cmfb.py) writes a copy of the corner's netlist in its run folder in which Vloop cuts that net between the collector of QA_r and the drain of MA_o on one side and the load PMOS gates and Miller capacitors on the other, as the cell had it, so the probed IF amplifier netlist is the cell's old one line for line.
 
-## IF amplifier netlist order and the simulator's matrix ordering
+## Model bench's time at fast_hot and the simulator's matrix ordering
 
-With Vloop gone and the gate line one net, the first CI run timed out in the model bench at fast_hot: its 160 ns core two-tone run took 19.7 minutes against 9 before, with the same number of Newton iterations and time points. The matrix factorisation alone was six times slower (26.3 s against 3.9 s, in 20 ns copies of that run's deck from the CI run of commit 88b8753, with the old and the new netlist). At fast_hot the decks' operating point starts from zero with the bias fed by the ideal 100 uA iref source, and its first Newton iteration is singular at the iref resistor; ngspice then steps gmin, and the sparse pivot ordering chosen on that path is kept for the whole transient. The new netlist's path went through node voltages far outside the supply (the kit's resistor model warned of them), and the ordering it left had far more fill-in. The ordering depends on the order in which the netlist names the nodes, not on the circuit: moving the error amplifier's output devices, QA_r and MA_o, to the front of ifamp's netlist brought the factorisation back to 4.2 s at fast_hot, 4.3 s at slow_cold and 3.6 s at typical in the same copies, and the switching runs and the IIP3 run at fast_hot were faster too. The whole model bench at fast_hot then took 3.3 minutes on an idle machine, with its 47 printed figures within 1.4e-5 (relative) of the CI run of commit 276a1bb (`signoff sim signoff/impari.toml model --corner fast_hot`). The fundamental run at fast_hot stays slower than before (10.3 s of factorisation against 5.7 s), and the pair's decks show the same spread from corner to corner, so this is a choice measured on the runs near their time limits, not a cure. A .nodeset on iref and the bias outputs and the simulator's noopiter option each made some of the runs fast and others slow. KLU in place of Sparse was fast on the two-tone run, but it breaks .noise.
+With Vloop gone and the gate line one net, the first CI run timed out in the model bench at fast_hot: its 160 ns core two-tone run took 19.7 minutes against 9 before, with the same number of Newton iterations and time points. The matrix factorisation alone was six times slower (26.3 s against 3.9 s, in 20 ns copies of that run's deck from the CI run of commit 88b8753, with the old and the new netlist). At fast_hot the decks' operating point starts from zero with the bias fed by the ideal 100 uA iref source, and its first Newton iteration is singular at the iref resistor; ngspice then steps gmin, and the sparse pivot ordering that Sparse picks on that path is kept for the whole transient. The new netlist's path went through node voltages far outside the supply (the kit's resistor model warned of them), and the ordering it left had far more fill-in. Which path a deck takes follows the order in which the netlist names its nodes, not the circuit: moving QA_r and MA_o to the front of ifamp's netlist made the two-tone run fast at all three corners but left the fundamental run at fast_hot slower than before, and it changed the mismatch draws, so the single mixer's mismatch figures moved (the IF offset's worst sample from 19.00 to 19.21 mV in the CI run of commit 7a63722). A .nodeset on iref and the bias outputs and the simulator's noopiter option each made some runs fast and others slow. The cell keeps its order, and the model bench's decks use KLU, which orders the matrix from its structure: the whole model bench at fast_hot took 3.0 minutes on an idle machine, with its 47 printed figures within 1.4e-5 (relative) of the CI run of commit 276a1bb (`signoff sim signoff/impari.toml model --corner fast_hot`). KLU breaks .noise, which no model deck runs. The other benches keep Sparse; the slowest change among them is the single mixer's fundamental run at fast_hot, 7.6 minutes against 5.3 in CI (runs of commits 88b8753 and 276a1bb), inside its 20 minutes.
